@@ -1,0 +1,56 @@
+comparator trip point and clock-to-logic delay
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/cells/level_up.spice
+.include $ROOT/cells/comparator.spice
+
+.param vcm=1.4 tper=8n vlow=-15m vstep=0.15m nstep=200
+.param tpreset={10n + (nstep + 1)*tper} tover={tpreset + 2*tper} tstop={tover + 2*tper}
+
+* supplies
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+
+* clock through a kit buffer and a level shifter
+vclk clksrc 0 pulse(0 {dvdd} {tper/2} 50p 50p {tper/2 - 50p} {tper})
+rclk clksrc clkin 50
+xbclk clkd clkin dvdd 0 sg13g2_buf_1
+xlclk clkd clk_hv clk_hvb avdd dvdd 0 level_up
+
+* Differential input, a staircase of vstep per clock from vlow, one step each
+* cycle 3 ns before the clock edge. Then two cycles at vlow reset q, and two
+* cycles at 1 mV beyond the trip point held in hold.
+bstair stair 0 v={vlow + vstep*min(nstep, max(0, floor((time - 6n)/tper)
++ + 0.5*(1 + tanh(20*((time - 6n)/tper - floor((time - 6n)/tper) - 0.5)))))}
+bdiff vd 0 v={v(stair)*0.5*(1 - tanh((time - tpreset)/50p))
++ + vlow*0.25*(1 + tanh((time - tpreset)/50p))*(1 - tanh((time - tover)/50p))
++ + (v(hold) - vstep/2 + 1m)*0.5*(1 + tanh((time - tover)/50p))}
+
+* trip point, the step at which q first rises
+bctl ctl 0 v={(v(qx) < dvdd/2 && time < tpreset) ? 1 : 0}
+shold stair hold ctl 0 swhold
+.model swhold sw vt=0.5 vh=0.2 ron=100 roff=1e15
+chold hold 0 1p
+
+* tia outputs, 50 Ohm into the limiting amplifier's 100 fF
+bsp sp 0 v={vcm + v(vd)/2}
+bsn sn 0 v={vcm - v(vd)/2}
+rsp sp inp 50
+rsn sn inn 50
+cinp inp 0 100f
+cinn inn 0 100f
+
+xcmp inp inn clk_hv q avdd dvdd 0 comparator
+
+* logic input cell and its load
+xbq qx q dvdd 0 sg13g2_buf_1
+xbqload qy qx dvdd 0 sg13g2_buf_1
+
+.option method=gear reltol=1e-4
+.tran 20p {tstop}
+
+.meas tran vtrip find v(hold) at={tpreset}
+.meas tran offset_mv param='(vtrip - vstep/2)*1000'
+.meas tran tdelay trig v(clk_hv) val={vdd/2} rise=1 td={tover} targ v(qx) val={dvdd/2} rise=1 td={tover}
+.meas tran delay_ns param='tdelay*1e9'
+
+.end

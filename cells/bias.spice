@@ -1,0 +1,43 @@
+.subckt bias iref vbn vbls vcas idac en_hv en_hvb fc_hv avdd vss
+
+* header
+xhdr bsw en_hvb avdd avdd sg13_hv_pmos w=100u l=0.3u ng=10 as=17e-12 ad=17e-12 ps=100e-6 pd=100e-6 ; 1.5 mA, a few mV
+
+* reference and vbn buffer
+xsw iref en_hvb nref avdd sg13_hv_pmos w=10u l=0.3u ng=2 as=1.7e-12 ad=1.7e-12 ps=10e-6 pd=10e-6 ; opens iref in power-down
+xrcr nref cr vss rppd w=1e-6 l=19.075e-6 ; 5 kohm, vce of qr <= 1.5 V
+xqr cr vbn er vss npn13G2 Nx=1 ; the 100 uA unit
+xrr er vss vss rppd w=1e-6 l=7.468e-6 ; 2 kohm
+xrcb bsw cb vss rppd w=1e-6 l=11.337e-6 ; 3 kohm, vce of qb <= 1.5 V
+xqb cb nref vbn vss npn13G2 Nx=2 ; carries the base currents of every sink
+xrpd vbn vss vss rppd w=1e-6 l=38.421e-6 ; 10 kohm, 100 uA keeps qb biased
+xcbn vbn vss cap_cmim w=25.82e-6 l=25.82e-6 ; 1 pF
+
+* dac reference
+xqi idac vbn ei vss npn13G2 Nx=1 ; 100 uA
+xri ei vss vss rppd w=1e-6 l=7.468e-6
+
+* cascode base
+xqv cv vbn ev vss npn13G2 Nx=2 ; 200 uA
+xrv ev vss vss rppd w=2e-6 l=7.445e-6 ; 1 kohm
+xrxv vcas cv vss rppd w=1e-6 l=11.337e-6 ; 3 kohm, vce <= 1.5 V
+xrvc bsw vcas vss rppd w=1e-6 l=9.402e-6 ; 2.5 kohm, vcas at avdd - 0.5 V
+
+* level-shift generator
+xrx0 na c0 vss rppd w=1e-6 l=22.945e-6 ; 6 kohm, vce <= 1.5 V
+xq0 c0 vbn e0 vss npn13G2 Nx=1 ; 100 uA
+xr0e e0 vss vss rppd w=1e-6 l=7.468e-6
+xr0 bsw na vss rppd w=1e-6 l=18.495e-6 ; 4.85 kohm, 0.485 V drop
+xqf bsw na nb vss npn13G2 Nx=1 ; tracks q3
+xrg nb vbls vss rppd w=1e-6 l=3.598e-6 ; 1 kohm
+xqd vbls vbls ed vss npn13G2 Nx=1 ; tracks q1, 1/8 of the sink at g
+xru ed vss vss rppd w=1e-6 l=1.664e-6 ; 500 ohm
+xcls vbls vss cap_cmim w=36.51e-6 l=36.51e-6 ; 2 pF, filters the sink noise
+
+* power-down pulls
+xpd1 nref en_hvb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6
+xpd2 vbn en_hvb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6
+xpd3 vbls en_hvb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6
+xpd4 vcas en_hvb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6
+xpd5 na en_hvb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6
+.ends

@@ -1,0 +1,50 @@
+.subckt comparator inp inn clk_hv q avdd dvdd vss
+
+* series input resistors
+xrp inp gp vss rppd w=1e-6 l=3.6e-6 $ 1 kOhm keeps the pair's 0.25 pF off the tia outputs
+xrn inn gn vss rppd w=1e-6 l=3.6e-6
+
+* clock buffer
+xnck1 ckb clk_hv vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small load on the level shifter
+xpck1 ckb clk_hv avdd avdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnck2 ck ckb vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ tail and four resets
+xpck2 ck ckb avdd avdd sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* strongarm
+xmt tail ck vss vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=14.1u pd=10.8u
+xm1 x1 gp tail vss sg13_hv_nmos w=40u l=1.2u ng=8 as=9.1p ad=7.6p ps=54u pd=43u $ 48 um2 for 1.4 mV sigma of the pair
+xm2 x2 gn tail vss sg13_hv_nmos w=40u l=1.2u ng=8 as=9.1p ad=7.6p ps=54u pd=43u $ 48 um2 for 1.4 mV sigma of the pair
+xm3 o1 o2 x1 vss sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ latch offset divided by the pair's gain
+xm4 o2 o1 x2 vss sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm5 o1 o2 avdd avdd sg13_hv_pmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm6 o2 o1 avdd avdd sg13_hv_pmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* reset to avdd while clk_hv is low
+xmr1 o1 ck avdd avdd sg13_hv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmr2 o2 ck avdd avdd sg13_hv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmr3 x1 ck avdd avdd sg13_hv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmr4 x2 ck avdd avdd sg13_hv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* both outputs drop together before the latch regenerates. these inverters
+* switch near 0.9 V, so the common drop never sets the latch.
+xns s o1 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xps s o1 avdd avdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnr r o2 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpr r o2 avdd avdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* nor latch, s sets
+xnl1a qb s vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnl1b qb qh vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpl1a pl1 s avdd avdd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpl1b qb qh pl1 avdd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xnl2a qh r vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnl2b qh qb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpl2a pl2 r avdd avdd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpl2b qh qb pl2 avdd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* down shift: an hv inverter on dvdd takes the full avdd swing at its gates,
+* and its pmos stays off while qb is at avdd.
+xnq q qb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpq q qb dvdd dvdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ only 1.14 V of gate drive at ss
+
+.ends comparator

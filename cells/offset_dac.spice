@@ -1,0 +1,115 @@
+.subckt offset_dac out d0 d1 d2 d3 d4 d5 half en_hv idac avdd vss
+
+* enable
+xmenp en_b en_hv avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmenn en_b en_hv vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* source reference
+* Every source unit is 0.8u/0.5u over 7.5 kOhm (0.15 V at 20 uA). The drop is kept small so that idac
+* stays above 0.55 V for the bias block's npn sink at ss, 0 C.
+xrref avdd sref vss rppd w=2.5u l=14.5u $ five units for 100 uA
+xmref idac idac sref avdd sg13_hv_pmos w=4u l=0.5u ng=5 as=0.88p ad=0.88p ps=7u pd=7u
+xmrefoff idac en_hv avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gate line off
+
+* sink reference
+xrcopy avdd scopy vss rppd w=2u l=14.5u $ four units, 80 uA
+xmcopy nref idac scopy avdd sg13_hv_pmos w=3.2u l=0.5u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u
+xrnref snref vss vss rppd w=2u l=9.5u $ 0.1 V, sink headroom at 0.75 V
+xrvds nref dnref vss rppd w=1u l=22u $ VDS as the sink's at 0.9 V
+xmnref dnref nref snref vss sg13_hv_nmos w=2.2u l=0.5u ng=4 as=0.583p ad=0.418p ps=5.42u pd=3.72u
+xmnrefoff nref en_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* switch drivers
+* sel is the bit and en_hv, so every unit is off in power-down whatever the bits hold.
+xmb0p d0_b d0 avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmb0n d0_b d0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms0pa sel0_mid d0_b avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xms0pb sel0 en_b sel0_mid avdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xms0na sel0 d0_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms0nb sel0 en_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xmb1p d1_b d1 avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmb1n d1_b d1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms1pa sel1_mid d1_b avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xms1pb sel1 en_b sel1_mid avdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xms1na sel1 d1_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms1nb sel1 en_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xmb2p d2_b d2 avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmb2n d2_b d2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms2pa sel2_mid d2_b avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xms2pb sel2 en_b sel2_mid avdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xms2na sel2 d2_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms2nb sel2 en_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xmb3p d3_b d3 avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmb3n d3_b d3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms3pa sel3_mid d3_b avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xms3pb sel3 en_b sel3_mid avdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xms3na sel3 d3_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms3nb sel3 en_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xmb4p d4_b d4 avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmb4n d4_b d4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms4pa sel4_mid d4_b avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xms4pb sel4 en_b sel4_mid avdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xms4na sel4 d4_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms4nb sel4 en_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xmbhp half_b half avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmbhn half_b half vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmshpa selh_mid half_b avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmshpb selh en_b selh_mid avdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmshna selh half_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmshnb selh en_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmihp selh_b selh avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmihn selh_b selh vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xms5pa sel5_mid d5 avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xms5pb sel5 en_b sel5_mid avdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xms5na sel5 d5 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms5nb sel5 en_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmi5p sel5_b sel5 avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmi5n sel5_b sel5 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* source bank
+* The units are gate-switched with their drains on out, because a series switch that passes
+* 320 uA at out = 1.05 V needs about 20u of sg13_hv_nmos and breaks the capacitance budget.
+xrsrc0 avdd ssrc0 vss rppd w=0.5u l=14.5u
+xmsrc0 out gsrc0 ssrc0 avdd sg13_hv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ high VOV keeps out small
+xmon0 gsrc0 sel0 idac vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmoff0 gsrc0 sel0 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xrsrc1 avdd ssrc1 vss rppd w=1u l=14.5u
+xmsrc1 out gsrc1 ssrc1 avdd sg13_hv_pmos w=1.6u l=0.5u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u $ shared drain on out
+xmon1 gsrc1 sel1 idac vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmoff1 gsrc1 sel1 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xrsrc2 avdd ssrc2 vss rppd w=2u l=14.5u
+xmsrc2 out gsrc2 ssrc2 avdd sg13_hv_pmos w=3.2u l=0.5u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u
+xmon2 gsrc2 sel2 idac vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmoff2 gsrc2 sel2 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xrsrc3 avdd ssrc3 vss rppd w=4u l=14.5u
+xmsrc3 out gsrc3 ssrc3 avdd sg13_hv_pmos w=6.4u l=0.5u ng=8 as=1.456p ad=1.216p ps=11.64u pd=9.44u
+xmon3 gsrc3 sel3 idac vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ gate charge in under 1 ns
+xmoff3 gsrc3 sel3 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xrsrc4 avdd ssrc4 vss rppd w=8u l=14.5u
+xmsrc4 out gsrc4 ssrc4 avdd sg13_hv_pmos w=12.8u l=0.5u ng=16 as=2.672p ad=2.432p ps=21.08u pd=18.88u
+xmon4 gsrc4 sel4 idac vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmoff4 gsrc4 sel4 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* 32 unit sink
+xrsink ssink vss vss rppd w=16u l=9.5u $ 156 Ohm, 0.1 V at 640 uA
+xmsink out gsink ssink vss sg13_hv_nmos w=17.6u l=0.5u ng=32 as=3.509p ad=3.344p ps=31.46u pd=29.76u $ saturated down to 0.75 V
+xmon5 gsink sel5 nref vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ low ron, its noise reaches the gate
+xmoff5 gsink sel5_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* half step
+xrhalf shalf vss vss rppd w=0.5u l=19u
+xmhalf out ghalf shalf vss sg13_hv_nmos w=0.55u l=1u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u $ one unit at double length, 10 uA
+xmonh ghalf selh nref vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmoffh ghalf selh_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.ends offset_dac

@@ -1,0 +1,36 @@
+* ductlight-tia core: every analog block of one lane, logic pins at dvdd
+.include tia_input.spice
+.include coupled_coils.spice
+.include bias.spice
+.include tia_gain.spice
+.include tia_output.spice
+.include offset_dac.spice
+.include comparator.spice
+.include level_up.spice
+
+.subckt tia_core in outp outn iref pwr_en fc cmp_clk half code0 code1 code2 code3 code4 code5 cmp avdd dvdd vss
+
+* logic to avdd
+xlu_en pwr_en en_hv en_hvb avdd dvdd vss level_up
+xlu_fc fc fc_hv fc_hvb avdd dvdd vss level_up
+xlu_clk cmp_clk clk_hv clk_hvb avdd dvdd vss level_up
+xlu_half half half_hv half_hvb avdd dvdd vss level_up
+xlu_d0 code0 d0 d0b avdd dvdd vss level_up
+xlu_d1 code1 d1 d1b avdd dvdd vss level_up
+xlu_d2 code2 d2 d2b avdd dvdd vss level_up
+xlu_d3 code3 d3 d3b avdd dvdd vss level_up
+xlu_d4 code4 d4 d4b avdd dvdd vss level_up
+xlu_d5 code5 d5 d5b avdd dvdd vss level_up
+
+xbias iref vbn vbls vcas idac en_hv en_hvb fc_hv avdd vss bias
+
+* signal path
+xin in col ref q1c q2e q2c vbn vbls vcas en_hv en_hvb fc_hv avdd vss tia_input
+xcoil q1c q2e q2c col coupled_coils
+xgain col ref op on vbn en_hv en_hvb avdd vss tia_gain
+xout op on outp outn vbn en_hvb avdd vss tia_output
+
+* trim
+xdac in d0 d1 d2 d3 d4 d5 half_hv en_hv idac avdd vss offset_dac
+xcmp outp outn clk_hv cmp avdd dvdd vss comparator
+.ends tia_core

@@ -1,0 +1,71 @@
+.subckt tia_input in col ref q1c q2e q2c vbn vbls vcas en_hv en_hvb fc_hv avdd vss
+
+* header gate driver
+xdrvp hdr en_hv avdd avdd sg13_hv_pmos w=16u l=0.45u ng=4 as=5.4e-12 ad=5.4e-12 ps=24e-6 pd=24e-6 ; 5 pF of header gate in about 1 ns
+xdrvn hdr en_hv vss vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.7e-12 ad=2.7e-12 ps=12e-6 pd=12e-6
+
+* headers
+xhdr1 avdd_sw hdr avdd avdd sg13_hv_pmos w=900u l=0.3u ng=90 as=153e-12 ad=153e-12 ps=900e-6 pd=900e-6 ; four give 14 mV at 10 mA, ss 0 C
+xhdr2 avdd_sw hdr avdd avdd sg13_hv_pmos w=900u l=0.3u ng=90 as=153e-12 ad=153e-12 ps=900e-6 pd=900e-6
+xhdr3 avdd_sw hdr avdd avdd sg13_hv_pmos w=900u l=0.3u ng=90 as=153e-12 ad=153e-12 ps=900e-6 pd=900e-6
+xhdr4 avdd_sw hdr avdd avdd sg13_hv_pmos w=900u l=0.3u ng=90 as=153e-12 ad=153e-12 ps=900e-6 pd=900e-6
+
+* input stage
+xq1 q1c in vss vss npn13G2 Nx=4 ; 5 mA, 1.25 mA per Nx near peak fT
+xq2 q2c vcas q2e vss npn13G2 Nx=4 ; same density as q1
+xrc avdd_sw col vss rppd w=8e-6 l=2.748e-6 ; 98 ohm, 4.6 mA at the 0.45 V drop
+xbleed col vbp avdd_sw avdd_sw sg13_hv_pmos w=40u l=0.3u ng=8 as=6.8e-12 ad=6.8e-12 ps=40e-6 pd=40e-6 ; 0.4 mA, small share keeps the loop damped
+xrdamp q2c col vss rppd w=2e-6 l=3.588e-6 ; 500 ohm across ls, kills the 100 GHz coil resonance
+xcvc vcas vss cap_cmim w=25.82e-6 l=25.82e-6 ; 1 pF, ac ground at the cascode base
+
+* follower and feedback
+xq3 c3 col f vss npn13G2 Nx=4 ; 2 to 6 mA over corners and codes
+xrc3 avdd_sw c3 vss rppd w=20e-6 l=3.578e-6 ; 50 ohm, vbc <= 0 at -640 uA, ff
+xrls f g vss rppd w=4e-6 l=2.042e-6 ; 150 ohm level shift
+xrf g in vss rppd w=4e-6 l=1.502e-6 ; 115 ohm, rf + rls = 265 ohm
+xcf f in cap_cmim w=2.7e-6 l=2.7e-6 ; 11 fF across rf + rls sets the damping
+
+* level-shift and follower sinks
+xqg g vbls eg vss npn13G2 Nx=8 ; 8 x the generator diode, 1.9 mA at tt
+xreg eg vss vss rppd w=16e-6 l=3.578e-6 ; 62.5 ohm, generator resistor / 8
+xqfa f vbn ef vss npn13G2 Nx=10 ; 2 mA, covers +830 uA at in with q3 still on
+xqfb f vbn ef vss npn13G2 Nx=10
+xref ef vss vss rppd w=4e-6 l=1.271e-6 ; 100 ohm, 2 kohm / 20
+
+* bleed gate
+xqbp cbp vbn ebp vss npn13G2 Nx=1 ; 100 uA unit sink
+xrbp ebp vss vss rppd w=1e-6 l=7.468e-6 ; 2 kohm
+xrxbp vbp cbp vss rppd w=1e-6 l=15.206e-6 ; 4 kohm, vce <= 1.5 V at 2.625 V
+xpbd vbp vbp avdd_sw avdd_sw sg13_hv_pmos w=10u l=0.3u ng=2 as=1.7e-12 ad=1.7e-12 ps=10e-6 pd=10e-6 ; 1/4 of the bleed
+
+* replica
+xq1r rq1c rin vss vss npn13G2 Nx=1 ; quarter of q1
+xq2r rcol vcas rq1c vss npn13G2 Nx=1
+xcin rin vss cap_cmim w=4.08e-6 l=4.08e-6 ; 25 fF in place of the photodiode
+xrcr avdd_sw rcol vss rppd w=2e-6 l=2.754e-6 ; 392 ohm, 4 x rc
+xbleedr rcol vbp avdd_sw avdd_sw sg13_hv_pmos w=10u l=0.3u ng=2 as=1.7e-12 ad=1.7e-12 ps=10e-6 pd=10e-6 ; quarter bleed
+xq3r rc3 rcol rfol vss npn13G2 Nx=1
+xrc3r avdd_sw rc3 vss rppd w=5e-6 l=3.581e-6 ; 200 ohm
+xrlsr rfol rg vss rppd w=1e-6 l=2.051e-6 ; 600 ohm
+xrfr rg rin vss rppd w=1e-6 l=1.509e-6 ; 460 ohm
+xcfr rfol rin cap_cmim w=1.3e-6 l=1.3e-6 ; 2.75 fF, quarter of cf
+xqgr rg vbls egr vss npn13G2 Nx=2 ; quarter of the level-shift sink
+xregr egr vss vss rppd w=4e-6 l=3.582e-6 ; 250 ohm
+xqfr rfol vbn efr vss npn13G2 Nx=5 ; 0.5 mA
+xrefr efr vss vss rppd w=1e-6 l=1.277e-6 ; 400 ohm
+
+* ref filter
+xrfil rcol ref vss rppd w=1e-6 l=8.241e-6 ; 2.2 kohm with 1 pF, 72 MHz
+xcfil ref vss cap_cmim w=25.82e-6 l=25.82e-6
+
+* fast charge of ref
+xfcp fcb fc_hv avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6
+xfcn fcb fc_hv vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6
+xfsw rcol fcb ref avdd sg13_hv_pmos w=4u l=0.3u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7e-6 pd=8.7e-6 ; small, to limit the kick at release
+
+* base clamps
+xcl1 in en_hvb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6 ; 1 fF at in
+xcl2 col en_hvb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6
+xcl3 rin en_hvb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6
+xcl4 rcol en_hvb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6
+.ends

@@ -1,0 +1,124 @@
+module offset_cal (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       en,
+  input  logic       cal_req,
+  input  logic       cmp,
+  output logic       pwr_en,
+  output logic       fc,
+  output logic       cmp_clk,
+  output logic       half,
+  output logic [5:0] code,
+  output logic       ready
+);
+
+  localparam int FC_END = 7;
+  localparam int SEARCH_START = 11;
+
+  logic arst_n;
+  logic gclk;
+  logic [1:0] release_sync;
+  logic run_n;
+
+  // en low resets everything at once, with or without a clock
+  assign arst_n = rst_n & en;
+
+  offset_cal_clock_gate gate (.clk(clk), .en(en), .gclk(gclk));
+
+  // reset release
+  always_ff @(posedge gclk or negedge arst_n)
+    if (!arst_n) release_sync <= 2'b00;
+    else release_sync <= {release_sync[0], 1'b1};
+
+  assign run_n = release_sync[1];
+
+  // wake wait
+  logic [3:0] count;
+  logic fc_end;
+  logic waiting;
+  logic woke;
+
+  // the code register rests at mid-scale and is gated by run_n, so code reads 0
+  // in power-down and 32 from the same edge as pwr_en
+  logic [5:0] code_q;
+  logic [5:0] trial;
+  logic compared;
+  logic searching;
+
+  logic [2:0] request_sync;
+  logic request;
+
+  always_ff @(posedge gclk or negedge run_n)
+    if (!run_n) request_sync <= 3'b000;
+    else request_sync <= {request_sync[1:0], cal_req};
+
+  assign request = request_sync[1] & ~request_sync[2] & woke;
+
+  always_ff @(posedge gclk or negedge run_n)
+    if (!run_n) begin
+      count <= '0;
+      fc_end <= 1'b0;
+      waiting <= 1'b1;
+      woke <= 1'b0;
+      code_q <= 6'd32;
+      trial <= '0;
+      compared <= 1'b0;
+      searching <= 1'b0;
+      cmp_clk <= 1'b0;
+      half <= 1'b0;
+      ready <= 1'b0;
+    end else if ((waiting && count == 4'(SEARCH_START)) || request) begin
+      waiting <= 1'b0;
+      code_q <= 6'd32;
+      trial <= 6'b100000;
+      compared <= 1'b0;
+      searching <= 1'b1;
+      cmp_clk <= 1'b0;
+      half <= 1'b1;
+      ready <= 1'b0;
+    end else if (waiting) begin
+      count <= count + 4'd1;
+      if (count == 4'(FC_END)) fc_end <= 1'b1;
+    end else if (searching && !compared) begin
+      cmp_clk <= 1'b1;
+      compared <= 1'b1;
+    end else if (searching) begin
+      // q = 1 means the output is too positive, so the trial bit is dropped
+      cmp_clk <= 1'b0;
+      compared <= 1'b0;
+      trial <= trial >> 1;
+      code_q <= (cmp ? code_q & ~trial : code_q) | (trial >> 1);
+      if (trial[0]) begin
+        searching <= 1'b0;
+        half <= 1'b0;
+        ready <= 1'b1;
+        woke <= 1'b1;
+      end
+    end
+
+  // outputs
+  assign pwr_en = run_n;
+  assign fc = run_n & ~fc_end;
+  assign code = code_q & {6{run_n}};
+
+endmodule
+
+module offset_cal_clock_gate (
+  input  logic clk,
+  input  logic en,
+  output logic gclk
+);
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 icg (.GCLK(gclk), .CLK(clk), .GATE(en));
+`else
+  // latch and gate of sg13g2_lgcp_1
+  logic enable;
+
+  always_latch
+    if (!clk) enable = en;
+
+  assign gclk = clk & enable;
+`endif
+
+endmodule
