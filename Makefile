@@ -3,19 +3,24 @@ BUILD := build
 COSIM := $(BUILD)/cosim/offset_cal_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup cosim test signoff prbs clean
+.PHONY: setup cosim logic-bench test signoff prbs clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 cosim: $(COSIM)
 
-$(COSIM): rtl/offset_cal.sv rtl/offset_cal_cosim.sv
+$(COSIM): rtl/offset_cal.sv rtl/offset_cal_cosim.v
 	mkdir -p $(BUILD)/cosim
-	cp rtl/offset_cal.sv rtl/offset_cal_cosim.sv $(BUILD)/cosim/
-	cd $(BUILD)/cosim && ngspice vlnggen offset_cal_cosim.sv offset_cal.sv
+	cp rtl/offset_cal.sv rtl/offset_cal_cosim.v $(BUILD)/cosim/
+	cd $(BUILD)/cosim && ngspice vlnggen offset_cal_cosim.v offset_cal.sv
 
-test: setup cosim
+logic-bench:
+	mkdir -p $(BUILD)/logic
+	iverilog -g2012 -o $(BUILD)/logic/offset_cal_tb.vvp tests/logic/offset_cal_tb.sv rtl/offset_cal.sv
+	vvp -n $(BUILD)/logic/offset_cal_tb.vvp
+
+test: setup cosim logic-bench
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup cosim

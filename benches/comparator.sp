@@ -16,9 +16,11 @@ rclk clksrc clkin 50
 xbclk clkd clkin dvdd 0 sg13g2_buf_1
 xlclk clkd clk_hv clk_hvb avdd dvdd 0 level_up
 
-* Differential input, a staircase of vstep per clock from vlow, one step each
-* cycle 3 ns before the clock edge. Then two cycles at vlow reset q, and two
-* cycles at 1 mV beyond the trip point held in hold.
+* differential input: a staircase from vlow, one vstep per cycle placed 3 ns
+* before the clock edge, then two cycles at vlow to clear q and two cycles at
+* 1 mV beyond the trip point held in hold. the delay is taken 1 mV beyond the
+* trip point, because a draw whose own offset exceeds 1 mV never decides at
+* exactly 1 mV.
 bstair stair 0 v={vlow + vstep*min(nstep, max(0, floor((time - 6n)/tper)
 + + 0.5*(1 + tanh(20*((time - 6n)/tper - floor((time - 6n)/tper) - 0.5)))))}
 bdiff vd 0 v={v(stair)*0.5*(1 - tanh((time - tpreset)/50p))

@@ -1,22 +1,22 @@
 .subckt comparator inp inn clk_hv q avdd dvdd vss
 
 * series input resistors
-xrp inp gp vss rppd w=1e-6 l=3.6e-6 $ 1 kOhm keeps the pair's 0.25 pF off the tia outputs
+xrp inp gp vss rppd w=1e-6 l=3.6e-6 $ 1 kOhm keeps the pair's 0.5 pF off the tia outputs
 xrn inn gn vss rppd w=1e-6 l=3.6e-6
 
 * clock buffer
-xnck1 ckb clk_hv vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small load on the level shifter
-xpck1 ckb clk_hv avdd avdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnck2 ck ckb vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ tail and four resets
-xpck2 ck ckb avdd avdd sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xnck1 ckb clk_hv vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small load on the level shifter
+xpck1 ckb clk_hv avdd avdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnck2 ck ckb vss vss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ tail and four resets
+xpck2 ck ckb avdd avdd sg13_hv_pmos w=12u l=0.4u ng=2 as=3.1p ad=2.3p ps=17.2u pd=12.8u
 
 * strongarm
 xmt tail ck vss vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=14.1u pd=10.8u
-xm1 x1 gp tail vss sg13_hv_nmos w=40u l=1.2u ng=8 as=9.1p ad=7.6p ps=54u pd=43u $ 48 um2 for 1.4 mV sigma of the pair
-xm2 x2 gn tail vss sg13_hv_nmos w=40u l=1.2u ng=8 as=9.1p ad=7.6p ps=54u pd=43u $ 48 um2 for 1.4 mV sigma of the pair
-xm3 o1 o2 x1 vss sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ latch offset divided by the pair's gain
-xm4 o2 o1 x2 vss sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm5 o1 o2 avdd avdd sg13_hv_pmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm1 x1 gp tail vss sg13_hv_nmos w=48u l=2u ng=8 as=10.9p ad=9.1p ps=63u pd=51u $ 96 um2 and long l against vt and dl mismatch
+xm2 x2 gn tail vss sg13_hv_nmos w=48u l=2u ng=8 as=10.9p ad=9.1p ps=63u pd=51u $ 96 um2 and long l against vt and dl mismatch
+xm3 o1 o2 x1 vss sg13_hv_nmos w=6u l=1u ng=2 as=2.0p ad=1.1p ps=9.4u pd=6.4u $ a quarter of its vt error reaches the input
+xm4 o2 o1 x2 vss sg13_hv_nmos w=6u l=1u ng=2 as=2.0p ad=1.1p ps=9.4u pd=6.4u
+xm5 o1 o2 avdd avdd sg13_hv_pmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 3 % of its vt error reaches the input
 xm6 o2 o1 avdd avdd sg13_hv_pmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * reset to avdd while clk_hv is low
@@ -33,18 +33,27 @@ xnr r o2 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpr r o2 avdd avdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * nor latch, s sets
-xnl1a qb s vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnl1b qb qh vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnl1a qb s vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ qb drives the down shift
+xnl1b qb qh vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpl1a pl1 s avdd avdd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xpl1b qb qh pl1 avdd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xnl2a qh r vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnl2b qh qb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnl2c qh idle vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpl2a pl2 r avdd avdd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xpl2b qh qb pl2 avdd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpl2c pl3 idle pl2 avdd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpl2b qh qb pl3 avdd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* a latch that was never clocked sits at its metastable point in a dc solution
+* and draws 150 uA. idle rises after about 100 ns of clock low and clears the
+* latch to q = 0, so the power-down state is unique.
+xpidle idle ck avdd avdd sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ about 1 uA, 0.05 V per 4 ns low phase
+xnidle idle ck vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cleared within the first 0.2 ns of clock high
+xcidle idle vss cap_cmim w=8u l=8u $ 95 fF
 
 * down shift: an hv inverter on dvdd takes the full avdd swing at its gates,
 * and its pmos stays off while qb is at avdd.
-xnq q qb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpq q qb dvdd dvdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ only 1.14 V of gate drive at ss
+xnq q qb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpq q qb dvdd dvdd sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ only 1.14 V of gate drive at ss
 
 .ends comparator

@@ -1,4 +1,3 @@
-* ductlight-tia core: every analog block of one lane, logic pins at dvdd
 .include tia_input.spice
 .include coupled_coils.spice
 .include bias.spice

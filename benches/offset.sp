@@ -1,0 +1,45 @@
+ductlight-tia offset: output offset before and after one search through cal_req
+.include $ROOT/cells/tia_core.spice
+.include $ROOT/benches/include/iref_source.spice
+.include $ROOT/benches/include/lane.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vavdd_ref avdd_ref 0 {vdd}
+
+* the wake search ends near 108 ns, cal_req repeats it from a settled bias
+vclk clk_src 0 pulse(0 {dvdd} 1n 50p 50p 1.95n 4n)
+ven en_src 0 pulse(0 {dvdd} 4n 50p 50p 1 2)
+vrst rst_src 0 dc {dvdd}
+vreq req_src 0 pulse(0 {dvdd} 130n 50p 50p 7.95n 1)
+rclk clk_src clk_pad 50
+ren en_src en_pad 50
+rrst rst_src rst_pad 50
+rreq req_src req_pad 50
+
+* dark photodiode
+cpd pd 0 100f
+rpd pd in 15
+
+xiref iref_src avdd_ref 0 iref_source
+viref iref_src iref dc 0
+
+xlane in outp outn iref clk_pad en_pad rst_pad req_pad ready code0 code1 code2 code3 code4 code5 avdd dvdd 0 lane
+cla_p outp 0 100f
+cla_n outn 0 100f
+xload_ready ready_in ready dvdd 0 sg13g2_buf_1
+
+.control
+save v(outp) v(outn) v(ready) v(dvdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+tran 1p 212n 0 20p
+let outd_mv = (v(outp) - v(outn))*1e3
+let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5))/v(dvdd)
+meas tran untrimmed_mv avg outd_mv from=50n to=55n
+meas tran wake_code find code at=125n
+meas tran search_code find code at=205n
+meas tran residual_signed_mv avg outd_mv from=200n to=210n
+let residual_mv = abs(residual_signed_mv)
+print residual_mv
+.endc
+.end
