@@ -3,7 +3,7 @@ BUILD := build
 COSIM := $(BUILD)/cosim/offset_cal_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup cosim logic-bench test signoff prbs clean
+.PHONY: setup cosim logic-bench test signoff prbs plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -31,3 +31,6 @@ prbs:
 
 clean:
 	rm -rf $(BUILD)
+
+plots:
+	$(PYTHON) doc/plots.py

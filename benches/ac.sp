@@ -29,6 +29,7 @@ xcmp_load cmp_in cmp dvdd 0 sg13g2_buf_1
 ac dec 40 1e7 1e11
 let zt = db(v(outp)-v(outn))
 let incol = db(v(xdut.col))
+wrdata ac.txt zt incol
 meas ac zt_dbohm find zt at=1e8
 let edge = zt_dbohm - 3
 meas ac bw_hz when zt=$&edge fall=1

@@ -32,4 +32,15 @@ xout op on outp outn vbn en_hvb avdd vss tia_output
 * trim
 xdac in d0 d1 d2 d3 d4 d5 half_hv en_hv idac avdd vss offset_dac
 xcmp outp outn clk_hv cmp avdd dvdd vss comparator
+
+* estimated wire loads
+xw_in in vss cparasitic c=5f
+xw_q1c q1c vss cparasitic c=5f $ the coils sit outside the drawn core
+xw_q2e q2e vss cparasitic c=5f
+xw_q2c q2c vss cparasitic c=5f
+xw_col col vss cparasitic c=5f
+xw_op op vss cparasitic c=5f
+xw_on on vss cparasitic c=5f
+xw_outp outp vss cparasitic c=10f $ to the limiting amplifier and the comparator
+xw_outn outn vss cparasitic c=10f
 .ends tia_core
