@@ -35,6 +35,7 @@ save v(outp) v(outn) v(ready) v(dvdd) v(code0) v(code1) v(code2) v(code3) v(code
 tran 1p 212n 0 20p
 let outd_mv = (v(outp) - v(outn))*1e3
 let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5))/v(dvdd)
+* code 32 with the half-step cell off, after the bias has settled and before the first trial at 57 ns
 meas tran untrimmed_mv avg outd_mv from=50n to=55n
 meas tran wake_code find code at=125n
 meas tran search_code find code at=205n

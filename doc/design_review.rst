@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases by
+The plan was reviewed before any design work by working concrete cases through it by
 calculation. A second reading of the plan and the specification added R1 to R3. Each finding is kept below with its
 failing case, its severity, the fix and the test or run that covers it. A finding whose test does not exist yet says
 so and names the part of the work that will bring it.

@@ -14,33 +14,33 @@ def test_devices_are_flattened_as_ngspice_names_them():
 
 
 def test_worst_over_devices_and_points_in_either_order():
-    raws = [CASES / "op_1.raw", CASES / "op_2.raw"]
+    raws = [CASES / "op_1.txt", CASES / "op_2.txt"]
     for order in (raws, raws[::-1]):
         (vce, vce_at), (vbc, vbc_at) = headroom.worst(CASES / "net.spice", order)
         assert vce == pytest.approx(1.45)
-        assert vce_at == "xdut.xp.xq2 in op_2.raw"
+        assert vce_at == "xdut.xp.xq2 in op_2.txt"
         assert vbc == pytest.approx(0.2)
-        assert vbc_at == "xdut.xp.xq1 in op_2.raw"
+        assert vbc_at == "xdut.xp.xq1 in op_2.txt"
 
 
 def test_a_device_that_does_not_conduct_is_left_out():
-    (vce, _), _ = headroom.worst(CASES / "net.spice", [CASES / "op_1.raw"])
+    (vce, _), _ = headroom.worst(CASES / "net.spice", [CASES / "op_1.txt"])
     assert vce == pytest.approx(1.3)  # xq3 has 2.5 V across it but no base drive
 
 
 def test_main_prints_the_figures(capsys):
-    assert headroom.main(["--netlist", str(CASES / "net.spice"), "--raws", str(CASES / "op_*.raw"), "--count", "2"]) == 0
+    assert headroom.main(["--netlist", str(CASES / "net.spice"), "--raws", str(CASES / "op_*.txt"), "--count", "2"]) == 0
     printed = capsys.readouterr().out
     assert "vce_max_v = 1.4500" in printed
     assert "vbc_max_v = 0.2000" in printed
 
 
 def test_missing_count_or_garbled_files_fail(tmp_path, capsys):
-    assert headroom.main(["--netlist", str(CASES / "net.spice"), "--raws", str(CASES / "op_*.raw"), "--count", "6"]) == 1
+    assert headroom.main(["--netlist", str(CASES / "net.spice"), "--raws", str(CASES / "op_*.txt"), "--count", "6"]) == 1
     shutil.copy(CASES / "net.spice", tmp_path / "net.spice")
-    (tmp_path / "op_1.raw").write_text((CASES / "op_1.raw").read_text().replace("2.3", "two"))
-    assert headroom.main(["--netlist", str(tmp_path / "net.spice"), "--raws", str(tmp_path / "op_*.raw"), "--count", "1"]) == 1
-    (tmp_path / "op_1.raw").write_text((CASES / "op_1.raw").read_text().rsplit("\n", 2)[0])
-    assert headroom.main(["--netlist", str(tmp_path / "net.spice"), "--raws", str(tmp_path / "op_*.raw"), "--count", "1"]) == 1
-    assert headroom.main(["--netlist", str(tmp_path / "absent.spice"), "--raws", str(CASES / "op_1.raw"), "--count", "1"]) == 1
+    (tmp_path / "op_1.txt").write_text((CASES / "op_1.txt").read_text().replace("2.3", "two"))
+    assert headroom.main(["--netlist", str(tmp_path / "net.spice"), "--raws", str(tmp_path / "op_*.txt"), "--count", "1"]) == 1
+    (tmp_path / "op_1.txt").write_text((CASES / "op_1.txt").read_text().rsplit("\n", 2)[0])
+    assert headroom.main(["--netlist", str(tmp_path / "net.spice"), "--raws", str(tmp_path / "op_*.txt"), "--count", "1"]) == 1
+    assert headroom.main(["--netlist", str(tmp_path / "absent.spice"), "--raws", str(CASES / "op_1.txt"), "--count", "1"]) == 1
     assert capsys.readouterr().err.count("error:") == 4
