@@ -49,7 +49,7 @@ corners, temperatures, DAC codes and mismatch draws that the row runs.
 | Input follower current over the DC range at `in` | ≥ 1 mA | 2.11 mA | ss, 0 °C |
 | Enable to calibrated, settled output | ≤ 150 ns | 102.4 ns | ss |
 | Bit errors, PRBS-7 at 25 Gb/s, 200 µA pp | 0 | 0 | every corner |
-| Horizontal eye opening, noiseless (stretch) | ≥ 0.65 UI | 0.985 UI | ff |
+| Horizontal eye opening, noiseless (stretch) | ≥ 0.65 UI | 0.985 UI | tt |
 | Residual output offset after the search, 20 draws | ≤ 12 mV | 6.96 mV | ss |
 | Output offset before the search, 20 draws | reported | −51.8 to 51.7 mV | ss |
 | Comparator offset, sigma of 20 draws | ≤ 3 mV | 2.57 mV | tt |
@@ -100,6 +100,9 @@ every miss is on the list in `signoff/pending`.
 | `make signoff` | the same set-up, then `signoff run` on every configuration in `signoff/` |
 | `make plots` | redraws the curves above from the last sign-off run |
 | `bash .ci/run` | what CI runs: Debian packages, `make test`, every sign-off configuration, and the pending list |
+
+A whole run of `.ci/run` in a fresh clone with an empty HOME took 491 s (8 min 11 s of wall time, 49.5 CPU
+minutes) on an 8-core machine on 2026-12-21, of which `signoff run` took 453 s for its spec check.
 
 ## Layout of the repository
 
