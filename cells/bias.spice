@@ -15,7 +15,7 @@ xcbn vbn vss cap_cmim w=25.82e-6 l=25.82e-6 ; 1 pF
 
 * dac reference
 xqi idac vbn ei vss npn13G2 Nx=1 ; 100 uA
-xri ei vss vss rppd w=1e-6 l=7.468e-6
+xri ei vss vss rppd w=1e-6 l=7.468e-6 ; 2 kohm, the unit sink
 
 * cascode base
 xqv cv vbn ev vss npn13G2 Nx=2 ; 200 uA
@@ -26,7 +26,7 @@ xrvc bsw vcas vss rppd w=1e-6 l=9.402e-6 ; 2.5 kohm, vcas at avdd - 0.5 V
 * level-shift generator
 xrx0 na c0 vss rppd w=1e-6 l=22.945e-6 ; 6 kohm, vce <= 1.5 V
 xq0 c0 vbn e0 vss npn13G2 Nx=1 ; 100 uA
-xr0e e0 vss vss rppd w=1e-6 l=7.468e-6
+xr0e e0 vss vss rppd w=1e-6 l=7.468e-6 ; 2 kohm, the unit sink
 xr0 bsw na vss rppd w=1e-6 l=18.495e-6 ; 4.85 kohm, 0.485 V drop
 xqf bsw na nb vss npn13G2 Nx=1 ; tracks q3
 xrg nb vbls vss rppd w=1e-6 l=3.598e-6 ; 1 kohm
@@ -35,9 +35,9 @@ xru ed vss vss rppd w=1e-6 l=1.664e-6 ; 500 ohm
 xcls vbls vss cap_cmim w=36.51e-6 l=36.51e-6 ; 2 pF, filters the sink noise
 
 * power-down pulls
-xpd1 nref en_hvb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6
-xpd2 vbn en_hvb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6
-xpd3 vbls en_hvb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6
-xpd4 vcas en_hvb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6
-xpd5 na en_hvb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6
+xpd1 nref en_hvb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6 ; smallest hv nmos, it only holds a node at vss
+xpd2 vbn en_hvb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6 ; 2u for vbn and its 1 pF
+xpd3 vbls en_hvb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6 ; 2u, vbls and its 2 pF
+xpd4 vcas en_hvb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6 ; 2u, vcas and its 1 pF
+xpd5 na en_hvb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6 ; smallest hv nmos
 .ends

@@ -8,26 +8,26 @@ xrn inn gn vss rppd w=1e-6 l=3.6e-6
 xnck1 ckb clk_hv vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small load on the level shifter
 xpck1 ckb clk_hv avdd avdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xnck2 ck ckb vss vss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ tail and four resets
-xpck2 ck ckb avdd avdd sg13_hv_pmos w=12u l=0.4u ng=2 as=3.1p ad=2.3p ps=17.2u pd=12.8u
+xpck2 ck ckb avdd avdd sg13_hv_pmos w=12u l=0.4u ng=2 as=3.1p ad=2.3p ps=17.2u pd=12.8u $ twice xnck2 for equal edges
 
 * strongarm
-xmt tail ck vss vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=14.1u pd=10.8u
+xmt tail ck vss vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=14.1u pd=10.8u $ tail, sized with the pair for 2.9 ns of delay at ss, 85 C
 xm1 x1 gp tail vss sg13_hv_nmos w=48u l=2u ng=8 as=10.9p ad=9.1p ps=63u pd=51u $ 96 um2 and long l against vt and dl mismatch
 xm2 x2 gn tail vss sg13_hv_nmos w=48u l=2u ng=8 as=10.9p ad=9.1p ps=63u pd=51u $ 96 um2 and long l against vt and dl mismatch
 xm3 o1 o2 x1 vss sg13_hv_nmos w=6u l=1u ng=2 as=2.0p ad=1.1p ps=9.4u pd=6.4u $ a quarter of its vt error reaches the input
-xm4 o2 o1 x2 vss sg13_hv_nmos w=6u l=1u ng=2 as=2.0p ad=1.1p ps=9.4u pd=6.4u
+xm4 o2 o1 x2 vss sg13_hv_nmos w=6u l=1u ng=2 as=2.0p ad=1.1p ps=9.4u pd=6.4u $ matches xm3
 xm5 o1 o2 avdd avdd sg13_hv_pmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 3 % of its vt error reaches the input
 xm6 o2 o1 avdd avdd sg13_hv_pmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * reset to avdd while clk_hv is low
-xmr1 o1 ck avdd avdd sg13_hv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmr1 o1 ck avdd avdd sg13_hv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ reset pull-ups, small to limit kickback
 xmr2 o2 ck avdd avdd sg13_hv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmr3 x1 ck avdd avdd sg13_hv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmr4 x2 ck avdd avdd sg13_hv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * both outputs drop together before the latch regenerates. these inverters
 * switch near 0.9 V, so the common drop never sets the latch.
-xns s o1 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xns s o1 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ set and reset inverters, minimum size
 xps s o1 avdd avdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnr r o2 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpr r o2 avdd avdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -53,7 +53,7 @@ xcidle idle vss cap_cmim w=8u l=8u $ 95 fF
 
 * down shift: an hv inverter on dvdd takes the full avdd swing at its gates,
 * and its pmos stays off while qb is at avdd.
-xnq q qb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnq q qb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives one kit cell input
 xpq q qb dvdd dvdd sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ only 1.14 V of gate drive at ss
 
 .ends comparator

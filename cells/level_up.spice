@@ -1,7 +1,7 @@
 .subckt level_up a y yb avdd dvdd vss
 
 * input inverter on dvdd
-xninv ab a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xninv ab a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum lv inverter, it drives one 8u gate
 xpinv ab a dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * cross-coupled core
@@ -20,8 +20,8 @@ xnkeep n2 n1 vss vss sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u 
 xny1 y1 n2 vss vss sg13_hv_nmos w=0.8u l=0.45u as=0.27p ad=0.27p ps=2.28u pd=2.28u $ light load on the core
 xpy1 y1 n2 avdd avdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xny y y1 vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 30 fF with 10-90 % edges near 150 ps
-xpy y y1 avdd avdd sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xnyb1 yb1 n1 vss vss sg13_hv_nmos w=0.8u l=0.45u as=0.27p ad=0.27p ps=2.28u pd=2.28u
+xpy y y1 avdd avdd sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ with xny, edges near 150 ps into 30 fF
+xnyb1 yb1 n1 vss vss sg13_hv_nmos w=0.8u l=0.45u as=0.27p ad=0.27p ps=2.28u pd=2.28u $ yb path mirrors the y path
 xpyb1 yb1 n1 avdd avdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnyb yb yb1 vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xpyb yb yb1 avdd avdd sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u

@@ -2,7 +2,7 @@
 
 * header gate driver
 xdrvp hdr en_hv avdd avdd sg13_hv_pmos w=16u l=0.45u ng=4 as=5.4e-12 ad=5.4e-12 ps=24e-6 pd=24e-6 ; 5 pF of header gate in about 1 ns
-xdrvn hdr en_hv vss vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.7e-12 ad=2.7e-12 ps=12e-6 pd=12e-6
+xdrvn hdr en_hv vss vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.7e-12 ad=2.7e-12 ps=12e-6 pd=12e-6 ; half of xdrvp, the header gate falls as fast as it rises
 
 * headers
 xhdr1 avdd_sw hdr avdd avdd sg13_hv_pmos w=900u l=0.3u ng=90 as=153e-12 ad=153e-12 ps=900e-6 pd=900e-6 ; four give 14 mV at 10 mA, ss 0 C
@@ -29,7 +29,7 @@ xcf f in cap_cmim w=2.7e-6 l=2.7e-6 ; 11 fF across rf + rls sets the damping
 xqg g vbls eg vss npn13G2 Nx=8 ; 8 x the generator diode, 1.9 mA at tt
 xreg eg vss vss rppd w=16e-6 l=3.578e-6 ; 62.5 ohm, generator resistor / 8
 xqfa f vbn ef vss npn13G2 Nx=10 ; 2 mA, covers +830 uA at in with q3 still on
-xqfb f vbn ef vss npn13G2 Nx=10
+xqfb f vbn ef vss npn13G2 Nx=10 ; second half of the 2 mA sink
 xref ef vss vss rppd w=4e-6 l=1.271e-6 ; 100 ohm, 2 kohm / 20
 
 * bleed gate
@@ -40,11 +40,11 @@ xpbd vbp vbp avdd_sw avdd_sw sg13_hv_pmos w=10u l=0.3u ng=2 as=1.7e-12 ad=1.7e-1
 
 * replica
 xq1r rq1c rin vss vss npn13G2 Nx=1 ; quarter of q1
-xq2r rcol vcas rq1c vss npn13G2 Nx=1
+xq2r rcol vcas rq1c vss npn13G2 Nx=1 ; quarter of q2
 xcin rin vss cap_cmim w=4.08e-6 l=4.08e-6 ; 25 fF in place of the photodiode
 xrcr avdd_sw rcol vss rppd w=2e-6 l=2.754e-6 ; 392 ohm, 4 x rc
 xbleedr rcol vbp avdd_sw avdd_sw sg13_hv_pmos w=10u l=0.3u ng=2 as=1.7e-12 ad=1.7e-12 ps=10e-6 pd=10e-6 ; quarter bleed
-xq3r rc3 rcol rfol vss npn13G2 Nx=1
+xq3r rc3 rcol rfol vss npn13G2 Nx=1 ; quarter of q3
 xrc3r avdd_sw rc3 vss rppd w=5e-6 l=3.581e-6 ; 200 ohm
 xrlsr rfol rg vss rppd w=1e-6 l=2.051e-6 ; 600 ohm
 xrfr rg rin vss rppd w=1e-6 l=1.509e-6 ; 460 ohm
@@ -56,10 +56,10 @@ xrefr efr vss vss rppd w=1e-6 l=1.277e-6 ; 400 ohm
 
 * ref filter
 xrfil rcol ref vss rppd w=1e-6 l=8.241e-6 ; 2.2 kohm with 1 pF, 72 MHz
-xcfil ref vss cap_cmim w=25.82e-6 l=25.82e-6
+xcfil ref vss cap_cmim w=25.82e-6 l=25.82e-6 ; 1 pF, 2.2 kohm sets the pole
 
 * fast charge of ref
-xfcp fcb fc_hv avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6
+xfcp fcb fc_hv avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6 ; small inverter, it drives one 4u gate
 xfcn fcb fc_hv vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6
 xfsw rcol fcb ref avdd sg13_hv_pmos w=4u l=0.3u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7e-6 pd=8.7e-6 ; small, to limit the kick at release
 
