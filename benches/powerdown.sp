@@ -43,11 +43,11 @@ let iref_ua = iref_avg_a*1e6
 print current_ua avdd_ua dvdd_ua iref_ua
 * headers and clamps at the power-down operating point
 op
-print @n.xlane.xdut.xin.xhdr1.nsg13_hv_pmos[ids]
-print @n.xlane.xdut.xin.xhdr2.nsg13_hv_pmos[ids]
-print @n.xlane.xdut.xin.xhdr3.nsg13_hv_pmos[ids]
-print @n.xlane.xdut.xin.xhdr4.nsg13_hv_pmos[ids]
-print @n.xlane.xdut.xgain.xheader.nsg13_hv_pmos[ids]
+print @n.xlane.xdut.xhdr.xhdr1.nsg13_hv_pmos[ids]
+print @n.xlane.xdut.xhdr.xhdr2.nsg13_hv_pmos[ids]
+print @n.xlane.xdut.xhdr.xhdr3.nsg13_hv_pmos[ids]
+print @n.xlane.xdut.xhdr.xhdr4.nsg13_hv_pmos[ids]
+print @n.xlane.xdut.xhdr.xhdrg.nsg13_hv_pmos[ids]
 print @n.xlane.xdut.xbias.xhdr.nsg13_hv_pmos[ids]
 print @n.xlane.xdut.xbias.xsw.nsg13_hv_pmos[ids]
 print @n.xlane.xdut.xin.xcl1.nsg13_hv_nmos[ids]

@@ -1,3 +1,4 @@
+.include supply_headers.spice
 .include tia_input.spice
 .include coupled_coils.spice
 .include bias.spice
@@ -24,9 +25,10 @@ xlu_d5 code5 d5 d5b avdd dvdd vss level_up
 xbias iref vbn vbls vcas idac en_hv en_hvb fc_hv avdd vss bias
 
 * signal path
-xin in col ref q1c q2e q2c vbn vbls vcas en_hv en_hvb fc_hv avdd vss tia_input
+xhdr avdd_in avdd_gain en_hv en_hvb avdd vss supply_headers
+xin in col ref q1c q2e q2c vbn vbls vcas en_hvb fc_hv avdd_in avdd vss tia_input
 xcoil q1c q2e q2c col coupled_coils
-xgain col ref op on vbn en_hv en_hvb avdd vss tia_gain
+xgain col ref op on vbn en_hvb avdd_gain vss tia_gain
 xout op on outp outn vbn en_hvb avdd vss tia_output
 
 * trim

@@ -1,8 +1,4 @@
-.subckt tia_gain col ref op on vbn en_hv en_hvb avdd vss
-
-* load rail header
-* 4 mA through 1800u of sg13_hv_pmos drops 18 mV at ss, 0 C. en_hv has no load here, the header takes en_hvb.
-xheader avdd_sw en_hvb avdd avdd sg13_hv_pmos w=1800u l=0.4u ng=90 as=348p ad=342p ps=1.87m pd=1.83m
+.subckt tia_gain col ref op on vbn en_hvb avdd_sw vss
 
 * loads
 xrlp avdd_sw op vss rppd w=4u l=1.59u $ 120 Ohm, 0.24 V puts outp near 1.4 V
@@ -11,8 +7,8 @@ xrln avdd_sw on vss rppd w=4u l=1.59u
 * degenerated pair
 xqp op col emp vss npn13G2 Nx=2 $ 2 mA, 1 mA per Nx
 xqn on ref emn vss npn13G2 Nx=2
-xrep emp tail vss rppd w=4u l=0.37u $ 42 Ohm sets the gain to 1.64
-xren emn tail vss rppd w=4u l=0.37u
+xrep emp tail vss rppd w=4.75u l=0.5u $ 42 Ohm sets the gain to 1.64
+xren emn tail vss rppd w=4.75u l=0.5u
 xcdeg emp emn cap_cmim w=5u l=5u $ 38 fF, emitter zero near 50 GHz
 
 * tail sink, 40 x 100 uA

@@ -1,14 +1,4 @@
-.subckt tia_input in col ref q1c q2e q2c vbn vbls vcas en_hv en_hvb fc_hv avdd vss
-
-* header gate driver
-xdrvp hdr en_hv avdd avdd sg13_hv_pmos w=16u l=0.45u ng=4 as=5.4e-12 ad=5.4e-12 ps=24e-6 pd=24e-6 ; 5 pF of header gate in about 1 ns
-xdrvn hdr en_hv vss vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.7e-12 ad=2.7e-12 ps=12e-6 pd=12e-6 ; half of xdrvp, the header gate falls as fast as it rises
-
-* headers
-xhdr1 avdd_sw hdr avdd avdd sg13_hv_pmos w=900u l=0.3u ng=90 as=153e-12 ad=153e-12 ps=900e-6 pd=900e-6 ; four give 14 mV at 10 mA, ss 0 C
-xhdr2 avdd_sw hdr avdd avdd sg13_hv_pmos w=900u l=0.3u ng=90 as=153e-12 ad=153e-12 ps=900e-6 pd=900e-6
-xhdr3 avdd_sw hdr avdd avdd sg13_hv_pmos w=900u l=0.3u ng=90 as=153e-12 ad=153e-12 ps=900e-6 pd=900e-6
-xhdr4 avdd_sw hdr avdd avdd sg13_hv_pmos w=900u l=0.3u ng=90 as=153e-12 ad=153e-12 ps=900e-6 pd=900e-6
+.subckt tia_input in col ref q1c q2e q2c vbn vbls vcas en_hvb fc_hv avdd_sw avdd vss
 
 * input stage
 xq1 q1c in vss vss npn13G2 Nx=4 ; 5 mA, 1.25 mA per Nx near peak fT
