@@ -8,7 +8,7 @@
 .include comparator.spice
 .include level_up.spice
 
-.subckt tia_core in outp outn iref pwr_en fc cmp_clk half code0 code1 code2 code3 code4 code5 cmp avdd dvdd vss
+.subckt tia_core in outp outn iref pwr_en fc cmp_clk half code0 code1 code2 code3 code4 code5 cmp avdd dvdd vss coils=1
 
 * logic to avdd
 xlu_en pwr_en en_hv en_hvb avdd dvdd vss level_up
@@ -26,8 +26,10 @@ xbias iref vbn vbls vcas idac en_hv en_hvb fc_hv avdd vss bias
 
 * signal path
 xhdr avdd_in avdd_gain en_hv en_hvb avdd vss supply_headers
-xin in col ref q1c q2e q2c vbn vbls vcas en_hvb fc_hv avdd_in avdd vss tia_input
-xcoil q1c q2e q2c col coupled_coils
+xin in col ref load q2c vbn vbls vcas en_hvb fc_hv avdd_in avdd vss tia_input
+* shunt peaking in the load, series peaking at the cascode collector. coils = 0
+* leaves each a femtohenry, for the benches' comparison without them.
+xcoil load col q2c col coupled_coils lp={coils*200e-12 + 1e-15} ls={coils*150e-12 + 1e-15} k=0.8
 xgain col ref op on vbn en_hvb avdd_gain vss tia_gain
 xout op on outp outn vbn en_hvb avdd vss tia_output
 
@@ -37,8 +39,7 @@ xcmp outp outn clk_hv cmp avdd dvdd vss comparator
 
 * estimated wire loads
 xw_in in vss cparasitic c=5f
-xw_q1c q1c vss cparasitic c=5f $ the coils sit outside the drawn core
-xw_q2e q2e vss cparasitic c=5f
+xw_load load vss cparasitic c=5f $ the coils sit outside the drawn core
 xw_q2c q2c vss cparasitic c=5f
 xw_col col vss cparasitic c=5f
 xw_op op vss cparasitic c=5f
