@@ -3,7 +3,7 @@ BUILD := build
 COSIM := $(BUILD)/cosim/offset_cal_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup cosim logic-bench test signoff prbs plots clean
+.PHONY: setup cosim logic-bench test signoff prbs plots clean crossings wake-request
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -34,3 +34,13 @@ clean:
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# sweeps outside ci, recorded in doc/
+crossings: setup cosim
+	bash crossings/run.sh
+
+wake-request: setup cosim
+	mkdir -p $(BUILD)/wake_request
+	signoff sim signoff/tia.toml offset --corner tt --at temp=27 --samples 5 > $(BUILD)/wake_request/tt.log 2>&1
+	signoff sim signoff/tia.toml offset --corner ss --samples 5 > $(BUILD)/wake_request/ss.log 2>&1
+	grep -h -E '^offset ' $(BUILD)/wake_request/*.log

@@ -38,7 +38,7 @@ xq3r rc3 rcol rfol vss npn13G2 Nx=1 $ quarter of q3
 xrc3r avdd_sw rc3 vss rppd w=5e-6 l=3.581e-6 $ 200 Ohm
 xrlsr rfol rg vss rppd w=1e-6 l=2.051e-6 $ 600 Ohm, 4 x rls
 xrfr rg rin vss rppd w=1e-6 l=2.05e-6 $ 600 Ohm, 4 x rf
-xcfr rfol rin cap_cmim w=1.16e-6 l=1.16e-6 $ 2 fF, quarter of cf
+xcfr rfol rin cap_cmim w=1.4e-6 l=1.4e-6 $ 3 fF, with the replica's smaller stray capacitance it peaks like the main stage
 xqgr rg vbls egr vss npn13G2 Nx=2 $ quarter of the level-shift sink
 xregr egr vss vss rppd w=4e-6 l=3.582e-6 $ 250 Ohm
 xqfr rfol vbn efr vss npn13G2 Nx=5 $ 0.5 mA
