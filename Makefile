@@ -3,7 +3,7 @@ BUILD := build
 COSIM := $(BUILD)/cosim/offset_cal_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup cosim logic-bench test signoff prbs plots clean
+.PHONY: setup cosim logic-bench test signoff prbs plots clean layout
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -25,6 +25,10 @@ test: setup cosim logic-bench
 
 signoff: setup cosim
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+layout:
+	mkdir -p $(BUILD)/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout LAYOUT_OUT=$(BUILD)/gds klayout -zz -r layout/draw_stages.py
 
 prbs:
 	$(PYTHON) benches/make_prbs.py benches/include/prbs7.spice
