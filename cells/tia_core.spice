@@ -41,8 +41,6 @@ xw_q1c q1c vss cparasitic c=5f $ the coils sit outside the drawn core
 xw_q2e q2e vss cparasitic c=5f
 xw_q2c q2c vss cparasitic c=5f
 xw_col col vss cparasitic c=5f
-xw_op op vss cparasitic c=5f
-xw_on on vss cparasitic c=5f
 xw_outp outp vss cparasitic c=10f $ to the limiting amplifier and the comparator
 xw_outn outn vss cparasitic c=10f
 .ends tia_core
