@@ -4,9 +4,11 @@
 xrlp avdd_sw op vss rppd w=4u l=1.59u $ 120 Ohm, 0.24 V puts outp near 1.4 V
 xrln avdd_sw on vss rppd w=4u l=1.59u
 
-* degenerated pair
-xqp op col emp vss npn13G2 Nx=2 $ 2 mA, 1 mA per Nx
-xqn on ref emn vss npn13G2 Nx=2
+* degenerated pair, one emitter a device, drawn in the order xqn1 xqp1 xqp2 xqn2
+xqn1 on ref emn vss npn13G2 Nx=1 $ 2 mA a side, 1 mA per Nx
+xqp1 op col emp vss npn13G2 Nx=1
+xqp2 op col emp vss npn13G2 Nx=1
+xqn2 on ref emn vss npn13G2 Nx=1
 xrep emp tail vss rppd w=4.75u l=0.5u $ 42 Ohm sets the gain to 1.64
 xren emn tail vss rppd w=4.75u l=0.5u
 xcdeg emp emn cap_cmim w=5u l=5u $ 38 fF, emitter zero near 50 GHz

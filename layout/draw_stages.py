@@ -1,7 +1,6 @@
 """Drawn signal stages of the lane, from the kit's SG13_dev PCells (`make layout`)."""
 
 import os
-import sys
 
 import klayout.db as db
 
@@ -34,7 +33,7 @@ class Stage:
         self.top = self.layout.create_cell(name)
         self.library = db.Library.library_by_name("SG13_dev")
         if self.library is None:
-            sys.exit("SG13_dev is not loaded: set KLAYOUT_PATH to the kit's libs.tech/klayout")
+            raise RuntimeError("SG13_dev is not loaded: set KLAYOUT_PATH to the kit's libs.tech/klayout")
         self.frame = db.DTrans()
 
     def half(self, side):
@@ -51,7 +50,7 @@ class Stage:
         """Place one PCell and return its pins in the half's own coordinates."""
         variant = self.layout.create_cell(pcell, "SG13_dev", parameters)
         if variant is None:
-            sys.exit(f"the kit has no PCell {pcell}")
+            raise RuntimeError(f"the kit has no PCell {pcell}")
         place = db.DTrans(x, y)
         self.top.insert(db.DCellInstArray(variant.cell_index(), self.frame * place))
 
@@ -109,8 +108,8 @@ def rppd(stage, width, length, x, y):
     return {"low": low, "high": high}
 
 
-def clamp(stage, x, y, drain_from, rail_top):
-    """hv nmos that pulls a base to vss in power-down, its gate brought up to Metal3."""
+def clamp(stage, x, y, gate_metal, rail_top):
+    """hv nmos that pulls a base to vss in power-down, its gate brought up to en_hvb's metal."""
     pins = stage.device("nmosHV", {"w": "1u", "l": "0.45u", "ng": "1"}, x, y)
     source, drain = sorted(pins[(8, 2)], key=lambda box: box.left)
     gate = pins[(5, 2)][0]
@@ -121,16 +120,13 @@ def clamp(stage, x, y, drain_from, rail_top):
     stage.rect(CONTACT, gate.center().x - 0.08, contact_y - 0.08, gate.center().x + 0.08, contact_y + 0.08)
     stage.rect(THICK_OXIDE, x - 0.27, contact_y - 0.4, x + 1.4, y + 1.52)
     stage.rect(METAL1, gate.left, contact_y - 0.225, gate.right, contact_y + 0.225)
-    stage.stack(gate.center().x, contact_y, 1, 3)
-
-    # drain to the base line
-    stage.rect(METAL1, drain.left, drain_from.bottom, drain_from.right, drain_from.top)
+    stage.stack(gate.center().x, contact_y, 1, gate_metal)
 
     # source to a vss rail on the left, with the body tie under the rail
     stage.rect(METAL1, x - 2.0, source.bottom, source.right, source.top)
     stage.rect(METAL1, x - 2.0, y - 1.5, x - 1.0, rail_top)
     stage.ptap(x - 2.0, y - 1.5)
-    return {"gate_y": contact_y, "gate_x": gate.center().x}
+    return {"drain": drain, "gate_y": contact_y, "gate_x": gate.center().x}
 
 
 def sink_row(stage, fingers, origins, row_y, collector_bus_bottom, vss_bus_top):
@@ -177,41 +173,58 @@ def vss_frame(stage, half_width, bottom, top):
 
 def draw_gain():
     stage = Stage("tia_gain")
-    pair_centre = 7.0
+    inner = 3.6
+    outer = 10.8
+    resistor_centre = 7.2
     sink_origins = [-20.75, -45.6]
     sink_y = -11.48
     half_width = 52.0
     frame_bottom = -26.2
     frame_top = 10.6
 
+    # the pair runs xqn1 xqp1 xqp2 xqn2, so col, op and emp take the short inner wiring
     for side in (1, -1):
         stage.half(side)
-        base_net, load_net, emitter_net = ("col", "op", "emp") if side > 0 else ("ref", "on", "emn")
+        qn = npn(stage, 1, -outer, 0.0)
+        qp = npn(stage, 1, -inner, 0.0)
 
-        # pair
-        q = npn(stage, 2, -pair_centre - 0.925, 0.0)
+        # collectors: op joins the inner pair on Metal1, on the outer pair above it
+        stage.rect(METAL1, -inner - 0.4, qp["c"].bottom, -inner + 0.4, 3.0)
+        stage.rect(METAL1, -inner - 0.4, 2.6, 0.0, 3.0)
+        stage.rect(METAL1, -outer - 0.4, qn["c"].bottom, -outer + 0.4, 4.8)
+        stage.rect(METAL1, -outer - 0.4, 4.4, 0.0, 4.8)
 
-        # load, 120 Ohm
-        load = rppd(stage, 4, 1.59, -pair_centre - 2.0, 5.59)
-        stage.rect(METAL1, -pair_centre - 0.5, q["c"].bottom, -pair_centre + 0.5, load["low"].top)
-        stage.rect(METAL1, -pair_centre - 2.0, load["high"].bottom, 0.0, load["high"].top + 0.5)
-        stage.label(METAL1, load_net, -pair_centre, 3.0)
+        # emitters on Metal3
+        stage.stack(-inner, -0.4, 2, 3)
+        stage.rect(METAL3, -inner - 0.2, -0.6, 0.0, -0.2)
+        stage.stack(-outer, 0.4, 2, 3)
+        stage.rect(METAL3, -outer - 0.2, 0.2, 0.0, 0.6)
 
-        # degeneration, emitter drop to its top end
-        degeneration = rppd(stage, 4.75, 0.5, -pair_centre - 2.375, -5.44)
-        stage.rect(METAL2, -pair_centre - 0.5, degeneration["high"].bottom, -pair_centre + 0.5, q["e"].top)
-        stage.via1_row(-pair_centre - 0.45, -pair_centre + 0.45, degeneration["high"].center().y)
+        # bases: col joins the inner pair on Metal1, ref the outer pair on Metal3
+        stage.rect(METAL1, -inner - 0.975, qp["b"].bottom, 0.0, qp["b"].top)
+        stage.rect(METAL1, -outer - 0.4, -2.3, -outer + 0.4, qn["b"].top)
+        stage.stack(-outer, -2.1, 1, 3)
+        stage.rect(METAL3, -outer - 0.2, -2.3, 0.0, -1.9)
+
+        # degeneration, 42 Ohm a side, emp on the left and emn on the right
+        degeneration = rppd(stage, 4.75, 0.5, -resistor_centre - 2.375, -5.44)
+        drop_top = -0.2 if side > 0 else 0.6
+        stage.rect(METAL2, -resistor_centre - 0.4, degeneration["high"].bottom, -resistor_centre + 0.4, drop_top)
+        stage.stack(-resistor_centre, drop_top - 0.2, 2, 3)
+        stage.via1_row(-resistor_centre - 0.35, -resistor_centre + 0.35, degeneration["high"].center().y)
         stage.rect(METAL1, degeneration["low"].left, -6.5, 0.0, degeneration["low"].top)
-        stage.label(METAL2, emitter_net, -pair_centre, -2.0)
 
         # link to the degeneration capacitor
-        stage.rect(METAL2, -pair_centre, -4.9, -3.78, -4.5)
+        stage.rect(METAL2, -resistor_centre, -4.9, -3.78, -4.5)
         stage.stack(-3.98, -4.7, 2, 5)
 
-        # base line out to the clamp
-        clamped = clamp(stage, -14.5, -1.5, q["b"], frame_top - 1.0)
-        stage.label(METAL1, base_net, -12.5, q["b"].center().y)
-        stage.rect(METAL3, clamped["gate_x"] - 0.2, clamped["gate_y"] - 0.225, 0.0, clamped["gate_y"] + 0.225)
+        # load, 120 Ohm a side
+        load = rppd(stage, 4, 1.59, -resistor_centre - 2.0, 6.2)
+        stage.rect(METAL1, -resistor_centre - 2.0, load["high"].bottom, 0.0, load["high"].top + 0.5)
+
+        # clamp on each side, en_hvb across on Metal4
+        clamped = clamp(stage, -16.0, -1.5, 4, frame_top - 1.0)
+        stage.rect(METAL4, clamped["gate_x"] - 0.2, clamped["gate_y"] - 0.225, 0.0, clamped["gate_y"] + 0.225)
 
         # tail sinks, 4 x 10 fingers
         vbn_y = sink_row(stage, 10, sink_origins, sink_y, -6.8, frame_bottom + 1.2)
@@ -219,9 +232,38 @@ def draw_gain():
         stage.rect(METAL3, -half_width + 2.0, vbn_y - 0.2, 0.0, vbn_y + 0.2)
 
     stage.half(1)
-    stage.label(METAL3, "en_hvb", -13.0, clamped["gate_y"])
+    drain = clamped["drain"]
+
+    # emp over to its drop on the left
+    stage.rect(METAL3, -resistor_centre - 0.2, -0.6, 0.0, -0.2)
+
+    # op up to its load on the left, over on on Metal2
+    stage.rect(METAL1, -resistor_centre - 0.4, 2.6, 0.0, 3.0)
+    stage.rect(METAL2, -resistor_centre - 0.4, 2.6, -resistor_centre + 0.4, 6.07)
+    stage.via1_row(-resistor_centre - 0.35, -resistor_centre + 0.35, 2.8)
+    stage.via1_row(-resistor_centre - 0.35, -resistor_centre + 0.35, 5.92)
+
+    # on up to its load on the right
+    stage.rect(METAL1, resistor_centre - 0.4, 4.4, resistor_centre + 0.4, 6.07)
+
+    # col down and out to the left clamp on Metal1, under the outer base
+    stage.rect(METAL1, -inner - 0.9, -3.14, -inner - 0.66, qp["b"].top)
+    stage.rect(METAL1, drain.right - 0.06, -3.14, -inner - 0.66, -2.9)
+    stage.rect(METAL1, drain.right - 0.06, -3.14, drain.right + 0.18, drain.top)
+    stage.rect(METAL1, drain.left, drain.bottom, drain.right + 0.18, drain.top)
+
+    # ref out to the right clamp
+    stage.rect(METAL1, outer, qn["b"].bottom, -drain.left, qn["b"].top)
+
+    stage.label(METAL1, "col", 0.0, qp["b"].center().y)
+    stage.label(METAL1, "ref", 13.0, qn["b"].center().y)
+    stage.label(METAL1, "op", -2.0, 2.8)
+    stage.label(METAL1, "on", 9.0, 4.6)
+    stage.label(METAL3, "emp", -2.0, -0.4)
+    stage.label(METAL3, "emn", 9.0, 0.4)
+    stage.label(METAL4, "en_hvb", -13.0, clamped["gate_y"])
     stage.label(METAL3, "vbn", -half_width + 2.4, vbn_y)
-    stage.label(METAL1, "avdd_sw", 0.0, 7.8)
+    stage.label(METAL1, "avdd_sw", 0.0, load["high"].top + 0.2)
     stage.label(METAL1, "vss", 0.0, frame_bottom + 0.6)
 
     # degeneration capacitor, 38 fF, top plate on emp
@@ -261,7 +303,8 @@ def draw_output():
         stage.rect(METAL1, isolation["low"].left, -8.2, isolation["low"].right, isolation["low"].top)
 
         # base line out to the clamp
-        clamped = clamp(stage, -16.0, -1.5, q["b"], frame_top - 1.0)
+        clamped = clamp(stage, -16.0, -1.5, 3, frame_top - 1.0)
+        stage.rect(METAL1, clamped["drain"].left, q["b"].bottom, q["b"].right, q["b"].top)
         stage.label(METAL1, base_net, -14.0, q["b"].center().y)
         stage.rect(METAL3, clamped["gate_x"] - 0.2, clamped["gate_y"] - 0.225, 0.0, clamped["gate_y"] + 0.225)
 

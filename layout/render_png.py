@@ -1,7 +1,6 @@
 """Generate doc/layout.png from the drawn stages in build/gds (run `make layout` first)."""
 
 import os
-import sys
 
 import klayout.db as db
 import klayout.lay as lay
@@ -19,7 +18,7 @@ def render(gds_folder, output, width=1200, height=900):
     for name in STAGES:
         path = os.path.join(gds_folder, name + ".gds")
         if not os.path.exists(path):
-            sys.exit(f"{path} is missing, run make layout")
+            raise RuntimeError(f"{path} is missing, run make layout")
         source = db.Layout()
         source.read(path)
         stage = combined.create_cell(name)
@@ -41,5 +40,4 @@ def render(gds_folder, output, width=1200, height=900):
     view.save_image(output, width, height)
 
 
-if __name__ == "__main__" or "klayout" in sys.argv[0]:
-    render(os.environ.get("LAYOUT_OUT", "build/gds"), os.environ.get("LAYOUT_PNG", "doc/layout.png"))
+render(os.environ.get("LAYOUT_OUT", "build/gds"), os.environ.get("LAYOUT_PNG", "doc/layout.png"))
