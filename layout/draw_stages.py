@@ -188,7 +188,7 @@ def draw_gain():
         qn = npn(stage, 1, -outer, 0.0)
         qp = npn(stage, 1, -inner, 0.0)
 
-        # collectors: op joins the inner pair on Metal1, on the outer pair above it
+        # op joins the inner collectors on Metal1, on the outer ones above it
         stage.rect(METAL1, -inner - 0.4, qp["c"].bottom, -inner + 0.4, 3.0)
         stage.rect(METAL1, -inner - 0.4, 2.6, 0.0, 3.0)
         stage.rect(METAL1, -outer - 0.4, qn["c"].bottom, -outer + 0.4, 4.8)
@@ -200,7 +200,7 @@ def draw_gain():
         stage.stack(-outer, 0.4, 2, 3)
         stage.rect(METAL3, -outer - 0.2, 0.2, 0.0, 0.6)
 
-        # bases: col joins the inner pair on Metal1, ref the outer pair on Metal3
+        # col joins the inner bases on Metal1, ref the outer ones on Metal3
         stage.rect(METAL1, -inner - 0.975, qp["b"].bottom, 0.0, qp["b"].top)
         stage.rect(METAL1, -outer - 0.4, -2.3, -outer + 0.4, qn["b"].top)
         stage.stack(-outer, -2.1, 1, 3)
