@@ -3,7 +3,7 @@ BUILD := build
 COSIM := $(BUILD)/cosim/offset_cal_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup cosim logic-bench test signoff prbs plots clean crossings wake-request
+.PHONY: setup cosim logic-bench test signoff prbs plots clean layout crossings wake-request
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -23,8 +23,12 @@ logic-bench:
 test: setup cosim logic-bench
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup cosim
+signoff: setup cosim layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+layout:
+	mkdir -p $(BUILD)/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout LAYOUT_OUT=$(BUILD)/gds klayout -zz -r layout/draw_stages.py
 
 prbs:
 	$(PYTHON) benches/make_prbs.py benches/include/prbs7.spice
@@ -36,10 +40,10 @@ plots:
 	$(PYTHON) doc/plots.py
 
 # sweeps outside ci, recorded in doc/
-crossings: setup cosim
+crossings: setup cosim layout
 	bash crossings/run.sh
 
-wake-request: setup cosim
+wake-request: setup cosim layout
 	mkdir -p $(BUILD)/wake_request
 	signoff sim signoff/tia.toml offset --corner tt --at temp=27 --samples 5 > $(BUILD)/wake_request/tt.log 2>&1
 	signoff sim signoff/tia.toml offset --corner ss --samples 5 > $(BUILD)/wake_request/ss.log 2>&1

@@ -41,7 +41,8 @@ let avdd_ua = -avdd_avg_a*1e6
 let dvdd_ua = -dvdd_avg_a*1e6
 let iref_ua = iref_avg_a*1e6
 print current_ua avdd_ua dvdd_ua iref_ua
-* headers and clamps at the power-down operating point
+* headers and bias pulls at the power-down operating point. the clamps inside the
+* drawn stages are renamed by extraction, so their currents are not probed.
 op
 print @n.xlane.xdut.xhdr.xhdr1.nsg13_hv_pmos[ids]
 print @n.xlane.xdut.xhdr.xhdr2.nsg13_hv_pmos[ids]
@@ -50,14 +51,6 @@ print @n.xlane.xdut.xhdr.xhdr4.nsg13_hv_pmos[ids]
 print @n.xlane.xdut.xhdr.xhdrg.nsg13_hv_pmos[ids]
 print @n.xlane.xdut.xbias.xhdr.nsg13_hv_pmos[ids]
 print @n.xlane.xdut.xbias.xsw.nsg13_hv_pmos[ids]
-print @n.xlane.xdut.xin.xcl1.nsg13_hv_nmos[ids]
-print @n.xlane.xdut.xin.xcl2.nsg13_hv_nmos[ids]
-print @n.xlane.xdut.xin.xcl3.nsg13_hv_nmos[ids]
-print @n.xlane.xdut.xin.xcl4.nsg13_hv_nmos[ids]
-print @n.xlane.xdut.xgain.xclampp.nsg13_hv_nmos[ids]
-print @n.xlane.xdut.xgain.xclampn.nsg13_hv_nmos[ids]
-print @n.xlane.xdut.xout.xclampp.nsg13_hv_nmos[ids]
-print @n.xlane.xdut.xout.xclampn.nsg13_hv_nmos[ids]
 print @n.xlane.xdut.xbias.xpd1.nsg13_hv_nmos[ids]
 print @n.xlane.xdut.xbias.xpd2.nsg13_hv_nmos[ids]
 print @n.xlane.xdut.xbias.xpd3.nsg13_hv_nmos[ids]
