@@ -323,8 +323,400 @@ def draw_output():
     return stage
 
 
-# tia_input gets its own draw function and entry here once its redesign is settled
+
+GRID = 0.8
+WIRE = 0.4
+INPUT_MODELS = {"npn13G2", "rppd", "cap_cmim", "sg13_hv_pmos", "sg13_hv_nmos"}
+
+
+def schematic_devices(path, subcircuit):
+    """Instance lines of one subcircuit, by name: nets, model and sizes in um."""
+    devices = {}
+    inside = False
+    with open(path) as handle:
+        for line in handle:
+            text = line.split("$")[0].strip()
+            words = text.split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt":
+                inside = words[1] == subcircuit
+                continue
+            if words[0].lower().startswith(".ends"):
+                inside = False
+                continue
+            if not inside or not words[0].lower().startswith("x"):
+                continue
+            model_at = next(i for i, word in enumerate(words) if word in INPUT_MODELS)
+            sizes = {}
+            for word in words[model_at + 1:]:
+                key, value = word.lower().split("=")
+                number = float(value[:-1]) if value.endswith("u") else float(value)
+                if key in ("w", "l") and not value.endswith("u"):
+                    number *= 1e6
+                sizes[key] = number
+            devices[words[0]] = {"nets": words[1:model_at], "model": words[model_at], "sizes": sizes}
+    if not devices:
+        raise RuntimeError(f"no devices of {subcircuit} in {path}")
+    return devices
+
+
+def on_grid(value):
+    return round(value / 0.005) * 0.005
+
+
+def microns(value):
+    return f"{round(on_grid(value), 3):g}u"
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Router:
+    """Maze router on a Metal3 (vertical) and Metal4 (horizontal) grid."""
+
+    def __init__(self, stage, box):
+        self.stage = stage
+        self.x0 = snap(box.left) - GRID
+        self.y0 = snap(box.bottom) - GRID
+        self.columns = int(round((box.right - self.x0) / GRID)) + 3
+        self.rows = int(round((box.top - self.y0) / GRID)) + 3
+        self.owner = {}
+        self.terminals = {}
+
+    def node(self, layer, x, y):
+        return (layer, int(round((x - self.x0) / GRID)), int(round((y - self.y0) / GRID)))
+
+    def point(self, node):
+        return self.x0 + node[1] * GRID, self.y0 + node[2] * GRID
+
+    def block(self, layer, box, net=None):
+        for i in range(self.columns):
+            for j in range(self.rows):
+                x, y = self.point((layer, i, j))
+                if box.left - 0.45 < x < box.right + 0.45 and box.bottom - 0.45 < y < box.top + 0.45:
+                    self.owner.setdefault((layer, i, j), net)
+
+    def terminal(self, net, layer, x, y):
+        node = self.node(layer, x, y)
+        holder = self.owner.get(node, net)
+        if holder != net:
+            raise RuntimeError(f"{net} and {holder} share the access point at {x:.2f}, {y:.2f}")
+        self.owner[node] = net
+        self.terminals.setdefault(net, []).append(node)
+
+    def neighbours(self, node):
+        layer, i, j = node
+        steps = [(0, 1), (0, -1)] if layer == 3 else [(1, 0), (-1, 0)]
+        for di, dj in steps:
+            if 0 <= i + di < self.columns and 0 <= j + dj < self.rows:
+                yield (layer, i + di, j + dj), 1.0
+        for di, dj in ([(1, 0), (-1, 0)] if layer == 3 else [(0, 1), (0, -1)]):
+            if 0 <= i + di < self.columns and 0 <= j + dj < self.rows:
+                yield (layer, i + di, j + dj), 3.0
+        yield (7 - layer, i, j), 2.0
+
+    def crowding(self, node, net):
+        """Extra cost beside another net's wire on the same metal, to keep coupling down."""
+        layer, i, j = node
+        penalty = 0.0
+        for di, dj in [(1, 0), (-1, 0), (0, 1), (0, -1)]:
+            holder = self.owner.get((layer, i + di, j + dj), net)
+            if holder is not None and holder != net:
+                penalty += 1.5
+        return penalty
+
+    def route(self, net):
+        import heapq
+
+        pending = list(dict.fromkeys(self.terminals.get(net, [])))
+        if len(pending) < 2:
+            return []
+        tree = {pending.pop(0)}
+        paths = []
+        while pending:
+            targets = set(pending)
+            tx = [node[1] for node in targets]
+            ty = [node[2] for node in targets]
+
+            def guess(node):
+                return max(0, min(tx) - node[1], node[1] - max(tx)) + max(0, min(ty) - node[2], node[2] - max(ty))
+
+            cost = {node: 0.0 for node in tree}
+            parent = {}
+            queue = [(guess(node), 0.0, node) for node in tree]
+            heapq.heapify(queue)
+            found = None
+            while queue:
+                _, spent, node = heapq.heappop(queue)
+                if spent > cost.get(node, 1e18):
+                    continue
+                if node in targets:
+                    found = node
+                    break
+                for step, weight in self.neighbours(node):
+                    holder = self.owner.get(step, net)
+                    if holder != net:
+                        continue
+                    total = spent + weight + self.crowding(step, net)
+                    if total < cost.get(step, 1e18):
+                        cost[step] = total
+                        parent[step] = node
+                        heapq.heappush(queue, (total + guess(step), total, step))
+            if found is None:
+                raise RuntimeError(f"no route for {net} to {self.point(pending[0])}")
+            path = [found]
+            while path[-1] not in tree:
+                path.append(parent[path[-1]])
+            for node in path:
+                self.owner[node] = net
+                tree.add(node)
+            paths.append(path)
+            pending.remove(found)
+        return paths
+
+    def draw(self, paths, width=WIRE):
+        half = width / 2
+        metals = {3: METAL3, 4: METAL4}
+        for path in paths:
+            for node in path:
+                x, y = self.point(node)
+                self.stage.rect(metals[node[0]], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+            for a, b in zip(path, path[1:]):
+                (xa, ya), (xb, yb) = self.point(a), self.point(b)
+                if a[0] == b[0]:
+                    self.stage.rect(metals[a[0]], min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+                else:
+                    self.stage.rect(VIA3, xa - VIA_SIZE / 2, ya - VIA_SIZE / 2, xa + VIA_SIZE / 2, ya + VIA_SIZE / 2)
+                    self.stage.rect(METAL3, xa - 0.2, ya - 0.2, xa + 0.2, ya + 0.2)
+                    self.stage.rect(METAL4, xa - 0.2, ya - 0.2, xa + 0.2, ya + 0.2)
+
+
+class InputStage(Stage):
+    """tia_input: devices placed from the schematic's own sizes, then routed on the grid."""
+
+    def __init__(self, devices):
+        super().__init__("tia_input")
+        self.devices = devices
+        self.access = []
+        self.caps = []
+
+    def reach(self, net, pin, x, y, direction, level=1):
+        """Stub from a pin box towards a grid point, then a stack up to Metal3."""
+        gx, gy = snap(x), snap(y)
+        metal = METAL1 if level == 1 else METAL2
+        if direction in ("up", "down"):
+            cx = min(max(gx, pin.left + 0.2), pin.right - 0.2) if pin.width() > 0.4 else pin.center().x
+            if direction == "up":
+                self.rect(metal, cx - 0.2, pin.bottom, cx + 0.2, gy + 0.2)
+            else:
+                self.rect(metal, cx - 0.2, gy - 0.2, cx + 0.2, pin.top)
+            self.rect(metal, min(cx, gx) - 0.2, gy - 0.2, max(cx, gx) + 0.2, gy + 0.2)
+        elif direction in ("left", "right"):
+            cy = min(max(gy, pin.bottom + 0.2), pin.top - 0.2) if pin.height() > 0.4 else pin.center().y
+            if direction == "left":
+                self.rect(metal, gx - 0.2, cy - 0.2, pin.right, cy + 0.2)
+            else:
+                self.rect(metal, pin.left, cy - 0.2, gx + 0.2, cy + 0.2)
+            self.rect(metal, gx - 0.2, min(cy, gy) - 0.2, gx + 0.2, max(cy, gy) + 0.2)
+        self.stack(gx, gy, level, 3)
+        self.access.append((net, 3, gx, gy))
+
+    def npn(self, name, x, y):
+        nets = self.devices[name]["nets"]
+        fingers = int(self.devices[name]["sizes"]["nx"])
+        q = npn(self, fingers, x, y)
+        centre = (q["e"].left + q["e"].right) / 2
+        self.reach(nets[0], q["c"], centre, q["c"].top + 0.55, "up")
+        self.reach(nets[1], q["b"], centre, q["b"].bottom - 0.55, "down")
+        self.reach(nets[2], q["e"], centre, q["e"].center().y, "in", level=2)
+        self.substrate_tie(x - 4.8, y)
+        return q
+
+    def resistor(self, name, x, y):
+        device = self.devices[name]
+        nets, sizes = device["nets"], device["sizes"]
+        # lengths go to the 5 nm drawing grid, well inside the 1 % that lvs allows
+        r = rppd(self, round(on_grid(sizes["w"]), 3), round(on_grid(sizes["l"]), 3), x, y)
+        middle = x + sizes["w"] / 2
+        self.reach(nets[0], r["high"], middle, r["high"].top + 0.45, "up")
+        self.reach(nets[1], r["low"], middle, r["low"].bottom - 0.45, "down")
+        return r
+
+    def capacitor(self, name, x, middle):
+        device = self.devices[name]
+        nets, sizes = device["nets"], device["sizes"]
+        side = on_grid(sizes["w"])
+        y = middle - side / 2
+        parameters = {"w": microns(side), "l": microns(sizes["l"])}
+        self.device("cmim", parameters, x, y)
+        plate = self.layout.create_cell("cmim", "SG13_dev", parameters).dbbox_per_layer(self.layer(TOP_METAL1))
+
+        # top plate out to the left on TopMetal1, down to Metal4. the kit draws a small
+        # plate narrower than TopMetal1's 1.64 um, so the stub covers all of it
+        island = snap(x - 1.6)
+        self.rect(TOP_METAL1, island - 0.82, middle - 0.82, x + max(1.0, plate.right), middle + 0.82)
+        self.rect(TOP_VIA1, island - 0.21, middle - 0.21, island + 0.21, middle + 0.21)
+        self.rect(METAL5, island - 0.31, middle - 0.31, island + 0.31, middle + 0.31)
+        self.rect(VIA4, island - VIA_SIZE / 2, middle - VIA_SIZE / 2, island + VIA_SIZE / 2, middle + VIA_SIZE / 2)
+        self.rect(METAL4, island - 0.2, middle - 0.2, island + 0.2, middle + 0.2)
+        self.access.append((nets[0], 4, island, middle))
+
+        # bottom plate out to the right on Metal5
+        edge = snap(x + side + 1.2)
+        self.rect(METAL5, x + side, middle - 0.31, edge + 0.31, middle + 0.31)
+        self.rect(VIA4, edge - VIA_SIZE / 2, middle - VIA_SIZE / 2, edge + VIA_SIZE / 2, middle + VIA_SIZE / 2)
+        self.rect(METAL4, edge - 0.2, middle - 0.2, edge + 0.2, middle + 0.2)
+        self.access.append((nets[1], 4, edge, middle))
+        self.caps.append(db.DBox(x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6))
+
+    def mos(self, name, x, y):
+        """hv MOS with its sources joined above, drains below and gates on a poly bar below."""
+        device = self.devices[name]
+        nets, sizes = device["nets"], device["sizes"]
+        kind = "pmosHV" if "pmos" in device["model"] else "nmosHV"
+        fingers = int(sizes.get("ng", 1))
+        parameters = {"w": microns(sizes["w"]), "l": microns(sizes["l"]), "ng": str(fingers)}
+        pins = self.device(kind, parameters, x, y)
+        height = sizes["w"] / fingers
+        variant = self.layout.create_cell(kind, "SG13_dev", parameters)
+        strips = sorted(
+            (shape.dbbox().moved(db.DVector(x, y)) for shape in variant.each_shape(self.layout.layer(*METAL1))),
+            key=lambda box: box.left,
+        )
+        gates = sorted(
+            (shape.dbbox().moved(db.DVector(x, y)) for shape in variant.each_shape(self.layout.layer(*GATE_POLY))),
+            key=lambda box: box.left,
+        )
+        sources, drains = strips[0::2], strips[1::2]
+
+        # sources up to a bar above the fingers
+        top = y + height
+        for strip in sources:
+            self.rect(METAL1, strip.left, top, strip.right, top + 0.65)
+        source_bar = db.DBox(sources[0].left, top + 0.35, sources[-1].right, top + 0.65)
+        self.rect(METAL1, source_bar.left, source_bar.bottom, source_bar.right, source_bar.top)
+
+        # drains down to a bar below the gate bar
+        for strip in drains:
+            self.rect(METAL1, strip.left, y - 1.1, strip.right, y)
+        drain_bar = db.DBox(drains[0].left, y - 1.1, drains[-1].right, y - 0.8)
+        self.rect(METAL1, drain_bar.left, drain_bar.bottom, drain_bar.right, drain_bar.top)
+
+        # gates joined by poly with one contact on the left
+        self.rect(GATE_POLY, x - 0.7, y - 0.5, gates[-1].right, y - 0.15)
+        self.rect(CONTACT, x - 0.58, y - 0.405, x - 0.42, y - 0.245)
+        gate_pin = db.DBox(x - 1.2, y - 0.525, x - 0.3, y - 0.125)
+        self.rect(METAL1, gate_pin.left, gate_pin.bottom, gate_pin.right, gate_pin.top)
+        self.rect(THICK_OXIDE, x - 1.4, y - 1.3, strips[-1].right + 0.7, top + 0.9)
+
+        middle = (sources[0].left + sources[-1].right) / 2
+        self.reach(nets[2], source_bar, middle, source_bar.top + 0.5, "up")
+        self.reach(nets[0], drain_bar, drain_bar.center().x, drain_bar.bottom - 0.5, "down")
+        self.reach(nets[1], gate_pin, x - 1.6, y - 0.33, "left")
+        return db.DBox(x - 1.4, y - 1.3, strips[-1].right + 0.7, top + 0.9)
+
+    def well(self, box, body):
+        """One NWell over a group of pmos with an ntap1 at each end."""
+        tap_y = snap(box.center().y) - 0.5
+        taps = [snap(box.left - 2.0) - 0.5, snap(box.right + 2.0) - 0.5]
+        for tap_x in taps:
+            self.device("ntap1", {"w": "1u", "l": "1u"}, tap_x, tap_y)
+            self.reach(body, db.DBox(tap_x + 0.08, tap_y + 0.03, tap_x + 0.92, tap_y + 0.97), tap_x + 0.5, tap_y + 0.5, "in")
+        well = db.DBox(taps[0] - 1.3, min(box.bottom, tap_y - 1.3), taps[1] + 2.3, max(box.top, tap_y + 2.3))
+        self.rect((31, 0), well.left, well.bottom, well.right, well.top)
+        self.rect(THICK_OXIDE, well.left, well.bottom, well.right, well.top)
+        return well
+
+    def substrate_tie(self, x, y):
+        self.ptap(x - 0.5, y - 0.5)
+        self.reach("vss", db.DBox(x - 0.42, y - 0.42, x + 0.42, y + 0.42), x, y, "in")
+
+
+FAST_NETS = ["q2e", "rq2e", "in", "rin", "col", "rcol", "f", "rfol", "g", "rg", "q2c", "c3", "rc3"]
+
+
+def draw_input():
+    stage = InputStage(schematic_devices(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "tia_input.spice"), "tia_input"))
+
+    # main stage and its replica, the cascodes straight above their inputs
+    stage.npn("xq1", 0.0, 0.0)
+    stage.npn("xq1r", 15.2, 0.0)
+    stage.npn("xq2", 0.0, 8.8)
+    stage.npn("xq2r", 15.2, 8.8)
+    stage.mos("xcl1", -8.8, -0.8)
+    stage.mos("xcl3", 20.8, -0.8)
+    stage.mos("xcl2", 20.8, 8.0)
+
+    # followers and feedback
+    stage.npn("xq3", 29.6, 8.8)
+    stage.npn("xq3r", 44.8, 8.8)
+    stage.mos("xcl4", 50.4, 8.0)
+    for name, x in [("xrls", 24.0), ("xrf", 29.6), ("xrlsr", 34.8), ("xrfr", 37.2)]:
+        stage.resistor(name, x, -1.2)
+    for name, x in [("xcf", 40.8), ("xcin", 47.2), ("xcfr", 56.0)]:
+        stage.capacitor(name, x, 0.8)
+
+    # loads to avdd_sw
+    for name, x in [("xrc", -4.8), ("xrdamp", 4.8), ("xrcr", 8.8), ("xrc3", 20.8), ("xrc3r", 43.2)]:
+        stage.resistor(name, x, 14.4)
+
+    # sinks and their degeneration
+    sink_y = -12.0
+    for name, x in [("xqg", 0.0), ("xqfa", 22.4), ("xqfb", 48.8), ("xqfr", 76.0), ("xqgr", 92.8), ("xqbp", 104.0), ("xqdn", 113.6)]:
+        stage.npn(name, x, sink_y)
+    for name, x in [("xreg", -2.4), ("xref", 28.0), ("xrefr", 79.2), ("xregr", 90.4), ("xrbp", 102.4), ("xrdn", 112.0),
+                    ("xrxbp", 62.4), ("xrfil", 66.4), ("xrfol", 70.4)]:
+        length = stage.devices[name]["sizes"]["l"]
+        stage.resistor(name, x, snap(sink_y - 5.6 - length))
+
+    # pmos in their own wells
+    row_y = 24.0
+    groups = [
+        ("avdd_sw", [("xbleed", 4.0), ("xpbd", 13.6), ("xbleedr", 17.6), ("xpsrc", 23.2)]),
+        ("rcol", [("xpdn", 52.0)]),
+        ("ref", [("xpfol", 66.4)]),
+        ("avdd", [("xfcp", 96.8), ("xfsw", 100.8)]),
+    ]
+    for body, members in groups:
+        boxes = [stage.mos(name, x, row_y) for name, x in members]
+        extent = boxes[0]
+        for box in boxes[1:]:
+            extent += box
+        stage.well(extent, body)
+    stage.mos("xfcn", 110.4, row_y)
+    stage.substrate_tie(114.4, row_y + 0.4)
+
+    # filter and cascode capacitors at the edge
+    stage.capacitor("xcvc", 124.0, -19.2)
+    stage.capacitor("xcfil", 124.0, 11.2)
+    stage.capacitor("xcref", 156.0, -13.6)
+
+    box = db.DBox()
+    for _, _, x, y in stage.access:
+        box += db.DPoint(x, y)
+    router = Router(stage, box.enlarged(4.0, 4.0))
+    for net, layer, x, y in stage.access:
+        router.terminal(net, layer, x, y)
+    for cap in stage.caps:
+        router.block(3, cap)
+        router.block(4, cap)
+
+    nets = sorted(router.terminals, key=lambda net: (net not in FAST_NETS, net in ("avdd_sw", "vss"), net))
+    for net in nets:
+        router.draw(router.route(net))
+
+    ports = ["in", "col", "ref", "load", "q2c", "vbn", "vbls", "vcas", "en_hvb", "fc_hv", "avdd_sw", "avdd", "vss"]
+    for port in ports:
+        node = router.terminals[port][0]
+        x, y = router.point(node)
+        stage.label(METAL3 if node[0] == 3 else METAL4, port, x, y)
+    return stage
+
+
 STAGES = {
+    "tia_input": draw_input,
     "tia_gain": draw_gain,
     "tia_output": draw_output,
 }
