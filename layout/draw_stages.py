@@ -534,9 +534,11 @@ class InputStage(Stage):
         self.substrate_tie(x - 4.8, y)
         return q
 
-    def resistor(self, name, x, y):
+    def resistor(self, name, x, y, flipped=False):
         device = self.devices[name]
         nets, sizes = device["nets"], device["sizes"]
+        if flipped:
+            nets = nets[1::-1]
         # lengths go to the 5 nm drawing grid, well inside the 1 % that lvs allows
         r = rppd(self, round(on_grid(sizes["w"]), 3), round(on_grid(sizes["l"]), 3), x, y)
         middle = x + sizes["w"] / 2
@@ -640,58 +642,72 @@ FAST_NETS = ["q2e", "rq2e", "in", "rin", "col", "rcol", "f", "rfol", "g", "rg", 
 def draw_input():
     stage = InputStage(schematic_devices(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "tia_input.spice"), "tia_input"))
 
-    # main stage and its replica, the cascodes straight above their inputs
+    # inputs side by side, replica on the left, cascodes straight above
+    stage.npn("xq1r", -15.2, 0.0)
     stage.npn("xq1", 0.0, 0.0)
-    stage.npn("xq1r", 15.2, 0.0)
+    stage.npn("xq2r", -15.2, 8.8)
     stage.npn("xq2", 0.0, 8.8)
-    stage.npn("xq2r", 15.2, 8.8)
-    stage.mos("xcl1", -8.8, -0.8)
-    stage.mos("xcl3", 20.8, -0.8)
-    stage.mos("xcl2", 20.8, 8.0)
 
-    # followers and feedback
-    stage.npn("xq3", 29.6, 8.8)
-    stage.npn("xq3r", 44.8, 8.8)
-    stage.mos("xcl4", 50.4, 8.0)
-    for name, x in [("xrls", 24.0), ("xrf", 29.6), ("xrlsr", 34.8), ("xrfr", 37.2)]:
-        stage.resistor(name, x, -1.2)
-    for name, x in [("xcf", 40.8), ("xcin", 47.2), ("xcfr", 56.0)]:
-        stage.capacitor(name, x, 0.8)
+    # main follower and feedback on the right of q1
+    stage.npn("xq3", 15.2, 8.8)
+    stage.mos("xcl1", 10.4, -0.8)
+    stage.capacitor("xcf", 14.4, 0.8)
+    stage.resistor("xrf", 19.2, -1.2, flipped=True)
+    stage.resistor("xrls", 24.8, -1.2)
+    stage.mos("xcl2", 28.0, 8.0)
+
+    # replica follower and feedback on the left
+    stage.npn("xq3r", -29.6, 8.8)
+    stage.mos("xcl4", -24.0, 8.0)
+    stage.mos("xcl3", -24.0, -0.8)
+    stage.resistor("xrfr", -27.2, -1.2)
+    stage.resistor("xrlsr", -29.6, -1.2)
+    stage.capacitor("xcfr", -33.6, 0.8)
+    stage.capacitor("xcin", -42.4, 0.8)
 
     # loads to avdd_sw
-    for name, x in [("xrc", -4.8), ("xrdamp", 4.8), ("xrcr", 8.8), ("xrc3", 20.8), ("xrc3r", 43.2)]:
+    for name, x in [("xrc3r", -32.0), ("xrcr", -16.8), ("xrc", -4.8), ("xrc3", 12.8)]:
         stage.resistor(name, x, 14.4)
+    stage.resistor("xrdamp", 4.8, 14.4, flipped=True)
 
-    # sinks and their degeneration
+    # sinks, the level-shift sink straight under the feedback and the follower's pair below it
     sink_y = -12.0
-    for name, x in [("xqg", 0.0), ("xqfa", 22.4), ("xqfb", 48.8), ("xqfr", 76.0), ("xqgr", 92.8), ("xqbp", 104.0), ("xqdn", 113.6)]:
+    for name, x in [("xqfr", -40.0), ("xqgr", -23.2), ("xqg", 14.4), ("xqbp", 36.8), ("xqdn", 46.4)]:
         stage.npn(name, x, sink_y)
-    for name, x in [("xreg", -2.4), ("xref", 28.0), ("xrefr", 79.2), ("xregr", 90.4), ("xrbp", 102.4), ("xrdn", 112.0),
-                    ("xrxbp", 62.4), ("xrfil", 66.4), ("xrfol", 70.4)]:
+    stage.npn("xqfa", 10.4, sink_y - 8.8)
+    stage.npn("xqfb", 10.4, sink_y - 17.6)
+
+    # degeneration and bias resistors
+    stage.resistor("xreg", -8.0, sink_y - 1.6)
+    stage.resistor("xref", 0.0, sink_y - 17.6)
+    for name, x in [("xrefr", -40.8), ("xregr", -36.0), ("xrbp", 35.2), ("xrdn", 44.0), ("xrxbp", 49.6), ("xrfil", 53.6), ("xrfol", 57.6)]:
         length = stage.devices[name]["sizes"]["l"]
         stage.resistor(name, x, snap(sink_y - 5.6 - length))
 
-    # pmos in their own wells
+    # pmos in their own wells, the gate stub of each clear of its neighbour's strips
     row_y = 24.0
     groups = [
-        ("avdd_sw", [("xbleed", 4.0), ("xpbd", 13.6), ("xbleedr", 17.6), ("xpsrc", 23.2)]),
-        ("rcol", [("xpdn", 52.0)]),
-        ("ref", [("xpfol", 66.4)]),
-        ("avdd", [("xfcp", 96.8), ("xfsw", 100.8)]),
+        ("rcol", ["xpdn"]),
+        ("avdd_sw", ["xbleedr", "xpbd", "xbleed", "xpsrc"]),
+        ("ref", ["xpfol"]),
+        ("avdd", ["xfcp", "xfsw"]),
     ]
+    x = -30.4
     for body, members in groups:
-        boxes = [stage.mos(name, x, row_y) for name, x in members]
-        extent = boxes[0]
-        for box in boxes[1:]:
+        extent = db.DBox()
+        for name in members:
+            box = stage.mos(name, x, row_y)
             extent += box
-        stage.well(extent, body)
-    stage.mos("xfcn", 110.4, row_y)
-    stage.substrate_tie(114.4, row_y + 0.4)
+            x = snap(box.right + 1.7 + GRID / 2)
+        well = stage.well(extent, body)
+        x = snap(well.right + 7.2 + GRID / 2)
+    stage.mos("xfcn", x, row_y)
+    stage.substrate_tie(x + 4.0, row_y + 0.4)
 
     # filter and cascode capacitors at the edge
-    stage.capacitor("xcvc", 124.0, -19.2)
-    stage.capacitor("xcfil", 124.0, 11.2)
-    stage.capacitor("xcref", 156.0, -13.6)
+    stage.capacitor("xcvc", 96.0, -19.2)
+    stage.capacitor("xcfil", 96.0, 11.2)
+    stage.capacitor("xcref", 128.0, -13.6)
 
     box = db.DBox()
     for _, _, x, y in stage.access:

@@ -5,7 +5,7 @@ import os
 import klayout.db as db
 import klayout.lay as lay
 
-STAGES = ["tia_gain", "tia_output"]
+STAGES = ["tia_input", "tia_gain", "tia_output"]
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 HIDDEN = {(63, 0), (51, 0), (52, 0), (26, 0), (7, 21), (1, 20), (14, 0), (111, 0), (40, 0), (44, 0), (28, 0)}
 
