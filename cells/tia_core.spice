@@ -38,10 +38,10 @@ xdac in d0 d1 d2 d3 d4 d5 half_hv en_hv idac avdd vss offset_dac
 xcmp outp outn clk_hv cmp avdd dvdd vss comparator
 
 * estimated wire loads
-xw_in in vss cparasitic c=5f
-xw_load load vss cparasitic c=5f $ the coils sit outside the drawn core
-xw_q2c q2c vss cparasitic c=5f
-xw_col col vss cparasitic c=5f
+xw_in in vss cparasitic c=5f $ from the drawn input stage to the photodiode pad and the DAC
+xw_load load vss cparasitic c=5f $ to the coils, which sit outside the drawn core
+xw_q2c q2c vss cparasitic c=5f $ to the coils
+xw_col col vss cparasitic c=5f $ to the coils and on to the gain stage
 xw_outp outp vss cparasitic c=10f $ to the limiting amplifier and the comparator
 xw_outn outn vss cparasitic c=10f
 .ends tia_core
