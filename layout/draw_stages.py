@@ -325,7 +325,7 @@ def draw_output():
 
 
 GRID = 0.8
-WIRE = 0.4
+WIRE = 0.3
 INPUT_MODELS = {"npn13G2", "rppd", "cap_cmim", "sg13_hv_pmos", "sg13_hv_nmos"}
 
 
@@ -482,15 +482,15 @@ class Router:
         for path in paths:
             for node in path:
                 x, y = self.point(node)
-                self.stage.rect(metals[node[0]], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+                self.stage.rect(metals[node[0]], x - half, y - half, x + half, y + half)
             for a, b in zip(path, path[1:]):
                 (xa, ya), (xb, yb) = self.point(a), self.point(b)
                 if a[0] == b[0]:
                     self.stage.rect(metals[a[0]], min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
                 else:
                     self.stage.rect(VIA3, xa - VIA_SIZE / 2, ya - VIA_SIZE / 2, xa + VIA_SIZE / 2, ya + VIA_SIZE / 2)
-                    self.stage.rect(METAL3, xa - 0.2, ya - 0.2, xa + 0.2, ya + 0.2)
-                    self.stage.rect(METAL4, xa - 0.2, ya - 0.2, xa + 0.2, ya + 0.2)
+                    self.stage.rect(METAL3, xa - half, ya - half, xa + half, ya + half)
+                    self.stage.rect(METAL4, xa - half, ya - half, xa + half, ya + half)
 
 
 class InputStage(Stage):
@@ -672,14 +672,15 @@ def draw_input():
 
     # sinks, the level-shift sink straight under the feedback and the follower's pair below it
     sink_y = -12.0
-    for name, x in [("xqfr", -40.0), ("xqgr", -23.2), ("xqg", 14.4), ("xqbp", 36.8), ("xqdn", 46.4)]:
+    for name, x in [("xqfr", -40.0), ("xqgr", -23.2), ("xqbp", 36.8), ("xqdn", 46.4)]:
         stage.npn(name, x, sink_y)
-    stage.npn("xqfa", 10.4, sink_y - 8.8)
-    stage.npn("xqfb", 10.4, sink_y - 17.6)
+    stage.npn("xqg", 14.4, -8.0)
+    stage.npn("xqfa", 10.4, -16.8)
+    stage.npn("xqfb", 10.4, -25.6)
 
     # degeneration and bias resistors
-    stage.resistor("xreg", -8.0, sink_y - 1.6)
-    stage.resistor("xref", 0.0, sink_y - 17.6)
+    stage.resistor("xreg", -9.6, sink_y)
+    stage.resistor("xref", 0.0, -27.2)
     for name, x in [("xrefr", -40.8), ("xregr", -36.0), ("xrbp", 35.2), ("xrdn", 44.0), ("xrxbp", 49.6), ("xrfil", 53.6), ("xrfol", 57.6)]:
         length = stage.devices[name]["sizes"]["l"]
         stage.resistor(name, x, snap(sink_y - 5.6 - length))
