@@ -523,18 +523,22 @@ class InputStage(Stage):
         self.stack(gx, gy, level, 3)
         self.access.append((net, 3, gx, gy))
 
-    def npn(self, name, x, y):
+    def npn(self, name, x, y, strapped=(), base_x=None):
+        """npn13G2 with its terminals on the grid, except those that a strap joins."""
         nets = self.devices[name]["nets"]
         fingers = int(self.devices[name]["sizes"]["nx"])
         q = npn(self, fingers, x, y)
         centre = (q["e"].left + q["e"].right) / 2
-        self.reach(nets[0], q["c"], centre, q["c"].top + 0.55, "up")
-        self.reach(nets[1], q["b"], centre, q["b"].bottom - 0.55, "down")
-        self.reach(nets[2], q["e"], centre, q["e"].center().y, "in", level=2)
+        if "c" not in strapped:
+            self.reach(nets[0], q["c"], centre, q["c"].top + 0.55, "up")
+        self.reach(nets[1], q["b"], centre if base_x is None else x + base_x, q["b"].bottom - 0.55, "down")
+        if "e" not in strapped:
+            self.reach(nets[2], q["e"], centre, q["e"].center().y, "in", level=2)
         self.substrate_tie(x - 4.8, y)
         return q
 
-    def resistor(self, name, x, y, flipped=False):
+    def resistor(self, name, x, y, flipped=False, strap_to=None):
+        """rppd, its low end either on the grid or strapped on Metal1 down to a collector strip."""
         device = self.devices[name]
         nets, sizes = device["nets"], device["sizes"]
         if flipped:
@@ -543,7 +547,10 @@ class InputStage(Stage):
         r = rppd(self, round(on_grid(sizes["w"]), 3), round(on_grid(sizes["l"]), 3), x, y)
         middle = x + sizes["w"] / 2
         self.reach(nets[0], r["high"], middle, r["high"].top + 0.45, "up")
-        self.reach(nets[1], r["low"], middle, r["low"].bottom - 0.45, "down")
+        if strap_to is None:
+            self.reach(nets[1], r["low"], middle, r["low"].bottom - 0.45, "down")
+        else:
+            self.rect(METAL1, middle - 0.5, strap_to, middle + 0.5, r["low"].top)
         return r
 
     def capacitor(self, name, x, middle):
@@ -644,16 +651,23 @@ def draw_input():
 
     # inputs side by side, replica on the left, cascodes straight above
     stage.npn("xq1r", -15.2, 0.0)
-    stage.npn("xq1", 0.0, 0.0)
+    q1 = stage.npn("xq1", 0.0, 0.0, strapped=("c",))
     stage.npn("xq2r", -15.2, 8.8)
-    stage.npn("xq2", 0.0, 8.8)
+    q2 = stage.npn("xq2", 0.0, 8.8, strapped=("c", "e"), base_x=-0.4)
+
+    # q2e on a Metal2 strap from q1's collector up to q2's emitters, past q2's base strip
+    middle = (q1["c"].left + q1["c"].right) / 2
+    stage.via1_row(middle - 0.5, middle + 0.5, q1["c"].center().y)
+    stage.rect(METAL2, middle - 0.5, q1["c"].bottom, middle + 0.5, q2["e"].bottom + 0.4)
 
     # main follower and feedback on the right of q1
     stage.npn("xq3", 15.2, 8.8)
     stage.mos("xcl1", 10.4, -0.8)
     stage.capacitor("xcf", 14.4, 0.8)
-    stage.resistor("xrf", 19.2, -1.2, flipped=True)
-    stage.resistor("xrls", 24.8, -1.2)
+    # g on Metal1 straps from both resistors straight down to the level-shift sink
+    level_shift = stage.npn("xqg", 14.4, -6.4, strapped=("c",))
+    stage.resistor("xrf", 19.2, -1.2, flipped=True, strap_to=level_shift["c"].bottom)
+    stage.resistor("xrls", 24.8, -1.2, strap_to=level_shift["c"].bottom)
     stage.mos("xcl2", 28.0, 8.0)
 
     # replica follower and feedback on the left
@@ -666,15 +680,16 @@ def draw_input():
     stage.capacitor("xcin", -42.4, 0.8)
 
     # loads to avdd_sw
-    for name, x in [("xrc3r", -32.0), ("xrcr", -16.8), ("xrc", -4.8), ("xrc3", 12.8)]:
+    for name, x in [("xrc3r", -32.0), ("xrcr", -16.8), ("xrc", -8.0), ("xrc3", 12.8)]:
         stage.resistor(name, x, 14.4)
-    stage.resistor("xrdamp", 4.8, 14.4, flipped=True)
+
+    # q2c on a Metal1 strap from the damping resistor down to q2's collector
+    stage.resistor("xrdamp", 1.6, 14.4, flipped=True, strap_to=q2["c"].bottom)
 
     # sinks, the level-shift sink straight under the feedback and the follower's pair below it
     sink_y = -12.0
     for name, x in [("xqfr", -40.0), ("xqgr", -23.2), ("xqbp", 36.8), ("xqdn", 46.4)]:
         stage.npn(name, x, sink_y)
-    stage.npn("xqg", 14.4, -8.0)
     stage.npn("xqfa", 10.4, -16.8)
     stage.npn("xqfb", 10.4, -25.6)
 
@@ -726,6 +741,9 @@ def draw_input():
 
     ports = ["in", "col", "ref", "load", "q2c", "vbn", "vbls", "vcas", "en_hvb", "fc_hv", "avdd_sw", "avdd", "vss"]
     for port in ports:
+        if port == "q2c":
+            stage.label(METAL1, port, 2.6, 12.0)
+            continue
         node = router.terminals[port][0]
         x, y = router.point(node)
         stage.label(METAL3 if node[0] == 3 else METAL4, port, x, y)
