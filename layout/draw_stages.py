@@ -650,15 +650,16 @@ def draw_input():
     stage = InputStage(schematic_devices(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "tia_input.spice"), "tia_input"))
 
     # inputs side by side, replica on the left, cascodes straight above
-    stage.npn("xq1r", -15.2, 0.0)
+    q1_replica = stage.npn("xq1r", -15.2, 0.0, strapped=("c",))
     q1 = stage.npn("xq1", 0.0, 0.0, strapped=("c",))
-    stage.npn("xq2r", -15.2, 8.8)
+    q2_replica = stage.npn("xq2r", -15.2, 8.8, strapped=("e",), base_x=-1.4)
     q2 = stage.npn("xq2", 0.0, 8.8, strapped=("c", "e"), base_x=-0.4)
 
-    # q2e on a Metal2 strap from q1's collector up to q2's emitters, past q2's base strip
-    middle = (q1["c"].left + q1["c"].right) / 2
-    stage.via1_row(middle - 0.5, middle + 0.5, q1["c"].center().y)
-    stage.rect(METAL2, middle - 0.5, q1["c"].bottom, middle + 0.5, q2["e"].bottom + 0.4)
+    # q2e and rq2e on Metal2 straps from the collectors up to the cascode emitters, past their base strips
+    for lower, upper, half in [(q1, q2, 0.5), (q1_replica, q2_replica, 0.4)]:
+        middle = (lower["c"].left + lower["c"].right) / 2
+        stage.via1_row(middle - half, middle + half, lower["c"].center().y)
+        stage.rect(METAL2, middle - half, lower["c"].bottom, middle + half, upper["e"].bottom + 0.4)
 
     # main follower and feedback on the right of q1
     stage.npn("xq3", 15.2, 8.8)
@@ -674,8 +675,9 @@ def draw_input():
     stage.npn("xq3r", -29.6, 8.8)
     stage.mos("xcl4", -24.0, 8.0)
     stage.mos("xcl3", -24.0, -0.8)
-    stage.resistor("xrfr", -27.2, -1.2)
-    stage.resistor("xrlsr", -29.6, -1.2)
+    level_shift_replica = stage.npn("xqgr", -28.4, -6.4, strapped=("c",))
+    stage.resistor("xrfr", -27.2, -1.2, flipped=True, strap_to=level_shift_replica["c"].bottom)
+    stage.resistor("xrlsr", -29.2, -1.2, strap_to=level_shift_replica["c"].bottom)
     stage.capacitor("xcfr", -33.6, 0.8)
     stage.capacitor("xcin", -42.4, 0.8)
 
@@ -688,7 +690,8 @@ def draw_input():
 
     # sinks, the level-shift sink straight under the feedback and the follower's pair below it
     sink_y = -12.0
-    for name, x in [("xqfr", -40.0), ("xqgr", -23.2), ("xqbp", 36.8), ("xqdn", 46.4)]:
+    stage.npn("xqfr", -40.0, sink_y - 2.4)
+    for name, x in [("xqbp", 36.8), ("xqdn", 46.4)]:
         stage.npn(name, x, sink_y)
     stage.npn("xqfa", 10.4, -16.8)
     stage.npn("xqfb", 10.4, -25.6)
@@ -696,7 +699,10 @@ def draw_input():
     # degeneration and bias resistors
     stage.resistor("xreg", -9.6, sink_y)
     stage.resistor("xref", 0.0, -27.2)
-    for name, x in [("xrefr", -40.8), ("xregr", -36.0), ("xrbp", 35.2), ("xrdn", 44.0), ("xrxbp", 49.6), ("xrfil", 53.6), ("xrfol", 57.6)]:
+    for name, x in [("xrefr", -40.8), ("xregr", -36.0)]:
+        length = stage.devices[name]["sizes"]["l"]
+        stage.resistor(name, x, snap(sink_y - 8.0 - length))
+    for name, x in [("xrbp", 35.2), ("xrdn", 44.0), ("xrxbp", 49.6), ("xrfil", 53.6), ("xrfol", 57.6)]:
         length = stage.devices[name]["sizes"]["l"]
         stage.resistor(name, x, snap(sink_y - 5.6 - length))
 
