@@ -1,5 +1,6 @@
 """Drawn signal stages of the lane, from the kit's SG13_dev PCells (`make layout`)."""
 
+import heapq
 import os
 
 import klayout.db as db
@@ -327,6 +328,9 @@ def draw_output():
 GRID = 0.8
 WIRE = 0.3
 INPUT_MODELS = {"npn13G2", "rppd", "cap_cmim", "sg13_hv_pmos", "sg13_hv_nmos"}
+INPUT_SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "tia_input.spice")
+FAST_NETS = ["q2e", "rq2e", "in", "rin", "col", "rcol", "f", "rfol", "g", "rg", "q2c", "c3", "rc3"]
+SUPPLIES = ["avdd_sw", "avdd", "vss"]
 
 
 def schematic_devices(path, subcircuit):
@@ -391,12 +395,13 @@ class Router:
     def point(self, node):
         return self.x0 + node[1] * GRID, self.y0 + node[2] * GRID
 
-    def block(self, layer, box, net=None):
+    def block(self, layer, box):
+        """Keep routes from under a capacitor plate."""
         for i in range(self.columns):
             for j in range(self.rows):
                 x, y = self.point((layer, i, j))
                 if box.left - 0.45 < x < box.right + 0.45 and box.bottom - 0.45 < y < box.top + 0.45:
-                    self.owner.setdefault((layer, i, j), net)
+                    self.owner.setdefault((layer, i, j), None)
 
     def terminal(self, net, layer, x, y):
         node = self.node(layer, x, y)
@@ -428,8 +433,6 @@ class Router:
         return penalty
 
     def route(self, net):
-        import heapq
-
         pending = list(dict.fromkeys(self.terminals.get(net, [])))
         if len(pending) < 2:
             return []
@@ -587,7 +590,7 @@ class InputStage(Stage):
         kind = "pmosHV" if "pmos" in device["model"] else "nmosHV"
         fingers = int(sizes.get("ng", 1))
         parameters = {"w": microns(sizes["w"]), "l": microns(sizes["l"]), "ng": str(fingers)}
-        pins = self.device(kind, parameters, x, y)
+        self.device(kind, parameters, x, y)
         height = sizes["w"] / fingers
         variant = self.layout.create_cell(kind, "SG13_dev", parameters)
         strips = sorted(
@@ -643,11 +646,8 @@ class InputStage(Stage):
         self.reach("vss", db.DBox(x - 0.42, y - 0.42, x + 0.42, y + 0.42), x, y, "in")
 
 
-FAST_NETS = ["q2e", "rq2e", "in", "rin", "col", "rcol", "f", "rfol", "g", "rg", "q2c", "c3", "rc3"]
-
-
 def draw_input():
-    stage = InputStage(schematic_devices(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "tia_input.spice"), "tia_input"))
+    stage = InputStage(schematic_devices(INPUT_SCHEMATIC, "tia_input"))
 
     # inputs side by side, replica on the left, cascodes straight above
     q1_replica = stage.npn("xq1r", -15.2, 0.0, strapped=("c",))
@@ -665,6 +665,7 @@ def draw_input():
     stage.npn("xq3", 15.2, 8.8)
     stage.mos("xcl1", 10.4, -0.8)
     stage.capacitor("xcf", 14.4, 0.8)
+
     # g on Metal1 straps from both resistors straight down to the level-shift sink
     level_shift = stage.npn("xqg", 14.4, -6.4, strapped=("c",))
     stage.resistor("xrf", 19.2, -1.2, flipped=True, strap_to=level_shift["c"].bottom)
@@ -686,7 +687,8 @@ def draw_input():
         stage.resistor(name, x, 14.4)
 
     # q2c on a Metal1 strap from the damping resistor down to q2's collector
-    stage.resistor("xrdamp", 1.6, 14.4, flipped=True, strap_to=q2["c"].bottom)
+    damping = stage.resistor("xrdamp", 1.6, 14.4, flipped=True, strap_to=q2["c"].bottom)
+    stage.label(METAL1, "q2c", damping["low"].center().x, (q2["c"].top + damping["low"].bottom) / 2)
 
     # sinks, the level-shift sink straight under the feedback and the follower's pair below it
     sink_y = -12.0
@@ -741,15 +743,12 @@ def draw_input():
         router.block(3, cap)
         router.block(4, cap)
 
-    nets = sorted(router.terminals, key=lambda net: (net not in FAST_NETS, net in ("avdd_sw", "vss"), net))
+    # fast nets first, so they take the short paths, supplies last
+    nets = sorted(router.terminals, key=lambda net: (net not in FAST_NETS, net in SUPPLIES, net))
     for net in nets:
         router.draw(router.route(net))
 
-    ports = ["in", "col", "ref", "load", "q2c", "vbn", "vbls", "vcas", "en_hvb", "fc_hv", "avdd_sw", "avdd", "vss"]
-    for port in ports:
-        if port == "q2c":
-            stage.label(METAL1, port, 2.6, 12.0)
-            continue
+    for port in ["in", "col", "ref", "load", "vbn", "vbls", "vcas", "en_hvb", "fc_hv", "avdd_sw", "avdd", "vss"]:
         node = router.terminals[port][0]
         x, y = router.point(node)
         stage.label(METAL3 if node[0] == 3 else METAL4, port, x, y)
