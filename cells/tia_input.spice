@@ -13,7 +13,7 @@ xq3 c3 col f vss npn13G2 Nx=4 $ 2 to 6 mA over corners and codes
 xrc3 avdd_sw c3 vss rppd w=20e-6 l=3.578e-6 $ 50 Ohm, vbc <= 0 at -640 uA, ff
 xrls f g vss rppd w=4e-6 l=2.042e-6 $ 150 Ohm level shift
 xrf g in vss rppd w=4e-6 l=2.05e-6 $ 150 Ohm, rf + rls = 300 Ohm for 49 dBOhm at ff, code 0
-xcf f in cap_cmim w=2.31e-6 l=2.31e-6 $ 8 fF across rf + rls, peaking under 1.5 dB at ff, 0 C, code 63
+xcf f in cap_cmim w=2.43e-6 l=2.43e-6 $ 9 fF across rf + rls, extracted peaking under 1.5 dB at ff, 0 C, code 63
 
 * level-shift and follower sinks
 xqg g vbls eg vss npn13G2 Nx=8 $ 8 x the generator diode, 1.9 mA at tt
