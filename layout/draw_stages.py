@@ -2,8 +2,12 @@
 
 import heapq
 import os
+import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from rails import route  # noqa: E402
 
 METAL1 = (8, 0)
 VIA1 = (19, 0)
@@ -70,6 +74,25 @@ class Stage:
         for i in range(count):
             cx = start + i * VIA_PITCH
             self.rect(VIA1, cx - VIA_SIZE / 2, y - VIA_SIZE / 2, cx + VIA_SIZE / 2, y + VIA_SIZE / 2)
+        return count
+
+    def sized(self, name, width, cuts=0):
+        """Hold a drawn route to its entry in the route table."""
+        entry = route(self.top.name, name)
+        if width < entry.width_um - 1e-6 or cuts < entry.cuts:
+            raise RuntimeError(f"{self.top.name} {name}: drawn {width:.2f} um and {cuts} cuts, listed {entry.width_um} um and {entry.cuts}")
+
+    def via_array(self, spec, x1, y1, x2, y2, enclosure=0.05):
+        """As many cuts as fit in a box, inside its enclosure; returns the count."""
+        columns = max(1, int((x2 - x1 - 2 * enclosure - VIA_SIZE) / VIA_PITCH + 1e-6) + 1)
+        rows = max(1, int((y2 - y1 - 2 * enclosure - VIA_SIZE) / VIA_PITCH + 1e-6) + 1)
+        left = on_grid((x1 + x2) / 2 - (columns - 1) * VIA_PITCH / 2)
+        bottom = on_grid((y1 + y2) / 2 - (rows - 1) * VIA_PITCH / 2)
+        for i in range(columns):
+            for j in range(rows):
+                cx, cy = left + i * VIA_PITCH, bottom + j * VIA_PITCH
+                self.rect(spec, cx - VIA_SIZE / 2, cy - VIA_SIZE / 2, cx + VIA_SIZE / 2, cy + VIA_SIZE / 2)
+        return columns * rows
 
     def stack(self, x, y, bottom, top):
         """Single vias from metal `bottom` up to metal `top` at one point, with 0.4 um pads."""
@@ -130,22 +153,27 @@ def clamp(stage, x, y, gate_metal, rail_top):
     return {"drain": drain, "gate_y": contact_y, "gate_x": gate.center().x}
 
 
-def sink_row(stage, fingers, origins, row_y, collector_bus_bottom, vss_bus_top):
+def sink_row(stage, fingers, origins, row_y, collector_bus_bottom, vss_bus_top, riser_name, emitter_name, resistor_name):
     """Current sinks on one row: collectors to a Metal1 bus above, emitters to their rppd below."""
     for origin in origins:
         q = npn(stage, fingers, origin, row_y)
         centre = (q["e"].left + q["e"].right) / 2
 
-        # one narrow collector riser to the bus, since a full-width one adds 3 fF to the
-        # follower's sink node, which outp sees through only 100 Ohm
-        stage.rect(METAL1, centre - 1.0, q["c"].bottom, centre + 1.0, collector_bus_bottom)
+        # two narrow collector risers at the quarter points, so the kit's 0.44 um strip carries a
+        # quarter of the sink's current. a full-width riser adds 3 fF to the follower's sink
+        # node, which outp sees through only 100 Ohm
+        quarter = (q["c"].right - q["c"].left) / 4
+        for x in (q["c"].left + quarter, q["c"].right - quarter):
+            stage.rect(METAL1, x - 0.5, q["c"].bottom, x + 0.5, collector_bus_bottom)
+        stage.sized(riser_name, 1.0)
 
         # emitter degeneration, 2 kOhm / 10
         resistor_y = row_y - 12.45
         r = rppd(stage, 10, 7.51, centre - 5.0, resistor_y)
         stage.rect(METAL2, centre - 2.0, r["high"].bottom, centre + 2.0, q["e"].top)
-        stage.via1_row(centre - 1.9, centre + 1.9, r["high"].center().y)
+        stage.sized(emitter_name, 4.0, stage.via1_row(centre - 1.9, centre + 1.9, r["high"].center().y))
         stage.rect(METAL1, r["low"].left, vss_bus_top, r["low"].right, r["low"].top)
+        stage.sized(resistor_name, r["low"].right - r["low"].left)
 
         # base to vbn on Metal3
         stage.rect(METAL1, q["b"].left - 1.4, q["b"].bottom, q["b"].left + 0.4, q["b"].top)
@@ -153,9 +181,10 @@ def sink_row(stage, fingers, origins, row_y, collector_bus_bottom, vss_bus_top):
     return q["b"].center().y
 
 
-def vss_frame(stage, half_width, bottom, top):
-    """Metal1 ring of vss with substrate ties every 6 um."""
-    stage.rect(METAL1, -half_width, bottom, half_width, bottom + 1.2)
+def vss_frame(stage, half_width, bottom, top, bottom_height):
+    """Metal1 ring of vss with substrate ties every 6 um, its bottom side wide for the sinks' return."""
+    stage.rect(METAL1, -half_width, bottom, half_width, bottom + bottom_height)
+    stage.sized("vss frame, bottom", bottom_height)
     stage.rect(METAL1, -half_width, top - 1.2, half_width, top)
     for side in (1, -1):
         stage.half(side)
@@ -180,8 +209,8 @@ def draw_gain():
     sink_origins = [-20.75, -45.6]
     sink_y = -11.48
     half_width = 52.0
-    frame_bottom = -26.2
-    frame_top = 10.6
+    frame_bottom = -28.0
+    frame_top = 14.4
 
     # the pair runs xqn1 xqp1 xqp2 xqn2, so col, op and emp take the short inner wiring
     for side in (1, -1):
@@ -195,11 +224,14 @@ def draw_gain():
         stage.rect(METAL1, -outer - 0.4, qn["c"].bottom, -outer + 0.4, 4.8)
         stage.rect(METAL1, -outer - 0.4, 4.4, 0.0, 4.8)
 
-        # emitters on Metal3
-        stage.stack(-inner, -0.4, 2, 3)
-        stage.rect(METAL3, -inner - 0.2, -0.6, 0.0, -0.2)
-        stage.stack(-outer, 0.4, 2, 3)
-        stage.rect(METAL3, -outer - 0.2, 0.2, 0.0, 0.6)
+        # emitters on Metal3 bars wide enough for the whole tail on one side, since a large
+        # input steers it there
+        stage.rect(METAL3, -inner - 0.745, -1.45, 0.0, -0.05)
+        inner_cuts = stage.via_array(VIA2, -inner - 0.745, -0.785, -inner + 0.745, -0.05)
+        stage.rect(METAL2, -outer - 0.745, 0.2, -outer + 0.745, 1.6)
+        stage.rect(METAL3, -outer - 0.745, 0.2, 0.0, 1.6)
+        outer_cuts = stage.via_array(VIA2, -outer - 0.745, 0.2, -outer + 0.745, 1.6)
+        stage.sized("pair emitter to its emp or emn bar", 1.4, min(inner_cuts, outer_cuts))
 
         # col joins the inner bases on Metal1, ref the outer ones on Metal3
         stage.rect(METAL1, -inner - 0.975, qp["b"].bottom, 0.0, qp["b"].top)
@@ -209,11 +241,21 @@ def draw_gain():
 
         # degeneration, 42 Ohm a side, emp on the left and emn on the right
         degeneration = rppd(stage, 4.75, 0.5, -resistor_centre - 2.375, -5.44)
-        drop_top = -0.2 if side > 0 else 0.6
-        stage.rect(METAL2, -resistor_centre - 0.4, degeneration["high"].bottom, -resistor_centre + 0.4, drop_top)
-        stage.stack(-resistor_centre, drop_top - 0.2, 2, 3)
-        stage.via1_row(-resistor_centre - 0.35, -resistor_centre + 0.35, degeneration["high"].center().y)
+        high = degeneration["high"]
+        stage.rect(METAL2, high.left, high.bottom - 0.09, high.right, high.top + 0.11)
+        resistor_cuts = stage.via1_row(high.left + 0.05, high.right - 0.05, high.center().y)
+
+        # emp's drop runs into the inner emitter's Metal2. emn's stays clear of it and lands
+        # on the emn bar
+        if side > 0:
+            stage.rect(METAL2, -6.4, high.bottom - 0.09, -4.0, 0.77)
+            stage.sized("emp drop to the degeneration", 2.4, resistor_cuts)
+        else:
+            stage.rect(METAL2, -7.2, high.bottom - 0.09, -4.74, 1.6)
+            stage.sized("emn drop to the degeneration", 2.46, resistor_cuts)
+            stage.sized("emn drop onto its bar", 2.46, stage.via_array(VIA2, -7.2, 0.2, -4.74, 1.6))
         stage.rect(METAL1, degeneration["low"].left, -6.5, 0.0, degeneration["low"].top)
+        stage.sized("degeneration to the tail bus", degeneration["low"].right - degeneration["low"].left)
 
         # link to the degeneration capacitor
         stage.rect(METAL2, -resistor_centre, -4.9, -3.78, -4.5)
@@ -221,22 +263,24 @@ def draw_gain():
 
         # load, 120 Ohm a side
         load = rppd(stage, 4, 1.59, -resistor_centre - 2.0, 6.2)
-        stage.rect(METAL1, -resistor_centre - 2.0, load["high"].bottom, 0.0, load["high"].top + 0.5)
+        stage.rect(METAL1, -resistor_centre - 2.0, load["high"].bottom, 0.0, load["high"].bottom + 5.0)
+        stage.sized("avdd_sw bar over the loads", 5.0)
 
         # clamp on each side, en_hvb across on Metal4
         clamped = clamp(stage, -16.0, -1.5, 4, frame_top - 1.0)
         stage.rect(METAL4, clamped["gate_x"] - 0.2, clamped["gate_y"] - 0.225, 0.0, clamped["gate_y"] + 0.225)
 
         # tail sinks, 4 x 10 fingers
-        vbn_y = sink_row(stage, 10, sink_origins, sink_y, -6.8, frame_bottom + 1.2)
-        stage.rect(METAL1, -48.0, -7.1, 0.0, -6.5)
+        vbn_y = sink_row(
+            stage, 10, sink_origins, sink_y, -9.6, -25.0,
+            "tail sink collector riser", "tail sink emitter to its resistor", "tail sink resistor to vss",
+        )
+        stage.rect(METAL1, -48.0, -9.6, 0.0, -6.5)
+        stage.sized("tail bus", 3.1)
         stage.rect(METAL3, -half_width + 2.0, vbn_y - 0.2, 0.0, vbn_y + 0.2)
 
     stage.half(1)
     drain = clamped["drain"]
-
-    # emp over to its drop on the left
-    stage.rect(METAL3, -resistor_centre - 0.2, -0.6, 0.0, -0.2)
 
     # op up to its load on the left, over on on Metal2
     stage.rect(METAL1, -resistor_centre - 0.4, 2.6, 0.0, 3.0)
@@ -274,7 +318,7 @@ def draw_gain():
     stage.rect(METAL5, -4.29, -5.01, -3.67, -4.39)
     stage.rect(METAL5, 3.1, -5.0, 4.18, -4.4)
 
-    vss_frame(stage, half_width, frame_bottom, frame_top)
+    vss_frame(stage, half_width, frame_bottom, frame_top, 3.0)
     return stage
 
 
@@ -284,8 +328,9 @@ def draw_output():
     sink_origins = [-20.75, -45.6, -70.45]
     sink_y = -12.98
     half_width = 77.0
-    frame_bottom = -27.7
-    frame_top = 8.2
+    bus_bottom = -11.3
+    frame_bottom = -30.5
+    frame_top = 11.1
 
     for side in (1, -1):
         stage.half(side)
@@ -293,15 +338,21 @@ def draw_output():
 
         # follower, collector to avdd
         q = npn(stage, 4, -follower_centre - 2.775, 0.0)
-        stage.rect(METAL1, q["c"].left + 0.925, q["c"].bottom, q["c"].right - 0.925, 5.6)
-        stage.rect(METAL1, -11.0, 4.6, 0.0, 5.6)
+        stage.rect(METAL1, q["c"].left + 0.925, q["c"].bottom, q["c"].right - 0.925, 9.6)
+        stage.sized("follower collector riser", q["c"].right - q["c"].left - 1.85)
+        stage.rect(METAL1, -11.0, 4.6, 0.0, 9.6)
+        stage.sized("avdd bar to the follower collectors", 5.0)
         stage.label(METAL2, emitter_net, -follower_centre, 0.0)
 
         # isolation resistor, 100 Ohm
         isolation = rppd(stage, 6, 2.04, -follower_centre - 3.0, -6.98)
-        stage.rect(METAL2, -follower_centre - 0.5, isolation["high"].bottom, -follower_centre + 0.5, q["e"].top)
-        stage.via1_row(-follower_centre - 0.45, -follower_centre + 0.45, isolation["high"].center().y)
-        stage.rect(METAL1, isolation["low"].left, -8.2, isolation["low"].right, isolation["low"].top)
+        high, low = isolation["high"], isolation["low"]
+        stage.rect(METAL2, -follower_centre - 1.0, high.bottom - 0.09, -follower_centre + 1.0, q["e"].top)
+        stage.rect(METAL2, high.left, high.bottom - 0.09, high.right, high.top + 0.11)
+        emitter_cuts = stage.via1_row(high.left + 0.05, high.right - 0.05, high.center().y)
+        stage.sized("follower emitter to the isolation resistor", 2.0, emitter_cuts)
+        stage.rect(METAL1, low.left, bus_bottom, low.right, low.top)
+        stage.sized("isolation resistor to the sink bus", low.right - low.left)
 
         # base line out to the clamp
         clamped = clamp(stage, -16.0, -1.5, 3, frame_top - 1.0)
@@ -310,8 +361,19 @@ def draw_output():
         stage.rect(METAL3, clamped["gate_x"] - 0.2, clamped["gate_y"] - 0.225, 0.0, clamped["gate_y"] + 0.225)
 
         # sinks, 3 x 10 fingers a side
-        vbn_y = sink_row(stage, 10, sink_origins, sink_y, -8.5, frame_bottom + 1.2)
-        stage.rect(METAL1, -73.0, -8.8, -0.5, -8.2)
+        vbn_y = sink_row(
+            stage, 10, sink_origins, sink_y, bus_bottom, -26.5,
+            "sink collector riser", "sink emitter to its resistor", "sink resistor to vss",
+        )
+
+        # sink bus narrowing past each sink, to keep the follower's sink node light
+        for name, left, right in [
+            ("sink bus by the isolation resistor", -17.6, -0.5),
+            ("sink bus beyond the first sink", -42.4, -17.6),
+            ("sink bus beyond the second sink", -67.3, -42.4),
+        ]:
+            height = route("tia_output", name).width_um
+            stage.rect(METAL1, left, bus_bottom, right, bus_bottom + height)
         stage.rect(METAL3, -half_width + 2.0, vbn_y - 0.2, 0.0, vbn_y + 0.2)
 
     stage.half(1)
@@ -320,7 +382,7 @@ def draw_output():
     stage.label(METAL1, "avdd", 0.0, 5.1)
     stage.label(METAL1, "vss", 0.0, frame_bottom + 0.6)
 
-    vss_frame(stage, half_width, frame_bottom, frame_top)
+    vss_frame(stage, half_width, frame_bottom, frame_top, 4.0)
     return stage
 
 

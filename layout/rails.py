@@ -1,0 +1,116 @@
+"""Widths and cut counts of the drawn stages' high-current routes, with the currents they carry.
+
+Densities are those of the SG13G2 Process Specification, section 2.15 (Maximum Current
+Densities), for 11 years at 105 C. Currents are the largest of ff at 85 C and ss at 0 C,
+DAC codes 0 and 63, with +200 uA into in.
+"""
+
+from dataclasses import dataclass
+
+MARGIN = 1.25
+
+# mA per um of width, and the fixed limit that applies up to a narrow width
+DENSITY = {
+    "Metal1": (1.0, 0.36, 0.36),
+    "Metal2": (2.0, 0.3, 0.6),
+    "Metal3": (2.0, 0.3, 0.6),
+    "Metal4": (2.0, 0.3, 0.6),
+    "Metal5": (2.0, 0.3, 0.6),
+    "TopMetal1": (15.0, 0.0, 0.0),
+}
+
+# mA per cut
+CUT = {
+    "Cont": 0.3,
+    "Via1": 0.4,
+    "Via2": 0.4,
+    "Via3": 0.4,
+    "Via4": 0.4,
+    "TopVia1": 1.4,
+}
+
+
+@dataclass(frozen=True)
+class Route:
+    stage: str
+    name: str
+    current_ma: float
+    layer: str
+    width_um: float
+    via: str = ""
+    cuts: int = 0
+
+
+def width_limit(layer, width):
+    """Largest DC current in mA that a wire of this width may carry."""
+    if layer not in DENSITY:
+        raise KeyError(f"no current density for {layer}")
+    density, narrow_width, narrow_limit = DENSITY[layer]
+    if width <= 0:
+        return 0.0
+    if width <= narrow_width:
+        return narrow_limit
+    return density * width
+
+
+def cut_limit(via, cuts):
+    if via not in CUT:
+        raise KeyError(f"no current per cut for {via}")
+    return CUT[via] * cuts
+
+
+def faults(route):
+    """What a route lacks, in words; empty when it holds its current with the margin."""
+    need = route.current_ma * MARGIN
+    found = []
+    if width_limit(route.layer, route.width_um) < need:
+        found.append(f"{route.layer} {route.width_um} um carries {width_limit(route.layer, route.width_um):.2f} mA, needs {need:.2f}")
+    if route.via:
+        if cut_limit(route.via, route.cuts) < need:
+            found.append(f"{route.cuts} x {route.via} carry {cut_limit(route.via, route.cuts):.2f} mA, needs {need:.2f}")
+    return found
+
+
+def cuts_for(current_ma, via):
+    """Fewest cuts that hold a current with the margin."""
+    cuts = 1
+    while cut_limit(via, cuts) < current_ma * MARGIN:
+        cuts += 1
+    return cuts
+
+
+ROUTES = [
+    # tia_gain, 3.9 mA from avdd_sw through the loads and the pair to four tail sinks. with
+    # +200 uA at in the pair steers up to 3.5 mA to one side, so each side is sized for it
+    Route("tia_gain", "avdd_sw bar over the loads", 3.9, "Metal1", 5.0),
+    Route("tia_gain", "pair emitter to its emp or emn bar", 1.75, "Metal3", 1.4, "Via2", 6),
+    Route("tia_gain", "emp drop to the degeneration", 3.5, "Metal2", 2.4, "Via1", 11),
+    Route("tia_gain", "emn drop to the degeneration", 3.5, "Metal2", 2.4, "Via1", 11),
+    Route("tia_gain", "emn drop onto its bar", 3.5, "Metal2", 2.4, "Via2", 15),
+    Route("tia_gain", "degeneration to the tail bus", 3.5, "Metal1", 4.69),
+    Route("tia_gain", "tail bus", 2.0, "Metal1", 3.1),
+    Route("tia_gain", "tail sink collector riser", 0.5, "Metal1", 1.0),
+    Route("tia_gain", "tail sink emitter to its resistor", 1.0, "Metal2", 4.0, "Via1", 9),
+    Route("tia_gain", "tail sink resistor to vss", 1.0, "Metal1", 9.96),
+    Route("tia_gain", "vss frame, bottom", 2.0, "Metal1", 3.0),
+
+    # tia_output, 2.9 mA a side from avdd through the followers to three sinks
+    Route("tia_output", "avdd bar to the follower collectors", 3.0, "Metal1", 5.0),
+    Route("tia_output", "follower collector riser", 3.0, "Metal1", 5.55),
+    Route("tia_output", "follower emitter to the isolation resistor", 3.0, "Metal2", 2.0, "Via1", 10),
+    Route("tia_output", "isolation resistor to the sink bus", 3.0, "Metal1", 5.96),
+    Route("tia_output", "sink bus by the isolation resistor", 3.0, "Metal1", 3.9),
+    Route("tia_output", "sink bus beyond the first sink", 2.0, "Metal1", 2.6),
+    Route("tia_output", "sink bus beyond the second sink", 1.0, "Metal1", 1.3),
+    Route("tia_output", "sink collector riser", 0.5, "Metal1", 1.0),
+    Route("tia_output", "sink emitter to its resistor", 1.0, "Metal2", 4.0, "Via1", 9),
+    Route("tia_output", "sink resistor to vss", 1.0, "Metal1", 9.96),
+    Route("tia_output", "vss frame, bottom", 3.0, "Metal1", 4.0),
+]
+
+
+def route(stage, name):
+    for entry in ROUTES:
+        if entry.stage == stage and entry.name == name:
+            return entry
+    raise KeyError(f"{stage} has no route {name!r}")
