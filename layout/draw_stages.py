@@ -27,6 +27,9 @@ THICK_OXIDE = (44, 0)
 LABEL_PURPOSE = 25
 VIA_SIZE = 0.19
 VIA_PITCH = 0.41
+TOP_VIA_SIZE = 0.42
+TOP_VIA_PITCH = 0.84
+TOP_METAL_WIDTH = 1.64
 
 MIRRORED = db.DTrans(db.DTrans.M90, 0, 0)
 
@@ -82,17 +85,28 @@ class Stage:
         if width < entry.width_um - 1e-6 or cuts < entry.cuts:
             raise RuntimeError(f"{self.top.name} {name}: drawn {width:.2f} um and {cuts} cuts, listed {entry.width_um} um and {entry.cuts}")
 
-    def via_array(self, spec, x1, y1, x2, y2, enclosure=0.05):
-        """As many cuts as fit in a box, inside its enclosure; returns the count."""
+    def via_array(self, spec, x1, y1, x2, y2, enclosure=0.05, avoid=()):
+        """As many cuts as fit in a box, clear of the single vias at `avoid`; returns the count."""
         columns = max(1, int((x2 - x1 - 2 * enclosure - VIA_SIZE) / VIA_PITCH + 1e-6) + 1)
         rows = max(1, int((y2 - y1 - 2 * enclosure - VIA_SIZE) / VIA_PITCH + 1e-6) + 1)
+
+        # arrays beyond 3 x 3 need 0.29 um between rows
+        row_pitch = VIA_PITCH
+        if columns > 3 and rows > 3:
+            row_pitch = VIA_SIZE + 0.29
+            rows = max(1, int((y2 - y1 - 2 * enclosure - VIA_SIZE) / row_pitch + 1e-6) + 1)
+
         left = on_grid((x1 + x2) / 2 - (columns - 1) * VIA_PITCH / 2)
-        bottom = on_grid((y1 + y2) / 2 - (rows - 1) * VIA_PITCH / 2)
+        bottom = on_grid((y1 + y2) / 2 - (rows - 1) * row_pitch / 2)
+        count = 0
         for i in range(columns):
             for j in range(rows):
-                cx, cy = left + i * VIA_PITCH, bottom + j * VIA_PITCH
+                cx, cy = left + i * VIA_PITCH, bottom + j * row_pitch
+                if any(abs(cx - x) < VIA_PITCH and abs(cy - y) < VIA_PITCH for x, y in avoid):
+                    continue
                 self.rect(spec, cx - VIA_SIZE / 2, cy - VIA_SIZE / 2, cx + VIA_SIZE / 2, cy + VIA_SIZE / 2)
-        return columns * rows
+                count += 1
+        return count
 
     def stack(self, x, y, bottom, top):
         """Single vias from metal `bottom` up to metal `top` at one point, with 0.4 um pads."""
@@ -394,6 +408,13 @@ INPUT_SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..",
 FAST_NETS = ["q2e", "rq2e", "in", "rin", "col", "rcol", "f", "rfol", "g", "rg", "q2c", "c3", "rc3"]
 SUPPLIES = ["avdd_sw", "avdd", "vss"]
 
+# devices whose supply pin carries more than 0.3 mA, each with a via tower to its rail. the
+# avdd_sw rail runs just above the loads, so the two pmos come last
+TOWERS = {
+    "vss": ["xq1", "xq1r", "xreg", "xref", "xregr", "xrefr", "xrfol"],
+    "avdd_sw": ["xrc3r", "xrcr", "xrc", "xrc3", "xbleed", "xpsrc"],
+}
+
 
 def schematic_devices(path, subcircuit):
     """Instance lines of one subcircuit, by name: nets, model and sizes in um."""
@@ -450,6 +471,7 @@ class Router:
         self.rows = int(round((box.top - self.y0) / GRID)) + 3
         self.owner = {}
         self.terminals = {}
+        self.solid = set()
 
     def node(self, layer, x, y):
         return (layer, int(round((x - self.x0) / GRID)), int(round((y - self.y0) / GRID)))
@@ -464,6 +486,23 @@ class Router:
                 x, y = self.point((layer, i, j))
                 if box.left - 0.45 < x < box.right + 0.45 and box.bottom - 0.45 < y < box.top + 0.45:
                     self.owner.setdefault((layer, i, j), None)
+
+    def reserve(self, net, box):
+        """Keep other nets' wires clear of a tower's Metal3 and Metal4 pads."""
+        grown = box.enlarged(0.4, 0.4)
+        first = self.node(3, grown.left, grown.bottom)
+        last = self.node(3, grown.right, grown.top)
+        for layer in (3, 4):
+            for i in range(max(0, first[1]), min(self.columns, last[1] + 1)):
+                for j in range(max(0, first[2]), min(self.rows, last[2] + 1)):
+                    x, y = self.point((layer, i, j))
+                    if not grown.contains(db.DPoint(x, y)):
+                        continue
+                    holder = self.owner.get((layer, i, j), net)
+                    if holder is not None and holder != net:
+                        raise RuntimeError(f"{holder} has an access point under the {net} tower at {x:.2f}, {y:.2f}")
+                    self.owner[(layer, i, j)] = net
+                    self.solid.add((i, j))
 
     def terminal(self, net, layer, x, y):
         node = self.node(layer, x, y)
@@ -482,7 +521,9 @@ class Router:
         for di, dj in ([(1, 0), (-1, 0)] if layer == 3 else [(0, 1), (0, -1)]):
             if 0 <= i + di < self.columns and 0 <= j + dj < self.rows:
                 yield (layer, i + di, j + dj), 3.0
-        yield (7 - layer, i, j), 2.0
+        # a tower already joins Metal3 to Metal4, and a router via inside it would crowd its cuts
+        if (i, j) not in self.solid:
+            yield (7 - layer, i, j), 2.0
 
     def crowding(self, node, net):
         """Extra cost beside another net's wire on the same metal, to keep coupling down."""
@@ -566,6 +607,8 @@ class InputStage(Stage):
         self.devices = devices
         self.access = []
         self.caps = []
+        self.pins = {}
+        self.reserved = []
 
     def reach(self, net, pin, x, y, direction, level=1):
         """Stub from a pin box towards a grid point, then a stack up to Metal3."""
@@ -587,6 +630,7 @@ class InputStage(Stage):
             self.rect(metal, gx - 0.2, min(cy, gy) - 0.2, gx + 0.2, max(cy, gy) + 0.2)
         self.stack(gx, gy, level, 3)
         self.access.append((net, 3, gx, gy))
+        return gx, gy
 
     def npn(self, name, x, y, strapped=(), base_x=None):
         """npn13G2 with its terminals on the grid, except those that a strap joins."""
@@ -598,7 +642,8 @@ class InputStage(Stage):
             self.reach(nets[0], q["c"], centre, q["c"].top + 0.55, "up")
         self.reach(nets[1], q["b"], centre if base_x is None else x + base_x, q["b"].bottom - 0.55, "down")
         if "e" not in strapped:
-            self.reach(nets[2], q["e"], centre, q["e"].center().y, "in", level=2)
+            point = self.reach(nets[2], q["e"], centre, q["e"].center().y, "in", level=2)
+            self.pins[(name, nets[2])] = (q["e"], point, 2)
         self.substrate_tie(x - 4.8, y)
         return q
 
@@ -611,9 +656,11 @@ class InputStage(Stage):
         # lengths go to the 5 nm drawing grid, well inside the 1 % that lvs allows
         r = rppd(self, round(on_grid(sizes["w"]), 3), round(on_grid(sizes["l"]), 3), x, y)
         middle = x + sizes["w"] / 2
-        self.reach(nets[0], r["high"], middle, r["high"].top + 0.45, "up")
+        point = self.reach(nets[0], r["high"], middle, r["high"].top + 0.45, "up")
+        self.pins[(name, nets[0])] = (r["high"], point, 1)
         if strap_to is None:
-            self.reach(nets[1], r["low"], middle, r["low"].bottom - 0.45, "down")
+            point = self.reach(nets[1], r["low"], middle, r["low"].bottom - 0.45, "down")
+            self.pins[(name, nets[1])] = (r["low"], point, 1)
         else:
             self.rect(METAL1, middle - 0.5, strap_to, middle + 0.5, r["low"].top)
         return r
@@ -686,10 +733,46 @@ class InputStage(Stage):
         self.rect(THICK_OXIDE, x - 1.4, y - 1.3, strips[-1].right + 0.7, top + 0.9)
 
         middle = (sources[0].left + sources[-1].right) / 2
-        self.reach(nets[2], source_bar, middle, source_bar.top + 0.5, "up")
+        point = self.reach(nets[2], source_bar, middle, source_bar.top + 0.5, "up")
+        self.pins[(name, nets[2])] = (source_bar, point, 1)
         self.reach(nets[0], drain_bar, drain_bar.center().x, drain_bar.bottom - 0.5, "down")
         self.reach(nets[1], gate_pin, x - 1.6, y - 0.33, "left")
         return db.DBox(x - 1.4, y - 1.3, strips[-1].right + 0.7, top + 0.9)
+
+    def tower(self, name, net):
+        """Via arrays from a device's pin up to a TopMetal1 pad, sized for the pin's listed current."""
+        pin, (gx, gy), level = self.pins[(name, net)]
+        need = route("tia_input", f"{name} {net} tower").current_ma
+
+        # the pads take in the pin's own grid stack too, so the two never sit a notch apart
+        box = db.DBox(pin.left, pin.bottom, pin.right, pin.top) + db.DBox(gx - 0.2, gy - 0.2, gx + 0.2, gy + 0.2)
+        metals = [METAL1, METAL2, METAL3, METAL4, METAL5]
+        vias = [VIA1, VIA2, VIA3, VIA4]
+        cuts = []
+        for step in range(level - 1, 5):
+            self.rect(metals[step], box.left, box.bottom, box.right, box.top)
+            if step > level - 1:
+                cuts.append(self.via_array(vias[step - 1], box.left, box.bottom, box.right, box.top, avoid=[(gx, gy)]))
+
+        # top vias in one row across the pin, the Metal5 and TopMetal1 pads grown to hold them
+        count = 1
+        while 1.4 * count < need * 1.25:
+            count += 1
+        row = count * TOP_VIA_PITCH - (TOP_VIA_PITCH - TOP_VIA_SIZE)
+        middle = db.DPoint(on_grid(box.center().x), on_grid(box.center().y))
+        half_width = max(box.width(), row + 0.2) / 2
+        self.rect(METAL5, middle.x - half_width, middle.y - 0.31, middle.x + half_width, middle.y + 0.31)
+        start = on_grid(middle.x - row / 2)
+        for i in range(count):
+            left = start + i * TOP_VIA_PITCH
+            self.rect(TOP_VIA1, left, middle.y - 0.21, left + TOP_VIA_SIZE, middle.y + 0.21)
+        half_width = max(box.width(), row + 0.84, TOP_METAL_WIDTH) / 2
+        pad = db.DBox(middle.x - half_width, middle.y - 0.82, middle.x + half_width, middle.y + 0.82)
+        self.rect(TOP_METAL1, pad.left, pad.bottom, pad.right, pad.top)
+        self.sized(f"{name} {net} tower", pin.width(), min(cuts))
+        self.sized(f"{name} {net} top vias", pad.width(), count)
+        self.reserved.append((net, box))
+        return pad
 
     def well(self, box, body):
         """One NWell over a group of pmos with an ntap1 at each end."""
@@ -795,6 +878,21 @@ def draw_input():
     stage.capacitor("xcfil", 96.0, 11.2)
     stage.capacitor("xcref", 128.0, -13.6)
 
+    # supply towers up to TopMetal1, a rail for each supply
+    pads = {net: [stage.tower(name, net) for name in names] for net, names in TOWERS.items()}
+    rails = {}
+    avdd_top = max(pad.top for pad in pads["avdd_sw"][:-2])
+    rails["avdd_sw"] = db.DBox(min(pad.left for pad in pads["avdd_sw"]), avdd_top - 0.82, max(pad.right for pad in pads["avdd_sw"]), avdd_top + 1.18)
+    vss_bottom = min(pad.bottom for pad in pads["vss"])
+    rails["vss"] = db.DBox(min(pad.left for pad in pads["vss"]), vss_bottom - 2.0, max(pad.right for pad in pads["vss"]), vss_bottom)
+    for net, rail in rails.items():
+        stage.rect(TOP_METAL1, rail.left, rail.bottom, rail.right, rail.top)
+        stage.sized(f"{net} rail", rail.height())
+        for pad in pads[net]:
+            stage.rect(TOP_METAL1, pad.left, min(pad.bottom, rail.bottom), pad.right, max(pad.top, rail.top))
+            stage.sized("tower to its rail", pad.width())
+        stage.label(TOP_METAL1, net, rail.center().x, rail.center().y)
+
     box = db.DBox()
     for _, _, x, y in stage.access:
         box += db.DPoint(x, y)
@@ -804,13 +902,15 @@ def draw_input():
     for cap in stage.caps:
         router.block(3, cap)
         router.block(4, cap)
+    for net, tower in stage.reserved:
+        router.reserve(net, tower)
 
     # fast nets first, so they take the short paths, supplies last
     nets = sorted(router.terminals, key=lambda net: (net not in FAST_NETS, net in SUPPLIES, net))
     for net in nets:
         router.draw(router.route(net))
 
-    for port in ["in", "col", "ref", "load", "vbn", "vbls", "vcas", "en_hvb", "fc_hv", "avdd_sw", "avdd", "vss"]:
+    for port in ["in", "col", "ref", "load", "vbn", "vbls", "vcas", "en_hvb", "fc_hv", "avdd"]:
         node = router.terminals[port][0]
         x, y = router.point(node)
         stage.label(METAL3 if node[0] == 3 else METAL4, port, x, y)
