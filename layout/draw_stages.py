@@ -609,6 +609,21 @@ class InputStage(Stage):
         self.caps = []
         self.pins = {}
         self.reserved = []
+        self.drawn = {METAL1: [], METAL2: [], METAL5: []}
+
+    def claim(self, spec, net, box):
+        self.drawn[spec].append((net, box.dup()))
+
+    def strap(self, spec, net, box):
+        """A wide Metal1 or Metal2 route, refused where it would come near another net's shapes."""
+        space = 0.18 if spec == METAL1 else 0.21
+        grown = box.enlarged(space, space)
+        for holder, other in self.drawn[spec]:
+            if holder != net and grown.overlaps(other):
+                found = ", ".join(f"{value:.3f}" for value in (other.left, other.bottom, other.right, other.top))
+                raise RuntimeError(f"{net} strap comes within {space} um of {holder or 'a device'} at {found}")
+        self.rect(spec, box.left, box.bottom, box.right, box.top)
+        self.claim(spec, net, box)
 
     def reach(self, net, pin, x, y, direction, level=1):
         """Stub from a pin box towards a grid point, then a stack up to Metal3."""
@@ -630,6 +645,10 @@ class InputStage(Stage):
             self.rect(metal, gx - 0.2, min(cy, gy) - 0.2, gx + 0.2, max(cy, gy) + 0.2)
         self.stack(gx, gy, level, 3)
         self.access.append((net, 3, gx, gy))
+        stub = db.DBox(pin.left, pin.bottom, pin.right, pin.top) & db.DBox(min(gx, pin.left), min(gy, pin.bottom), max(gx, pin.right), max(gy, pin.top))
+        stub += db.DBox(gx - 0.2, gy - 0.2, gx + 0.2, gy + 0.2)
+        self.claim(metal, net, stub.enlarged(0.2, 0.2) if stub.width() < 0.4 else stub)
+        self.claim(METAL2, net, db.DBox(gx - 0.2, gy - 0.2, gx + 0.2, gy + 0.2))
         return gx, gy
 
     def npn(self, name, x, y, strapped=(), base_x=None):
@@ -638,6 +657,9 @@ class InputStage(Stage):
         fingers = int(self.devices[name]["sizes"]["nx"])
         q = npn(self, fingers, x, y)
         centre = (q["e"].left + q["e"].right) / 2
+        self.claim(METAL1, nets[0], q["c"])
+        self.claim(METAL1, nets[1], q["b"])
+        self.claim(METAL2, nets[2], q["e"].enlarged(0.18, 0.0))
         if "c" not in strapped:
             self.reach(nets[0], q["c"], centre, q["c"].top + 0.55, "up")
         self.reach(nets[1], q["b"], centre if base_x is None else x + base_x, q["b"].bottom - 0.55, "down")
@@ -656,6 +678,8 @@ class InputStage(Stage):
         # lengths go to the 5 nm drawing grid, well inside the 1 % that lvs allows
         r = rppd(self, round(on_grid(sizes["w"]), 3), round(on_grid(sizes["l"]), 3), x, y)
         middle = x + sizes["w"] / 2
+        self.claim(METAL1, nets[0], r["high"])
+        self.claim(METAL1, nets[1], r["low"])
         point = self.reach(nets[0], r["high"], middle, r["high"].top + 0.45, "up")
         self.pins[(name, nets[0])] = (r["high"], point, 1)
         if strap_to is None:
@@ -663,6 +687,7 @@ class InputStage(Stage):
             self.pins[(name, nets[1])] = (r["low"], point, 1)
         else:
             self.rect(METAL1, middle - 0.5, strap_to, middle + 0.5, r["low"].top)
+            self.claim(METAL1, nets[1], db.DBox(middle - 0.5, strap_to, middle + 0.5, r["low"].top))
         return r
 
     def capacitor(self, name, x, middle):
@@ -680,6 +705,7 @@ class InputStage(Stage):
         self.rect(TOP_METAL1, island - 0.82, middle - 0.82, x + max(1.0, plate.right), middle + 0.82)
         self.rect(TOP_VIA1, island - 0.21, middle - 0.21, island + 0.21, middle + 0.21)
         self.rect(METAL5, island - 0.31, middle - 0.31, island + 0.31, middle + 0.31)
+        self.claim(METAL5, nets[0], db.DBox(island - 0.31, middle - 0.31, island + 0.31, middle + 0.31))
         self.rect(VIA4, island - VIA_SIZE / 2, middle - VIA_SIZE / 2, island + VIA_SIZE / 2, middle + VIA_SIZE / 2)
         self.rect(METAL4, island - 0.2, middle - 0.2, island + 0.2, middle + 0.2)
         self.access.append((nets[0], 4, island, middle))
@@ -687,6 +713,7 @@ class InputStage(Stage):
         # bottom plate out to the right on Metal5
         edge = snap(x + side + 1.2)
         self.rect(METAL5, x + side, middle - 0.31, edge + 0.31, middle + 0.31)
+        self.claim(METAL5, nets[1], db.DBox(x - 0.6, y - 0.6, edge + 0.31, y + side + 0.6))
         self.rect(VIA4, edge - VIA_SIZE / 2, middle - VIA_SIZE / 2, edge + VIA_SIZE / 2, middle + VIA_SIZE / 2)
         self.rect(METAL4, edge - 0.2, middle - 0.2, edge + 0.2, middle + 0.2)
         self.access.append((nets[1], 4, edge, middle))
@@ -735,12 +762,15 @@ class InputStage(Stage):
         middle = (sources[0].left + sources[-1].right) / 2
         point = self.reach(nets[2], source_bar, middle, source_bar.top + 0.5, "up")
         self.pins[(name, nets[2])] = (source_bar, point, 1)
-        self.reach(nets[0], drain_bar, drain_bar.center().x, drain_bar.bottom - 0.5, "down")
+        point = self.reach(nets[0], drain_bar, drain_bar.center().x, drain_bar.bottom - 0.5, "down")
+        self.pins[(name, nets[0])] = (drain_bar, point, 1)
         self.reach(nets[1], gate_pin, x - 1.6, y - 0.33, "left")
-        return db.DBox(x - 1.4, y - 1.3, strips[-1].right + 0.7, top + 0.9)
+        outline = db.DBox(x - 1.4, y - 1.3, strips[-1].right + 0.7, top + 0.9)
+        self.claim(METAL1, "", outline)
+        return outline
 
-    def tower(self, name, net):
-        """Via arrays from a device's pin up to a TopMetal1 pad, sized for the pin's listed current."""
+    def tower(self, name, net, top=TOP_METAL1):
+        """Via arrays from a device's pin up to a TopMetal1 or Metal5 pad, sized for the pin's listed current."""
         pin, (gx, gy), level = self.pins[(name, net)]
         need = route("tia_input", f"{name} {net} tower").current_ma
 
@@ -753,6 +783,13 @@ class InputStage(Stage):
             self.rect(metals[step], box.left, box.bottom, box.right, box.top)
             if step > level - 1:
                 cuts.append(self.via_array(vias[step - 1], box.left, box.bottom, box.right, box.top, avoid=[(gx, gy)]))
+        self.reserved.append((net, box))
+        self.claim(METAL1, net, box)
+        self.claim(METAL2, net, box)
+        self.claim(METAL5, net, box)
+        if top == METAL5:
+            self.sized(f"{name} {net} tower", pin.width(), min(cuts))
+            return box
 
         # top vias in one row across the pin, the Metal5 and TopMetal1 pads grown to hold them
         count = 1
@@ -762,6 +799,7 @@ class InputStage(Stage):
         middle = db.DPoint(on_grid(box.center().x), on_grid(box.center().y))
         half_width = max(box.width(), row + 0.2) / 2
         self.rect(METAL5, middle.x - half_width, middle.y - 0.31, middle.x + half_width, middle.y + 0.31)
+        self.claim(METAL5, net, db.DBox(middle.x - half_width, middle.y - 0.31, middle.x + half_width, middle.y + 0.31))
         start = on_grid(middle.x - row / 2)
         for i in range(count):
             left = start + i * TOP_VIA_PITCH
@@ -771,7 +809,6 @@ class InputStage(Stage):
         self.rect(TOP_METAL1, pad.left, pad.bottom, pad.right, pad.top)
         self.sized(f"{name} {net} tower", pin.width(), min(cuts))
         self.sized(f"{name} {net} top vias", pad.width(), count)
-        self.reserved.append((net, box))
         return pad
 
     def well(self, box, body):
@@ -805,9 +842,10 @@ def draw_input():
         middle = (lower["c"].left + lower["c"].right) / 2
         stage.via1_row(middle - half, middle + half, lower["c"].center().y)
         stage.rect(METAL2, middle - half, lower["c"].bottom, middle + half, upper["e"].bottom + 0.4)
+        stage.claim(METAL2, "q2e" if half > 0.45 else "rq2e", db.DBox(middle - half, lower["c"].bottom, middle + half, upper["e"].bottom + 0.4))
 
     # main follower and feedback on the right of q1
-    stage.npn("xq3", 15.2, 8.8)
+    q3 = stage.npn("xq3", 15.2, 8.8)
     stage.mos("xcl1", 10.4, -0.8)
     stage.capacitor("xcf", 14.4, 0.8)
 
@@ -818,7 +856,7 @@ def draw_input():
     stage.mos("xcl2", 28.0, 8.0)
 
     # replica follower and feedback on the left
-    stage.npn("xq3r", -29.6, 8.8)
+    q3_replica = stage.npn("xq3r", -29.6, 8.8)
     stage.mos("xcl4", -24.0, 8.0)
     stage.mos("xcl3", -24.0, -0.8)
     level_shift_replica = stage.npn("xqgr", -28.4, -6.4, strapped=("c",))
@@ -877,6 +915,52 @@ def draw_input():
     stage.capacitor("xcvc", 96.0, -19.2)
     stage.capacitor("xcfil", 96.0, 11.2)
     stage.capacitor("xcref", 128.0, -13.6)
+
+    # follower collectors straight up to their loads
+    for collector, (name, net) in [(q3["c"], ("xrc3", "c3")), (q3_replica["c"], ("xrc3r", "rc3"))]:
+        load_end = stage.pins[(name, net)][0]
+        stage.strap(METAL1, net, db.DBox(collector.left, collector.bottom, collector.right, load_end.top))
+        stage.sized(f"{net} strap", collector.width())
+
+    # level-shift sink emitter to its resistor, under the sink's own substrate tie
+    emitter, end = stage.pins[("xqg", "eg")][0], stage.pins[("xreg", "eg")][0]
+    strap = db.DBox(end.right - 4.58, end.bottom - 0.81, emitter.left + 4.345, emitter.bottom + 0.335)
+    stage.strap(METAL2, "eg", strap)
+    stage.sized("eg strap", strap.height(), stage.via_array(VIA1, strap.left, end.bottom, end.right, end.top))
+
+    # follower sink emitters to their resistor, up and around the sinks' substrate ties
+    upper, lower = stage.pins[("xqfa", "ef")][0], stage.pins[("xqfb", "ef")][0]
+    end = stage.pins[("xref", "ef")][0]
+    stage.strap(METAL2, "ef", db.DBox(end.left, end.bottom, end.right, end.top + 3.1))
+    stage.strap(METAL2, "ef", db.DBox(end.left, end.top + 1.5, upper.left + 2.0, end.top + 3.1))
+    stage.sized("ef strap to its resistor", 1.6, stage.via_array(VIA1, end.left, end.bottom, end.right, end.top))
+    stage.strap(METAL2, "ef", db.DBox(upper.left, lower.bottom, upper.left + 2.0, upper.top))
+    stage.sized("ef strap between the sinks", 2.0)
+
+    # replica sinks, the same way
+    emitter, end = stage.pins[("xqgr", "egr")][0], stage.pins[("xregr", "egr")][0]
+    stage.strap(METAL2, "egr", db.DBox(emitter.right - 0.895, end.bottom, emitter.right, emitter.top))
+    stage.strap(METAL2, "egr", db.DBox(end.left, end.bottom, emitter.right, end.top + 0.99))
+    stage.sized("egr strap", 0.895, stage.via_array(VIA1, end.left, end.bottom, end.right, end.top))
+    emitter, end = stage.pins[("xqfr", "efr")][0], stage.pins[("xrefr", "efr")][0]
+    stage.strap(METAL2, "efr", db.DBox(emitter.left, end.bottom, -39.8, emitter.center().y))
+    stage.sized("efr strap", 0.945, stage.via_array(VIA1, emitter.left, end.bottom, end.right, end.top))
+
+    # ref buffer current on Metal5, psrc's drain to pfol's source and pfol's drain down to rfol
+    source_end = stage.tower("xpsrc", "ref", METAL5)
+    follower_source = stage.tower("xpfol", "ref", METAL5)
+    follower_drain = stage.tower("xpfol", "dfol", METAL5)
+    resistor_end = stage.tower("xrfol", "dfol", METAL5)
+    width = route("tia_input", "ref strap").width_um
+    left, right = source_end.center().x, follower_source.center().x
+    level = source_end.top + 2.2
+    stage.strap(METAL5, "ref", db.DBox(left - width / 2, source_end.bottom, left + width / 2, level + width))
+    stage.strap(METAL5, "ref", db.DBox(left - width / 2, level, right + width / 2, level + width))
+    stage.strap(METAL5, "ref", db.DBox(right - width / 2, level, right + width / 2, follower_source.top))
+    width = route("tia_input", "dfol strap").width_um
+    right = resistor_end.center().x
+    stage.strap(METAL5, "dfol", db.DBox(follower_drain.left, follower_drain.bottom, right + width / 2, follower_drain.bottom + width))
+    stage.strap(METAL5, "dfol", db.DBox(right - width / 2, resistor_end.bottom, right + width / 2, follower_drain.bottom + width))
 
     # supply towers up to TopMetal1, a rail for each supply
     pads = {net: [stage.tower(name, net) for name in names] for net, names in TOWERS.items()}
