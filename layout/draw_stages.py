@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from rails import route  # noqa: E402
+from rails import cuts_for, route  # noqa: E402
 
 METAL1 = (8, 0)
 VIA1 = (19, 0)
@@ -645,10 +645,9 @@ class InputStage(Stage):
             self.rect(metal, gx - 0.2, min(cy, gy) - 0.2, gx + 0.2, max(cy, gy) + 0.2)
         self.stack(gx, gy, level, 3)
         self.access.append((net, 3, gx, gy))
-        stub = db.DBox(pin.left, pin.bottom, pin.right, pin.top) & db.DBox(min(gx, pin.left), min(gy, pin.bottom), max(gx, pin.right), max(gy, pin.top))
-        stub += db.DBox(gx - 0.2, gy - 0.2, gx + 0.2, gy + 0.2)
-        self.claim(metal, net, stub.enlarged(0.2, 0.2) if stub.width() < 0.4 else stub)
-        self.claim(METAL2, net, db.DBox(gx - 0.2, gy - 0.2, gx + 0.2, gy + 0.2))
+        pad = db.DBox(gx - 0.2, gy - 0.2, gx + 0.2, gy + 0.2)
+        self.claim(metal, net, pad + pin)
+        self.claim(METAL2, net, pad)
         return gx, gy
 
     def npn(self, name, x, y, strapped=(), base_x=None):
@@ -659,6 +658,8 @@ class InputStage(Stage):
         centre = (q["e"].left + q["e"].right) / 2
         self.claim(METAL1, nets[0], q["c"])
         self.claim(METAL1, nets[1], q["b"])
+
+        # the kit's emitter Metal2 runs 0.18 um past its pin on either side
         self.claim(METAL2, nets[2], q["e"].enlarged(0.18, 0.0))
         if "c" not in strapped:
             self.reach(nets[0], q["c"], centre, q["c"].top + 0.55, "up")
@@ -792,9 +793,7 @@ class InputStage(Stage):
             return box
 
         # top vias in one row across the pin, the Metal5 and TopMetal1 pads grown to hold them
-        count = 1
-        while 1.4 * count < need * 1.25:
-            count += 1
+        count = cuts_for(need, "TopVia1")
         row = count * TOP_VIA_PITCH - (TOP_VIA_PITCH - TOP_VIA_SIZE)
         middle = db.DPoint(on_grid(box.center().x), on_grid(box.center().y))
         half_width = max(box.width(), row + 0.2) / 2
@@ -922,9 +921,11 @@ def draw_input():
         stage.strap(METAL1, net, db.DBox(collector.left, collector.bottom, collector.right, load_end.top))
         stage.sized(f"{net} strap", collector.width())
 
-    # level-shift sink emitter to its resistor, under the sink's own substrate tie
+    # level-shift sink emitter to its resistor, kept below the grid pad of the sink's substrate
+    # tie, which sits at the emitter's height
     emitter, end = stage.pins[("xqg", "eg")][0], stage.pins[("xreg", "eg")][0]
-    strap = db.DBox(end.right - 4.58, end.bottom - 0.81, emitter.left + 4.345, emitter.bottom + 0.335)
+    top = on_grid(emitter.center().y - 0.45)
+    strap = db.DBox(end.right - 4.6, top - 2.25, emitter.left + 4.35, top)
     stage.strap(METAL2, "eg", strap)
     stage.sized("eg strap", strap.height(), stage.via_array(VIA1, strap.left, end.bottom, end.right, end.top))
 
@@ -937,13 +938,13 @@ def draw_input():
     stage.strap(METAL2, "ef", db.DBox(upper.left, lower.bottom, upper.left + 2.0, upper.top))
     stage.sized("ef strap between the sinks", 2.0)
 
-    # replica sinks, the same way
+    # replica sinks, the drop at the emitter's right end to clear the base's grid stack
     emitter, end = stage.pins[("xqgr", "egr")][0], stage.pins[("xregr", "egr")][0]
     stage.strap(METAL2, "egr", db.DBox(emitter.right - 0.895, end.bottom, emitter.right, emitter.top))
     stage.strap(METAL2, "egr", db.DBox(end.left, end.bottom, emitter.right, end.top + 0.99))
     stage.sized("egr strap", 0.895, stage.via_array(VIA1, end.left, end.bottom, end.right, end.top))
-    emitter, end = stage.pins[("xqfr", "efr")][0], stage.pins[("xrefr", "efr")][0]
-    stage.strap(METAL2, "efr", db.DBox(emitter.left, end.bottom, -39.8, emitter.center().y))
+    emitter, (end, (access_x, _), _) = stage.pins[("xqfr", "efr")][0], stage.pins[("xrefr", "efr")]
+    stage.strap(METAL2, "efr", db.DBox(emitter.left, end.bottom, access_x + 0.2, emitter.center().y))
     stage.sized("efr strap", 0.945, stage.via_array(VIA1, emitter.left, end.bottom, end.right, end.top))
 
     # ref buffer current on Metal5, psrc's drain to pfol's source and pfol's drain down to rfol
@@ -964,12 +965,12 @@ def draw_input():
 
     # supply towers up to TopMetal1, a rail for each supply
     pads = {net: [stage.tower(name, net) for name in names] for net, names in TOWERS.items()}
-    rails = {}
+    supply_rails = {}
     avdd_top = max(pad.top for pad in pads["avdd_sw"][:-2])
-    rails["avdd_sw"] = db.DBox(min(pad.left for pad in pads["avdd_sw"]), avdd_top - 0.82, max(pad.right for pad in pads["avdd_sw"]), avdd_top + 1.18)
+    supply_rails["avdd_sw"] = db.DBox(min(pad.left for pad in pads["avdd_sw"]), avdd_top - 0.82, max(pad.right for pad in pads["avdd_sw"]), avdd_top + 1.18)
     vss_bottom = min(pad.bottom for pad in pads["vss"])
-    rails["vss"] = db.DBox(min(pad.left for pad in pads["vss"]), vss_bottom - 2.0, max(pad.right for pad in pads["vss"]), vss_bottom)
-    for net, rail in rails.items():
+    supply_rails["vss"] = db.DBox(min(pad.left for pad in pads["vss"]), vss_bottom - 2.0, max(pad.right for pad in pads["vss"]), vss_bottom)
+    for net, rail in supply_rails.items():
         stage.rect(TOP_METAL1, rail.left, rail.bottom, rail.right, rail.top)
         stage.sized(f"{net} rail", rail.height())
         for pad in pads[net]:

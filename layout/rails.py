@@ -1,14 +1,10 @@
-"""Widths and cut counts of the drawn stages' high-current routes, with the currents they carry.
-
-Densities are those of the SG13G2 Process Specification, section 2.15 (Maximum Current
-Densities), for 11 years at 105 C. Currents are the largest of ff at 85 C and ss at 0 C,
-DAC codes 0 and 63, with +200 uA into in.
-"""
+"""High-current routes of the drawn stages, each with the current it is sized for."""
 
 from dataclasses import dataclass
 
 MARGIN = 1.25
 
+# SG13G2 Process Specification, section 2.15 (Maximum Current Densities), 11 years at 105 C.
 # mA per um of width, and the fixed limit that applies up to a narrow width
 DENSITY = {
     "Metal1": (1.0, 0.36, 0.36),
@@ -79,6 +75,7 @@ def cuts_for(current_ma, via):
     return cuts
 
 
+# currents are the largest of ff at 85 C and ss at 0 C, DAC codes 0 and 63, with +200 uA into in
 ROUTES = [
     # tia_gain, 3.9 mA from avdd_sw through the loads and the pair to four tail sinks. with
     # +200 uA at in the pair steers up to 3.5 mA to one side, so each side is sized for it
