@@ -225,6 +225,9 @@ def draw_gain():
     half_width = 52.0
     frame_bottom = -28.0
     frame_top = 14.4
+    op_bar = (1.85, 4.05)
+    on_bar = (4.5, 5.7)
+    riser = 1.1
 
     # the pair runs xqn1 xqp1 xqp2 xqn2, so col, op and emp take the short inner wiring
     for side in (1, -1):
@@ -232,11 +235,17 @@ def draw_gain():
         qn = npn(stage, 1, -outer, 0.0)
         qp = npn(stage, 1, -inner, 0.0)
 
-        # op joins the inner collectors on Metal1, on the outer ones above it
-        stage.rect(METAL1, -inner - 0.4, qp["c"].bottom, -inner + 0.4, 3.0)
-        stage.rect(METAL1, -inner - 0.4, 2.6, 0.0, 3.0)
-        stage.rect(METAL1, -outer - 0.4, qn["c"].bottom, -outer + 0.4, 4.8)
-        stage.rect(METAL1, -outer - 0.4, 4.4, 0.0, 4.8)
+        # collector risers wider than the kit's 1.85 um strip. op lands on a Metal2 bar and on
+        # climbs to a Metal4 bar above it, so the two outputs only cross at a load and far apart
+        stage.rect(METAL1, -inner - riser, qp["c"].bottom, -inner + riser, op_bar[1])
+        stage.sized("op collector riser", 2 * riser, stage.via_array(VIA1, -inner - riser, op_bar[0], -inner + riser, op_bar[1]))
+        stage.rect(METAL1, -outer - riser, qn["c"].bottom, -outer + riser, on_bar[1])
+        stage.rect(METAL2, -outer - riser, on_bar[0], -outer + riser, on_bar[1])
+        riser_cuts = stage.via_array(VIA1, -outer - riser, on_bar[0], -outer + riser, on_bar[1])
+        stage.sized("on collector riser", 2 * riser, riser_cuts)
+        stage.rect(METAL3, -outer - riser, on_bar[0], -outer + riser, on_bar[1])
+        stage.sized("on riser onto its bar", 2 * riser, stage.via_array(VIA2, -outer - riser, on_bar[0], -outer + riser, on_bar[1]))
+        stage.sized("on riser onto its bar", 2 * riser, stage.via_array(VIA3, -outer - riser, on_bar[0], -outer + riser, on_bar[1]))
 
         # emitters on Metal3 bars wide enough for the whole tail on one side, since a large
         # input steers it there
@@ -296,14 +305,26 @@ def draw_gain():
     stage.half(1)
     drain = clamped["drain"]
 
-    # op up to its load on the left, over on on Metal2
-    stage.rect(METAL1, -resistor_centre - 0.4, 2.6, 0.0, 3.0)
-    stage.rect(METAL2, -resistor_centre - 0.4, 2.6, -resistor_centre + 0.4, 6.07)
-    stage.via1_row(-resistor_centre - 0.35, -resistor_centre + 0.35, 2.8)
-    stage.via1_row(-resistor_centre - 0.35, -resistor_centre + 0.35, 5.92)
+    # op bar from the inner risers to the left load, its end pulled down under the bar
+    # the load ends grow 0.22 um past the pin on each side, because the pin alone is too
+    # narrow for a whole side's current
+    left, right = load["low"].left - 0.22, load["low"].right + 0.22
+    stage.rect(METAL2, left, op_bar[0], inner + riser, op_bar[1])
+    stage.sized("op bar to the load", op_bar[1] - op_bar[0])
+    stage.rect(METAL1, left, op_bar[0], right, load["low"].top)
+    stage.sized("op load end", right - left, stage.via_array(VIA1, left, op_bar[0], right, op_bar[1]))
 
-    # on up to its load on the right
-    stage.rect(METAL1, resistor_centre - 0.4, 4.4, resistor_centre + 0.4, 6.07)
+    # on bar across both halves, down to the right load
+    stage.rect(METAL4, -outer - riser, on_bar[0], outer + riser, on_bar[1])
+    stage.sized("on bar", on_bar[1] - on_bar[0])
+    left, right = -right, -left
+    stage.rect(METAL1, left, on_bar[0], right, load["low"].top)
+    stage.rect(METAL2, left, on_bar[0], right, on_bar[1])
+    load_cuts = stage.via_array(VIA1, left, on_bar[0], right, on_bar[1])
+    stage.sized("on load end", right - left, load_cuts)
+    stage.rect(METAL3, left, on_bar[0], right, on_bar[1])
+    stage.sized("on bar onto the load", right - left, stage.via_array(VIA2, left, on_bar[0], right, on_bar[1]))
+    stage.sized("on bar onto the load", right - left, stage.via_array(VIA3, left, on_bar[0], right, on_bar[1]))
 
     # col down and out to the left clamp on Metal1, under the outer base
     stage.rect(METAL1, -inner - 0.9, -3.14, -inner - 0.66, qp["b"].top)
@@ -316,8 +337,8 @@ def draw_gain():
 
     stage.label(METAL1, "col", 0.0, qp["b"].center().y)
     stage.label(METAL1, "ref", 13.0, qn["b"].center().y)
-    stage.label(METAL1, "op", -2.0, 2.8)
-    stage.label(METAL1, "on", 9.0, 4.6)
+    stage.label(METAL2, "op", -2.0, 3.0)
+    stage.label(METAL4, "on", 9.0, 5.1)
     stage.label(METAL3, "emp", -2.0, -0.4)
     stage.label(METAL3, "emn", 9.0, 0.4)
     stage.label(METAL4, "en_hvb", -13.0, clamped["gate_y"])
@@ -609,6 +630,7 @@ class InputStage(Stage):
         self.caps = []
         self.pins = {}
         self.reserved = []
+        self.joined = {}
         self.drawn = {METAL1: [], METAL2: [], METAL5: []}
 
     def claim(self, spec, net, box):
@@ -662,7 +684,8 @@ class InputStage(Stage):
         # the kit's emitter Metal2 runs 0.18 um past its pin on either side
         self.claim(METAL2, nets[2], q["e"].enlarged(0.18, 0.0))
         if "c" not in strapped:
-            self.reach(nets[0], q["c"], centre, q["c"].top + 0.55, "up")
+            point = self.reach(nets[0], q["c"], centre, q["c"].top + 0.55, "up")
+            self.pins[(name, nets[0])] = (q["c"], point, 1)
         self.reach(nets[1], q["b"], centre if base_x is None else x + base_x, q["b"].bottom - 0.55, "down")
         if "e" not in strapped:
             point = self.reach(nets[2], q["e"], centre, q["e"].center().y, "in", level=2)
@@ -670,7 +693,7 @@ class InputStage(Stage):
         self.substrate_tie(x - 4.8, y)
         return q
 
-    def resistor(self, name, x, y, flipped=False, strap_to=None):
+    def resistor(self, name, x, y, flipped=False, strap_to=None, strap_width=1.0):
         """rppd, its low end either on the grid or strapped on Metal1 down to a collector strip."""
         device = self.devices[name]
         nets, sizes = device["nets"], device["sizes"]
@@ -687,8 +710,7 @@ class InputStage(Stage):
             point = self.reach(nets[1], r["low"], middle, r["low"].bottom - 0.45, "down")
             self.pins[(name, nets[1])] = (r["low"], point, 1)
         else:
-            self.rect(METAL1, middle - 0.5, strap_to, middle + 0.5, r["low"].top)
-            self.claim(METAL1, nets[1], db.DBox(middle - 0.5, strap_to, middle + 0.5, r["low"].top))
+            self.strap(METAL1, nets[1], db.DBox(middle - strap_width / 2, strap_to, middle + strap_width / 2, r["low"].top))
         return r
 
     def capacitor(self, name, x, middle):
@@ -836,12 +858,19 @@ def draw_input():
     q2_replica = stage.npn("xq2r", -15.2, 8.8, strapped=("e",), base_x=-1.4)
     q2 = stage.npn("xq2", 0.0, 8.8, strapped=("c", "e"), base_x=-0.4)
 
-    # q2e and rq2e on Metal2 straps from the collectors up to the cascode emitters, past their base strips
-    for lower, upper, half in [(q1, q2, 0.5), (q1_replica, q2_replica, 0.4)]:
-        middle = (lower["c"].left + lower["c"].right) / 2
-        stage.via1_row(middle - half, middle + half, lower["c"].center().y)
-        stage.rect(METAL2, middle - half, lower["c"].bottom, middle + half, upper["e"].bottom + 0.4)
-        stage.claim(METAL2, "q2e" if half > 0.45 else "rq2e", db.DBox(middle - half, lower["c"].bottom, middle + half, upper["e"].bottom + 0.4))
+    # q2e and rq2e on Metal2 straps from the collectors up to the cascode emitters, past their
+    # base strips. each collector strip gets a Metal1 and Metal2 foot with cuts along its whole
+    # length, and the main strap keeps clear of q2's base stack at its left end
+    for lower, upper, left, net in [(q1, q2, 1.275, "q2e"), (q1_replica, q2_replica, -15.8, "rq2e")]:
+        collector = lower["c"]
+        right = collector.right if net == "q2e" else -14.6
+        foot = db.DBox(collector.left, collector.bottom, collector.right, collector.bottom + 1.58)
+        stage.strap(METAL1, net, foot)
+        stage.strap(METAL2, net, foot)
+        strap = db.DBox(left, collector.bottom, right, upper["e"].bottom + 0.4)
+        stage.strap(METAL2, net, strap)
+        cuts = stage.via_array(VIA1, foot.left, foot.bottom, foot.right, foot.top)
+        stage.sized(f"{net} strap", strap.width(), cuts)
 
     # main follower and feedback on the right of q1
     q3 = stage.npn("xq3", 15.2, 8.8)
@@ -851,7 +880,7 @@ def draw_input():
     # g on Metal1 straps from both resistors straight down to the level-shift sink
     level_shift = stage.npn("xqg", 14.4, -6.4, strapped=("c",))
     stage.resistor("xrf", 19.2, -1.2, flipped=True, strap_to=level_shift["c"].bottom)
-    stage.resistor("xrls", 24.8, -1.2, strap_to=level_shift["c"].bottom)
+    shift_resistor = stage.resistor("xrls", 24.8, -1.2, strap_to=level_shift["c"].bottom)
     stage.mos("xcl2", 28.0, 8.0)
 
     # replica follower and feedback on the left
@@ -860,17 +889,26 @@ def draw_input():
     stage.mos("xcl3", -24.0, -0.8)
     level_shift_replica = stage.npn("xqgr", -28.4, -6.4, strapped=("c",))
     stage.resistor("xrfr", -27.2, -1.2, flipped=True, strap_to=level_shift_replica["c"].bottom)
-    stage.resistor("xrlsr", -29.2, -1.2, strap_to=level_shift_replica["c"].bottom)
+    shift_replica = stage.resistor("xrlsr", -29.2, -1.2, strap_to=level_shift_replica["c"].bottom)
     stage.capacitor("xcfr", -33.6, 0.8)
     stage.capacitor("xcin", -42.4, 0.8)
 
     # loads to avdd_sw
-    for name, x in [("xrc3r", -32.0), ("xrcr", -16.8), ("xrc", -8.0), ("xrc3", 12.8)]:
+    for name, x in [("xrc3r", -32.0), ("xrc", -8.0), ("xrc3", 12.8)]:
         stage.resistor(name, x, 14.4)
 
-    # q2c on a Metal1 strap from the damping resistor down to q2's collector
-    damping = stage.resistor("xrdamp", 1.6, 14.4, flipped=True, strap_to=q2["c"].bottom)
-    stage.label(METAL1, "q2c", damping["low"].center().x, (q2["c"].top + damping["low"].bottom) / 2)
+    # rcol's load straight down onto the replica cascode's collector, as wide as the resistor
+    stage.resistor("xrcr", -16.8, 14.4, strap_to=q2_replica["c"].bottom, strap_width=1.96)
+    stage.sized("rcol strap", 1.96)
+    collector = q2_replica["c"]
+    stage.strap(METAL1, "rcol", db.DBox(collector.left, collector.bottom, collector.right, collector.top + 0.5))
+    stage.sized("rcol collector strip", collector.height() + 0.5)
+
+    # q2c on a Metal1 strap from the damping resistor down to q2's collector, and the coil's
+    # current straight down a tower onto the whole collector strip
+    stage.resistor("xrdamp", 1.6, 14.4, flipped=True, strap_to=q2["c"].bottom)
+    collector = q2["c"]
+    stage.pins[("xq2", "q2c")] = (db.DBox(collector.left, collector.bottom, collector.right, collector.bottom + 1.18), (collector.left + 0.2, collector.bottom + 0.6), 1)
 
     # sinks, the level-shift sink straight under the feedback and the follower's pair below it
     sink_y = -12.0
@@ -947,6 +985,62 @@ def draw_input():
     stage.strap(METAL2, "efr", db.DBox(emitter.left, end.bottom, access_x + 0.2, emitter.center().y))
     stage.sized("efr strap", 0.945, stage.via_array(VIA1, emitter.left, end.bottom, end.right, end.top))
 
+    # g on one Metal1 strap under both resistors, which feeds the level-shift sink's collector
+    # strip along most of its length
+    low = shift_resistor["low"]
+    strap = db.DBox(19.22, level_shift["c"].bottom, low.right, low.top)
+    stage.strap(METAL1, "g", strap)
+    stage.sized("g strap", strap.width())
+    collector = level_shift["c"]
+    stage.strap(METAL1, "g", db.DBox(collector.left, collector.bottom, strap.left, collector.top + 1.31))
+    stage.sized("g collector strip", collector.height() + 1.31)
+
+    # f from the follower's emitter up to TopMetal1 and down to rls and the two sinks. the
+    # towers take only part of each pin to keep f light, so the sinks' collector strips are
+    # thickened on Metal1 for the current that runs along them to the tower
+    emitter, point, level = stage.pins[("xq3", "f")]
+    stage.pins[("xq3", "f")] = (db.DBox(point[0] - 2.0, emitter.bottom, point[0] + 2.0, emitter.top), point, level)
+    for name in ("xqfa", "xqfb"):
+        collector, point, level = stage.pins[(name, "f")]
+        stage.strap(METAL1, "f", db.DBox(collector.left, collector.bottom, collector.right, collector.top + 0.5))
+        stage.sized("f sink collector strip", collector.height() + 0.5)
+        stage.pins[(name, "f")] = (db.DBox(point[0] - 1.0, collector.bottom, point[0] + 1.0, collector.top), point, level)
+    follower_pads = {name: stage.tower(name, "f") for name in ("xq3", "xrls", "xqfa", "xqfb")}
+    stage.joined["f"] = [stage.pins[(name, "f")][1] for name in ("xrls", "xqfa", "xqfb")]
+    top, shift = follower_pads["xq3"], follower_pads["xrls"]
+    trunk = db.DBox(top.right - TOP_METAL_WIDTH, follower_pads["xqfb"].bottom, top.right, top.top)
+    stage.rect(TOP_METAL1, trunk.left, trunk.bottom, trunk.right, trunk.top)
+    stage.sized("f trunk", trunk.width())
+    stage.rect(TOP_METAL1, trunk.left, shift.bottom, shift.right, shift.top)
+    stage.sized("f branch to rls", shift.height())
+
+    # the replica's rg on one strap under both resistors
+    low = shift_replica["low"]
+    strap = db.DBox(low.left, level_shift_replica["c"].bottom, low.right + 2.0, low.top)
+    stage.strap(METAL1, "rg", strap)
+    stage.sized("rg strap", strap.width())
+
+    # rfol like f, its rls end grown past the 1 um pin to make room for the cuts
+    end, point, level = stage.pins[("xrlsr", "rfol")]
+    grown = db.DBox(end.left - 0.42, end.bottom, end.right + 0.42, end.top + 0.93)
+    stage.strap(METAL1, "rfol", grown)
+    stage.pins[("xrlsr", "rfol")] = (grown, point, level)
+    collector, point, level = stage.pins[("xqfr", "rfol")]
+    stage.pins[("xqfr", "rfol")] = (db.DBox(point[0] - 1.0, collector.bottom, point[0] + 1.0, collector.top), point, level)
+    replica_pads = {name: stage.tower(name, "rfol") for name in ("xq3r", "xrlsr", "xqfr")}
+    stage.joined["rfol"] = [stage.pins[(name, "rfol")][1] for name in ("xrlsr", "xqfr")]
+    top, sink = replica_pads["xq3r"], replica_pads["xqfr"]
+    trunk = db.DBox(replica_pads["xrlsr"].left - 0.84, sink.bottom, replica_pads["xrlsr"].left + 0.8, top.top)
+    stage.rect(TOP_METAL1, trunk.left, trunk.bottom, trunk.right, trunk.top)
+    stage.sized("rfol trunk", trunk.width())
+    stage.rect(TOP_METAL1, sink.left, sink.bottom, trunk.right, sink.top)
+    stage.sized("rfol branch to its sink", sink.height())
+
+    # coil ends, load on the collector resistor and q2c on q2's collector
+    for name, net in [("xrc", "load"), ("xq2", "q2c")]:
+        pad = stage.tower(name, net)
+        stage.label(TOP_METAL1, net, pad.center().x, pad.center().y)
+
     # ref buffer current on Metal5, psrc's drain to pfol's source and pfol's drain down to rfol
     source_end = stage.tower("xpsrc", "ref", METAL5)
     follower_source = stage.tower("xpfol", "ref", METAL5)
@@ -962,6 +1056,20 @@ def draw_input():
     right = resistor_end.center().x
     stage.strap(METAL5, "dfol", db.DBox(follower_drain.left, follower_drain.bottom, right + width / 2, follower_drain.bottom + width))
     stage.strap(METAL5, "dfol", db.DBox(right - width / 2, resistor_end.bottom, right + width / 2, follower_drain.bottom + width))
+
+    # the bleed current on Metal5 from xbleed's drain to the damping resistor. the router leaves
+    # that drain out, so none of the bleed takes its single vias
+    drain, point, level = stage.pins[("xbleed", "col")]
+    stage.pins[("xbleed", "col")] = (db.DBox(point[0] - 0.6, drain.bottom, point[0] + 0.6, drain.top), point, level)
+    bleed_end = stage.tower("xbleed", "col", METAL5)
+    damping_end = stage.tower("xrdamp", "col", METAL5)
+    stage.joined["col"] = [point]
+    width = route("tia_input", "col strap").width_um
+
+    # the strap runs along the top of the damping resistor's tower, clear of xrc's supply tower
+    x, y = bleed_end.center().x, damping_end.top - width / 2
+    stage.strap(METAL5, "col", db.DBox(x - width / 2, y - width / 2, x + width / 2, bleed_end.top))
+    stage.strap(METAL5, "col", db.DBox(x - width / 2, y - width / 2, damping_end.right, y + width / 2))
 
     # supply towers up to TopMetal1, a rail for each supply
     pads = {net: [stage.tower(name, net) for name in names] for net, names in TOWERS.items()}
@@ -983,7 +1091,8 @@ def draw_input():
         box += db.DPoint(x, y)
     router = Router(stage, box.enlarged(4.0, 4.0))
     for net, layer, x, y in stage.access:
-        router.terminal(net, layer, x, y)
+        if (x, y) not in stage.joined.get(net, []):
+            router.terminal(net, layer, x, y)
     for cap in stage.caps:
         router.block(3, cap)
         router.block(4, cap)
@@ -995,7 +1104,7 @@ def draw_input():
     for net in nets:
         router.draw(router.route(net))
 
-    for port in ["in", "col", "ref", "load", "vbn", "vbls", "vcas", "en_hvb", "fc_hv", "avdd"]:
+    for port in ["in", "col", "ref", "vbn", "vbls", "vcas", "en_hvb", "fc_hv", "avdd"]:
         node = router.terminals[port][0]
         x, y = router.point(node)
         stage.label(METAL3 if node[0] == 3 else METAL4, port, x, y)
