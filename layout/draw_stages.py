@@ -907,6 +907,7 @@ def draw_input():
     # q2c on a Metal1 strap from the damping resistor down to q2's collector, and the coil's
     # current straight down a tower onto the whole collector strip
     stage.resistor("xrdamp", 1.6, 14.4, flipped=True, strap_to=q2["c"].bottom)
+    stage.sized("damping resistor strap", 1.0)
     collector = q2["c"]
     stage.pins[("xq2", "q2c")] = (db.DBox(collector.left, collector.bottom, collector.right, collector.bottom + 1.18), (collector.left + 0.2, collector.bottom + 0.6), 1)
 

@@ -180,6 +180,7 @@ ROUTES = [
     Route("tia_input", "xrlsr rfol top vias", 0.88, "TopMetal1", 1.8, "TopVia1", 1),
     Route("tia_input", "xqfr rfol tower", 0.5, "Metal2", 2.0, "Via1", 2),
     Route("tia_input", "xqfr rfol top vias", 0.5, "TopMetal1", 2.0, "TopVia1", 1),
+    Route("tia_input", "damping resistor strap", 0.4, "Metal1", 1.0),
     Route("tia_input", "xbleed col tower", 0.4, "Metal2", 1.2, "Via1", 2),
     Route("tia_input", "xrdamp col tower", 0.4, "Metal2", 1.96, "Via1", 2),
     Route("tia_input", "col strap", 0.4, "Metal5", 0.3),
