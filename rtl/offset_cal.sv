@@ -60,7 +60,6 @@ module offset_cal (
       fc_end <= 1'b0;
       waiting <= 1'b1;
       woke <= 1'b0;
-      code_q <= 6'd32;
       trial <= '0;
       compared <= 1'b0;
       searching <= 1'b0;
@@ -69,7 +68,6 @@ module offset_cal (
       ready <= 1'b0;
     end else if ((waiting && count == 4'(SEARCH_START)) || request) begin
       waiting <= 1'b0;
-      code_q <= 6'd32;
       trial <= 6'b100000;
       compared <= 1'b0;
       searching <= 1'b1;
@@ -83,11 +81,9 @@ module offset_cal (
       cmp_clk <= 1'b1;
       compared <= 1'b1;
     end else if (searching) begin
-      // q = 1 means the output is too positive, so the trial bit is dropped
       cmp_clk <= 1'b0;
       compared <= 1'b0;
       trial <= trial >> 1;
-      code_q <= (cmp ? code_q & ~trial : code_q) | (trial >> 1);
       if (trial[0]) begin
         searching <= 1'b0;
         half <= 1'b0;
@@ -95,6 +91,24 @@ module offset_cal (
         woke <= 1'b1;
       end
     end
+
+  // code register
+  // every term but cmp is settled a cycle ahead, so cmp passes a single gate on
+  // its way to the flops and the comparator keeps most of its 4 ns. q = 1 means
+  // the output is too positive, so the trial bit is dropped.
+  logic start;
+  logic deciding;
+  logic [5:0] code_keep;
+  logic [5:0] drop;
+
+  assign start = (waiting && count == 4'(SEARCH_START)) || request;
+  assign deciding = !start && !waiting && searching && compared;
+  assign code_keep = start ? 6'd32 : deciding ? code_q | (trial >> 1) : code_q;
+  assign drop = deciding ? trial : 6'd0;
+
+  always_ff @(posedge gclk or negedge run_n)
+    if (!run_n) code_q <= 6'd32;
+    else code_q <= code_keep & ~(drop & {6{cmp}});
 
   // outputs
   assign pwr_en = run_n;
