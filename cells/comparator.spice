@@ -22,7 +22,7 @@ xmr3 x1 clk_hv avdd avdd sg13_hv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u p
 xmr4 x2 clk_hv avdd avdd sg13_hv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * both outputs drop together before the latch regenerates. these inverters
-* switch at 1.07 to 1.19 V over the corners, at least 90 mV below the lowest
+* switch at 1.07 to 1.19 V over the corners, at least 80 mV below the lowest
 * point of the common drop at 1 mV of input, so the drop never sets the latch.
 xns s o1 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ set and reset inverters
 xps s o1 avdd avdd sg13_hv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ strong pull-up, the set edge is on the critical path
