@@ -15,9 +15,9 @@ vavdd_ref avdd_ref 0 {vdd}
 * the wake search ends near 108 ns, cal_req repeats it from a settled bias.
 * from 213 ns the clock slows to 40 ns and a second cal_req runs the same search
 * with every trial settled, which only strobe_check = 1 simulates. the fast
-* clock stops after 53 cycles, since a source whose edges drive nothing still
-* places breakpoints on the 20 ps step grid and ends the run with 'timestep too
-* small'.
+* clock stops after 53 cycles, because a source left running with nothing to
+* drive still sets breakpoints, and one of them stopped a run with 'timestep
+* too small' at 233 ns.
 vclk_fast clk_src clk_mid pulse(0 {dvdd} 1n 50p 50p 1.95n 4n 53)
 vclk_slow clk_mid 0 pulse(0 {dvdd} 213n 50p 50p 19.95n 40n)
 ven en_src 0 pulse(0 {dvdd} 4n 50p 50p 1 2)
