@@ -14,6 +14,15 @@ class MeasureError(Exception):
 
 DEVICE = "npn13g2"
 
+# subcircuits that the kit's model libraries define, which a netlist uses without defining them
+KIT_SUBCIRCUITS = {
+    "bondpad", "cap_cmim", "cap_rfcmim", "cparasitic", "dantenna", "ddnwpsub", "diodevdd_2kv", "diodevdd_4kv",
+    "diodevss_2kv", "diodevss_4kv", "dpantenna", "dpwdnw", "isolbox", "nmoscl_2", "nmoscl_4", "npn13g2",
+    "npn13g2_5t", "npn13g2l", "npn13g2l_5t", "npn13g2v", "npn13g2v_5t", "ntap1", "pnpmpa", "ptap1", "rhigh",
+    "rparasitic", "rppd", "rsil", "schottky_nbl1", "sg13_hv_nmos", "sg13_hv_pmos", "sg13_hv_svaricap",
+    "sg13_lv_nmos", "sg13_lv_pmos",
+}
+
 
 def spice_lines(path, seen=()):
     """The logical lines of a netlist with its project includes read in, comments and continuations folded."""
@@ -88,6 +97,8 @@ def devices(path):
                 if len(ports) != len(nodes):
                     raise MeasureError(f"{path_name}: {len(nodes)} nodes for the {len(ports)} ports of {model}")
                 walk(inner, path_name, dict(zip(ports, nodes)), depth + 1)
+            elif model not in KIT_SUBCIRCUITS:
+                raise MeasureError(f"{path_name}: no subcircuit {model} in the netlist or the kit")
 
     walk(top, "", {}, 0)
     if not found:
@@ -115,10 +126,24 @@ def read_operating_point(path):
     return {re.sub(r"^v\((.*)\)$", r"\1", name.lower()): value for name, value in zip(names, values)}
 
 
-def worst(netlist, raws, conducting=0.6):
-    """(largest VCE, where), (largest VBC, where) over the devices with VBE of at least `conducting` volts."""
+def worst(netlist, raws, reverse=(), conducting=0.6):
+    """Worst (value, where) of VCE over every device, VBC over the devices in `reverse` and VBC over the others.
+
+    Only devices with VBE of at least `conducting` volts count. A named device that is missing or never
+    conducts is an error, and so is a group left with no device.
+    """
     found = devices(netlist)
-    best_vce, best_vbc, active = None, None, 0
+    names = {name for name, *_ in found}
+    missing = sorted(set(reverse) - names)
+    if missing:
+        raise MeasureError(f"{netlist}: no {DEVICE} named {', '.join(missing)}")
+    best = {"vce": None, "vbc_reverse": None, "vbc_other": None}
+    active = set()
+
+    def keep(key, value, where):
+        if best[key] is None or value > best[key][0]:
+            best[key] = (value, where)
+
     for raw in raws:
         volts = read_operating_point(raw)
         volts["0"] = 0.0
@@ -129,14 +154,18 @@ def worst(netlist, raws, conducting=0.6):
                 raise MeasureError(f"{raw}: no voltage for node {error} of {name}") from None
             if vb - ve < conducting:
                 continue
-            active += 1
-            if best_vce is None or vc - ve > best_vce[0]:
-                best_vce = (vc - ve, f"{name} in {Path(raw).name}")
-            if best_vbc is None or vb - vc > best_vbc[0]:
-                best_vbc = (vb - vc, f"{name} in {Path(raw).name}")
+            active.add(name)
+            where = f"{name} in {Path(raw).name}"
+            keep("vce", vc - ve, where)
+            keep("vbc_reverse" if name in reverse else "vbc_other", vb - vc, where)
     if not active:
         raise MeasureError("no npn13G2 conducts in any operating point")
-    return best_vce, best_vbc
+    idle = sorted(set(reverse) - active)
+    if idle:
+        raise MeasureError(f"{', '.join(idle)} never conducts")
+    if reverse and best["vbc_other"] is None:
+        raise MeasureError("no npn13G2 conducts besides the named ones")
+    return best["vce"], best["vbc_reverse"], best["vbc_other"]
 
 
 def main(argv=None):
@@ -144,19 +173,25 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.sp"))
     parser.add_argument("--raws", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "op_*.raw"))
     parser.add_argument("--count", type=int, required=True, help="operating points the deck writes")
+    parser.add_argument("--reverse", nargs="+", default=[], metavar="DEVICE",
+                        help="devices whose base-collector junction is held reverse biased, such as xdut.xin.xq1")
     args = parser.parse_args(argv)
     try:
         raws = sorted(glob.glob(args.raws))
         if len(raws) != args.count:
             raise MeasureError(f"{len(raws)} operating points in {args.raws}, {args.count} expected")
-        (vce, vce_at), (vbc, vbc_at) = worst(args.netlist, raws)
+        vce, named, other = worst(args.netlist, raws, [name.lower() for name in args.reverse])
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"vce_max_v = {vce:.4f}")
-    print(f"vbc_max_v = {vbc:.4f}")
-    print(f"vce_max_device: {vce_at}")
-    print(f"vbc_max_device: {vbc_at}")
+    print(f"vce_max_v = {vce[0]:.4f}")
+    if named:
+        print(f"vbc_q1_max_v = {named[0]:.4f}")
+    print(f"vbc_max_v = {other[0]:.4f}")
+    print(f"vce_max_device: {vce[1]}")
+    if named:
+        print(f"vbc_q1_max_device: {named[1]}")
+    print(f"vbc_max_device: {other[1]}")
     return 0
 
 

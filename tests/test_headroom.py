@@ -6,6 +6,11 @@ import pytest
 from measure import headroom
 
 CASES = Path(__file__).parent / "cases" / "headroom"
+RAWS = [CASES / "op_1.txt", CASES / "op_2.txt"]
+
+
+def run(*arguments):
+    return headroom.main(["--netlist", str(CASES / "net.spice"), "--raws", str(CASES / "op_*.txt"), "--count", "2", *arguments])
 
 
 def test_devices_are_flattened_as_ngspice_names_them():
@@ -14,25 +19,47 @@ def test_devices_are_flattened_as_ngspice_names_them():
 
 
 def test_worst_over_devices_and_points_in_either_order():
-    raws = [CASES / "op_1.txt", CASES / "op_2.txt"]
-    for order in (raws, raws[::-1]):
-        (vce, vce_at), (vbc, vbc_at) = headroom.worst(CASES / "net.spice", order)
+    for order in (RAWS, RAWS[::-1]):
+        (vce, vce_at), _, (vbc, vbc_at) = headroom.worst(CASES / "net.spice", order)
         assert vce == pytest.approx(1.45)
         assert vce_at == "xdut.xp.xq2 in op_2.txt"
         assert vbc == pytest.approx(0.2)
         assert vbc_at == "xdut.xp.xq1 in op_2.txt"
 
 
+def test_named_devices_are_kept_apart_in_either_order():
+    for order in (RAWS, RAWS[::-1]):
+        _, (named, named_at), (other, other_at) = headroom.worst(CASES / "net.spice", order, ["xdut.xp.xq1"])
+        assert named == pytest.approx(0.2)
+        assert named_at == "xdut.xp.xq1 in op_2.txt"
+        assert other == pytest.approx(-0.3)
+        assert other_at == "xdut.xp.xq2 in op_1.txt"
+
+
 def test_a_device_that_does_not_conduct_is_left_out():
-    (vce, _), _ = headroom.worst(CASES / "net.spice", [CASES / "op_1.txt"])
+    (vce, _), _, _ = headroom.worst(CASES / "net.spice", [CASES / "op_1.txt"])
     assert vce == pytest.approx(1.3)  # xq3 has 2.5 V across it but no base drive
 
 
 def test_main_prints_the_figures(capsys):
-    assert headroom.main(["--netlist", str(CASES / "net.spice"), "--raws", str(CASES / "op_*.txt"), "--count", "2"]) == 0
+    assert run("--reverse", "xdut.xp.xq1") == 0
     printed = capsys.readouterr().out
     assert "vce_max_v = 1.4500" in printed
-    assert "vbc_max_v = 0.2000" in printed
+    assert "vbc_q1_max_v = 0.2000" in printed
+    assert "vbc_max_v = -0.3000" in printed
+
+
+def test_named_devices_that_are_absent_idle_or_alone_fail(capsys):
+    assert run("--reverse", "xdut.xp.xq9") == 1
+    assert run("--reverse", "xdut.xq3") == 1
+    assert run("--reverse", "xdut.xp.xq1", "xdut.xp.xq2") == 1
+    assert capsys.readouterr().err.count("error:") == 3
+
+
+def test_an_unknown_subcircuit_fails(capsys):
+    with pytest.raises(headroom.MeasureError, match="no subcircuit pair"):
+        headroom.devices(CASES / "unknown.spice")
+    assert headroom.main(["--netlist", str(CASES / "unknown.spice"), "--raws", str(CASES / "op_*.txt"), "--count", "2"]) == 1
 
 
 def test_missing_count_or_garbled_files_fail(tmp_path, capsys):
