@@ -18,8 +18,8 @@ xrfn vbn_gen vbn vss rppd w=4e-6 l=3.6e-6 $ 250 ohm, 4 mV of base current drop
 xcfn vbn vss cap_cmim w=65.3e-6 l=65.3e-6 $ 6.4 pF, 100 MHz with xrfn
 
 * dac reference
-xqi idac vbn ei vss npn13G2 Nx=1 $ 100 uA
-xri ei vss vss rppd w=1e-6 l=7.468e-6 $ 2 kohm, the unit sink
+xqi idac vbn ei vss npn13G2 Nx=1 $ 40 uA
+xri ei vss vss rppd w=1e-6 l=21.3e-6 $ 5.6 kohm, two dac units at a third of qr's density
 
 * cascode base
 * The two diodes run at q1's current density and dissipate as much per emitter, so their self-heating

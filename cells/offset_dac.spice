@@ -7,16 +7,16 @@ xmenn en_b en_hv vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.6
 * source reference
 * Every source unit is 0.8u/0.5u over 7.5 kOhm (0.15 V at 20 uA). The drop is kept small so that idac
 * stays above 0.55 V for the bias block's npn sink at ss, 0 C.
-xrref avdd sref vss rppd w=2.5u l=14.5u $ five units for 100 uA
-xmref idac idac sref avdd sg13_hv_pmos w=4u l=0.5u ng=5 as=0.88p ad=0.88p ps=7u pd=7u
+xrref avdd sref vss rppd w=1u l=14.5u $ two units for 40 uA, within the 0.7 mA budget
+xmref idac idac sref avdd sg13_hv_pmos w=1.6u l=0.5u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u
 xmrefoff idac en_hv avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gate line off
 
 * sink reference
-xrcopy avdd scopy vss rppd w=2u l=14.5u $ four units, 80 uA
-xmcopy nref idac scopy avdd sg13_hv_pmos w=3.2u l=0.5u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u
-xrnref snref vss vss rppd w=2u l=9.5u $ 0.1 V, sink headroom at 0.75 V
-xrvds nref dnref vss rppd w=1u l=22u $ VDS as the sink's at 0.9 V
-xmnref dnref nref snref vss sg13_hv_nmos w=2.2u l=0.5u ng=4 as=0.583p ad=0.418p ps=5.42u pd=3.72u
+xrcopy avdd scopy vss rppd w=0.5u l=14.5u $ one unit, 20 uA
+xmcopy nref idac scopy avdd sg13_hv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xrnref snref vss vss rppd w=0.5u l=9.5u $ one unit of xrsink
+xrvds nref dnref vss rppd w=0.5u l=43.8u $ 22.8 kOhm, vds as the sink's at 0.9 V
+xmnref dnref nref snref vss sg13_hv_nmos w=0.55u l=0.5u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u $ one sink unit
 xmnrefoff nref en_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * switch drivers

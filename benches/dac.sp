@@ -1,0 +1,89 @@
+ductlight-tia dac: static transfer, capacitance at in and supply current of the offset dac
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/offset_dac.spice
+.include $ROOT/cells/level_up.spice
+.include $ROOT/benches/include/iref_source.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param vin=0.9
+
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+* the dac's own supply, so its current is read alone
+vdac avdd_dac 0 {vdd}
+
+* in held at its operating level, with a test voltage for the capacitance
+vin in 0 dc {vin} ac 1
+
+xiref iref avdd 0 iref_source
+
+* logic pins through 50 ohm into kit buffers, the code from one swept source
+vcode code 0 dc 32
+ven ten 0 dc {dvdd}
+vlow tlow 0 dc 0
+bb0 tb0 0 v={dvdd*(floor(v(code)+0.5) - 2*floor((v(code)+0.5)/2))}
+bb1 tb1 0 v={dvdd*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))}
+bb2 tb2 0 v={dvdd*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))}
+bb3 tb3 0 v={dvdd*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))}
+bb4 tb4 0 v={dvdd*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))}
+bb5 tb5 0 v={dvdd*floor((v(code)+0.5)/32)}
+ren ten ien 50
+rlow tlow ilow 50
+rb0 tb0 ib0 50
+rb1 tb1 ib1 50
+rb2 tb2 ib2 50
+rb3 tb3 ib3 50
+rb4 tb4 ib4 50
+rb5 tb5 ib5 50
+xben pwr_en ien dvdd 0 sg13g2_buf_1
+xblow low ilow dvdd 0 sg13g2_buf_1
+xbb0 code0 ib0 dvdd 0 sg13g2_buf_1
+xbb1 code1 ib1 dvdd 0 sg13g2_buf_1
+xbb2 code2 ib2 dvdd 0 sg13g2_buf_1
+xbb3 code3 ib3 dvdd 0 sg13g2_buf_1
+xbb4 code4 ib4 dvdd 0 sg13g2_buf_1
+xbb5 code5 ib5 dvdd 0 sg13g2_buf_1
+
+* logic to avdd, as in tia_core
+xlu_en pwr_en en_hv en_hvb avdd dvdd 0 level_up
+xlu_fc low fc_hv fc_hvb avdd dvdd 0 level_up
+xlu_half low half_hv half_hvb avdd dvdd 0 level_up
+xlu_d0 code0 d0 d0b avdd dvdd 0 level_up
+xlu_d1 code1 d1 d1b avdd dvdd 0 level_up
+xlu_d2 code2 d2 d2b avdd dvdd 0 level_up
+xlu_d3 code3 d3 d3b avdd dvdd 0 level_up
+xlu_d4 code4 d4 d4b avdd dvdd 0 level_up
+xlu_d5 code5 d5 d5b avdd dvdd 0 level_up
+
+xbias iref vbn vbls vcas idac en_hv en_hvb fc_hv avdd 0 bias
+xdac in d0 d1 d2 d3 d4 d5 half_hv en_hv idac avdd_dac 0 offset_dac
+
+* loads that tia_input puts on the bias lines
+xqload vcas vcas qload 0 npn13G2 Nx=1
+rqload qload 0 1k
+
+.control
+* transfer over every code, current into in positive
+dc vcode 0 63 1
+let amps = i(vin)
+let supply = -i(vdac)
+let lsb = (amps[63] - amps[0])/63
+let steps = amps[1,63] - amps[0,62]
+let dnl = steps/lsb - 1
+let dnl_lsb = vecmax(abs(dnl))
+let ideal = amps[0] + lsb*v(code)
+let inl_lsb = vecmax(abs(amps - ideal))/lsb
+let lsb_ua = lsb*1e6
+let zero_ua = amps[32]*1e6
+let current_ma = vecmax(supply)*1e3
+print dnl_lsb inl_lsb lsb_ua zero_ua current_ma
+print dnl
+
+* capacitance at in at 1 GHz
+foreach code 0 32 63
+  alter vcode dc=$code
+  ac lin 1 1e9 1e9
+  let cap_ff_$code = -imag(i(vin))/(2*pi*1e9)*1e15
+  print cap_ff_$code
+end
+.endc
+.end
