@@ -78,12 +78,16 @@ let current_ma = vecmax(supply)*1e3
 print dnl_lsb inl_lsb lsb_ua zero_ua current_ma
 print dnl
 
-* capacitance at in at 1 GHz
+* capacitance at in at 1 and 10 GHz
+* The sinks' gate line is not an ac ground near 1 GHz, so their gate-drain capacitance shows there
+* multiplied by the sinks' gain. At the signal's frequencies the line's own capacitance shorts it.
 foreach code 0 32 63
   alter vcode dc=$code
-  ac lin 1 1e9 1e9
-  let cap_ff_$code = -imag(i(vin))/(2*pi*1e9)*1e15
-  print cap_ff_$code
+  ac lin 10 1e9 10e9
+  let cap = -imag(i(vin))/(2*pi*frequency)*1e15
+  let cap_ff_$code = cap[0]
+  let cap_10g_ff_$code = cap[9]
+  print cap_ff_$code cap_10g_ff_$code
 end
 .endc
 .end

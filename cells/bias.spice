@@ -18,8 +18,14 @@ xrfn vbn_gen vbn vss rppd w=4e-6 l=3.6e-6 $ 250 ohm, 4 mV of base current drop
 xcfn vbn vss cap_cmim w=65.3e-6 l=65.3e-6 $ 6.4 pF, 100 MHz with xrfn
 
 * dac reference
-xqi idac vbn ei vss npn13G2 Nx=1 $ 40 uA
-xri ei vss vss rppd w=1e-6 l=21.3e-6 $ 5.6 kohm, two dac units at a third of qr's density
+* A unit sink on vbn sets the dac's 100 uA through an nmos mirror, so no npn collector sits on idac,
+* which is only 0.6 V at ss, 0 C.
+xqt pt vbn et vss npn13G2 Nx=1 $ 100 uA
+xrt et vss vss rppd w=1e-6 l=7.468e-6 $ 2 kohm, the unit sink
+xmt1 pt pt bsw bsw sg13_hv_pmos w=80u l=0.4u ng=8 as=13.6e-12 ad=13.6e-12 ps=80e-6 pd=80e-6 $ low vsg, vce of xqt <= 1.5 V
+xmt2 nt pt bsw bsw sg13_hv_pmos w=80u l=0.4u ng=8 as=13.6e-12 ad=13.6e-12 ps=80e-6 pd=80e-6 $ copy of xmt1
+xmn1 nt nt vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7e-6 pd=8.7e-6 $ 1u long to match xmn2
+xmn2 idac nt vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7e-6 pd=8.7e-6 $ sinks the dac's 100 uA
 
 * cascode base
 * The two diodes run at q1's current density and dissipate as much per emitter, so their self-heating
@@ -34,7 +40,7 @@ xqc1 sc1 sc1 sc2 vss npn13G2 Nx=1 $ 1.2 mA, tracks q2
 xqc2 sc2 sc2 vss vss npn13G2 Nx=1 $ 1.2 mA, tracks q1
 
 * vcas filter
-xrfc vcas_gen vcas vss rppd w=2e-6 l=3.6e-6 $ 500 ohm
+xrfc vcas_gen vcas vss rppd w=2e-6 l=3.6e-6 $ 500 ohm, 5 mV of q2 base current drop
 xcfc vcas vss cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF, with the 1 pF at q2 about 70 MHz
 
 * level-shift generator
@@ -67,4 +73,5 @@ xpd2 vbn en_hvb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36e-12 ad=1.36e-12 p
 xpd3 vbls en_hvb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6 $ vbls and its 3.65 pF
 xpd4 vcas en_hvb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6 $ vcas and its 2 pF
 xpd5 na en_hvb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6 $ smallest hv nmos
+xpd6 nt en_hvb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6 $ keeps xmn2 off
 .ends
