@@ -20,9 +20,10 @@ xcfn vbn vss cap_cmim w=65.3e-6 l=65.3e-6 $ 6.4 pF, 100 MHz with xrfn
 * dac reference
 * A unit sink on vbn sets the dac's 100 uA through an nmos mirror, so no npn collector sits on idac,
 * which is only 0.6 V at ss, 0 C.
-xqt pt vbn et vss npn13G2 Nx=1 $ 100 uA
+xrxt pt ct vss rppd w=1e-6 l=17.08e-6 $ 4.5 kohm, vce of xqt <= 1.5 V
+xqt ct vbn et vss npn13G2 Nx=1 $ 100 uA
 xrt et vss vss rppd w=1e-6 l=7.468e-6 $ 2 kohm, the unit sink
-xmt1 pt pt bsw bsw sg13_hv_pmos w=80u l=0.4u ng=8 as=13.6e-12 ad=13.6e-12 ps=80e-6 pd=80e-6 $ low vsg, vce of xqt <= 1.5 V
+xmt1 pt pt bsw bsw sg13_hv_pmos w=80u l=0.4u ng=8 as=13.6e-12 ad=13.6e-12 ps=80e-6 pd=80e-6 $ low vsg leaves xqt out of saturation at ss
 xmt2 nt pt bsw bsw sg13_hv_pmos w=80u l=0.4u ng=8 as=13.6e-12 ad=13.6e-12 ps=80e-6 pd=80e-6 $ copy of xmt1
 xmn1 nt nt vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7e-6 pd=8.7e-6 $ 1u long to match xmn2
 xmn2 idac nt vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7e-6 pd=8.7e-6 $ sinks the dac's 100 uA

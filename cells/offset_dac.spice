@@ -57,9 +57,9 @@ xms3na sel3 d3_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.6
 xms3nb sel3 en_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 xmb4p d4_b d4 avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmb4n d4_b d4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xms4pa sel4_mid d4_b avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xms4pb sel4 en_b sel4_mid avdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmb4n d4_b d4 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ bit 4 must turn on with the sink
+xms4pa sel4_mid d4_b avdd avdd sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xms4pb sel4 en_b sel4_mid avdd sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xms4na sel4 d4_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xms4nb sel4 en_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -89,7 +89,7 @@ xmn2n nsel2 sel2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.6
 xmn3p nsel3 sel3 avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the size for 32u of switch
 xmn3n nsel3 sel3 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn4p nsel4 sel4 avdd avdd sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmn4n nsel4 sel4 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pulls the 64u switch gate down, which turns bit 4 on
+xmn4n nsel4 sel4 vss vss sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ pulls the 64u switch gate down, which turns bit 4 on
 
 * source bank
 * The unit gates stay on idac and each bit is switched at the top of its resistors, so a bit that turns
