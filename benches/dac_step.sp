@@ -11,13 +11,13 @@ vdvdd dvdd 0 {dvdd}
 * the dac's own supply, so its current is read alone
 vdac avdd_dac 0 {vdd}
 
-* in held at its operating level, with a test voltage for the capacitance
-vin in 0 dc {vin} ac 1
+* in held at its operating level
+vin in 0 dc {vin}
 
 xiref iref avdd 0 iref_source
 
 * logic pins through 50 ohm into kit buffers
-* The bits follow the search steps in the transient (vmode 0) and vcode in the dc sweep (vmode 1),
+* Each code is held for two 4 ns cycles as in the search. The bits follow the search steps in the transient (vmode 0) and vcode in the dc sweep (vmode 1),
 * which gives each code's settled current from the same netlist.
 vmode mode 0 dc 1
 vcode code 0 dc 32
