@@ -28,8 +28,8 @@ xbias iref vbn vbls vcas idac en_hv en_hvb fc_hv avdd vss bias
 xhdr avdd_in avdd_gain en_hv en_hvb avdd vss supply_headers
 xin in col ref load q2c vbn vbls vcas en_hvb fc_hv avdd_in avdd vss tia_input
 * shunt peaking in the load, series peaking at the cascode collector. coils = 0
-* leaves each a femtohenry, for the benches' comparison without them.
-xcoil load col q2c col coupled_coils lp={coils*200e-12+1e-15} ls={coils*150e-12+1e-15} k=0.8
+* leaves each a picohenry, for the benches' comparison without them.
+xcoil load col q2c col coupled_coils lp={coils*200e-12+1e-12} ls={coils*150e-12+1e-12} k=0.8
 xgain col ref op on vbn en_hvb avdd_gain vss tia_gain
 xout op on outp outn vbn en_hvb avdd vss tia_output
 
