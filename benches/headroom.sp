@@ -20,6 +20,7 @@ cla_p outp 0 100f
 cla_n outn 0 100f
 xcmp_load cmp_in cmp dvdd 0 sg13g2_buf_1
 
+
 .control
 set filetype=ascii
 foreach code 0 32 63

@@ -23,9 +23,7 @@ cla_p outp 0 100f
 cla_n outn 0 100f
 xcmp_load cmp_in cmp dvdd 0 sg13g2_buf_1
 
-* the offset dac's switched-off units leave a few nodes on leakage alone, and 1 GOhm
-* to ground gives the operating point a path without moving a figure
-.option rshunt=1e9
+.option rshunt=1e12
 
 .control
 save v(outp) v(outn)
