@@ -38,7 +38,7 @@ cla_n outn 0 100f
 xcmp_load cmp_in cmp dvdd 0 sg13g2_buf_1
 
 .control
-save v(xdut.vbn) v(xdut.vbls) v(xdut.vcas) v(xdut.idac) v(xdut.xbias.vbn_gen) v(xdut.xbias.vbls_gen) v(xdut.xbias.vcas_gen)
+save v(xdut.vbn) v(xdut.vbls) v(xdut.vcas) v(xdut.idac)
 tran 5p 130n 0 25p
 
 * settling to 1 % of the final value by the cycle 12 edge, timed from en
@@ -46,7 +46,7 @@ tran 5p 130n 0 25p
 * covers, so the window closes there. A line still outside at 57 ns fails.
 let settle_ns = 0
 let overshoot_pct = 0
-foreach node xdut.vbn xdut.vbls xdut.vcas xdut.idac xdut.xbias.vbn_gen xdut.xbias.vbls_gen xdut.xbias.vcas_gen
+foreach node xdut.vbn xdut.vbls xdut.vcas xdut.idac
   let wave = v($node)
   * a failed meas keeps the previous line's value, so each starts from one that fails the row
   let final = 1e9

@@ -54,7 +54,7 @@ xlu_d3 code3 d3 d3b avdd dvdd 0 level_up
 xlu_d4 code4 d4 d4b avdd dvdd 0 level_up
 xlu_d5 code5 d5 d5b avdd dvdd 0 level_up
 
-xbias iref vbn vbls vcas idac en_hv en_hvb fc_hv avdd 0 bias
+xbias iref vbn vbls vcas idac en_hv en_hvb avdd 0 bias
 xdac in d0 d1 d2 d3 d4 d5 half_hv en_hv idac avdd_dac 0 offset_dac
 
 * loads that tia_input puts on the bias lines

@@ -11,8 +11,8 @@ vdvdd dvdd 0 {dvdd}
 
 * bias and gain rail, enabled
 xiref iref avdd 0 iref_source
-xbias iref vbn vbls vcas avdd avdd 0 0 avdd 0 bias
-xhdr avdd_in avdd_gain avdd 0 avdd 0 supply_headers
+xbias iref vbn vbls vcas avdd avdd 0 avdd 0 bias
+xhdr avdd_in avdd_gain avdd avdd 0 supply_headers
 
 * col through the input stage's 98 Ohm load, ref through its filter
 vcol col_source 0 dc {vdd-0.45} ac 1

@@ -39,8 +39,8 @@ xlu_d5 code5 d5 d5b avdd dvdd 0 level_up
 
 * bias, headers and the DAC at in
 xiref iref avdd 0 iref_source
-xbias iref vbn vbls vcas idac en_hv en_hvb fc_hv avdd 0 bias
-xhdr avdd_in avdd_gain en_hv en_hvb avdd 0 supply_headers
+xbias iref vbn vbls vcas idac en_hv en_hvb avdd 0 bias
+xhdr avdd_in avdd_gain en_hv avdd 0 supply_headers
 xdac in d0 d1 d2 d3 d4 d5 half_hv en_hv idac avdd 0 offset_dac
 
 xdut in col ref load q2c vbn vbls vcas en_hvb fc_hv avdd_in avdd 0 tia_input

@@ -8,7 +8,7 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 
 xiref iref avdd 0 iref_source
-xbias iref vbn vbls vcas avdd avdd 0 0 avdd 0 bias
+xbias iref vbn vbls vcas avdd avdd 0 avdd 0 bias
 
 * op and on through 120 Ohm like the gain stage's loads, at their level 0.26 V below avdd
 vop op_source 0 dc {vdd-0.26} ac 0.5

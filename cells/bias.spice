@@ -1,10 +1,13 @@
-.subckt bias iref vbn vbls vcas idac en_hv en_hvb fc_hv avdd vss
+.subckt bias iref vbn vbls vcas idac en_hv en_hvb avdd vss
 
-* header
-xhdr bsw en_hvb avdd avdd sg13_hv_pmos w=400u l=0.4u ng=40 as=68e-12 ad=68e-12 ps=400e-6 pd=400e-6 $ 1.5 mA, under 15 mV at ss, 0 C
+* header, driven from en_hv by its own inverter, so that the bias lines come up
+* before the supply headers open the signal rails
+xdrvp hg en_hv avdd avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6 $ about 1 pF of header gate in under 1 ns
+xdrvn hg en_hv vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 $ half of xdrvp
+xhdr bsw hg avdd avdd sg13_hv_pmos w=400u l=0.4u ng=40 as=68e-12 ad=68e-12 ps=400e-6 pd=400e-6 $ 1.5 mA, under 15 mV at ss, 0 C
 
 * reference and vbn buffer
-xsw iref en_hvb nref avdd sg13_hv_pmos w=13.4u l=0.4u ng=2 as=2.28e-12 ad=2.28e-12 ps=13.4e-6 pd=13.4e-6 $ opens iref in power-down
+xsw iref hg nref avdd sg13_hv_pmos w=13.4u l=0.4u ng=2 as=2.28e-12 ad=2.28e-12 ps=13.4e-6 pd=13.4e-6 $ opens iref in power-down
 xrcr nref cr vss rppd w=1e-6 l=19.075e-6 $ 5 kOhm, vce of qr <= 1.5 V
 xqr cr vbn er vss npn13G2 Nx=1 $ the 100 uA unit
 xrr er vss vss rppd w=1e-6 l=7.468e-6 $ 2 kOhm

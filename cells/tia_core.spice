@@ -22,10 +22,10 @@ xlu_d3 code3 d3 d3b avdd dvdd vss level_up
 xlu_d4 code4 d4 d4b avdd dvdd vss level_up
 xlu_d5 code5 d5 d5b avdd dvdd vss level_up
 
-xbias iref vbn vbls vcas idac en_hv en_hvb fc_hv avdd vss bias
+xbias iref vbn vbls vcas idac en_hv en_hvb avdd vss bias
 
 * signal path
-xhdr avdd_in avdd_gain en_hv en_hvb avdd vss supply_headers
+xhdr avdd_in avdd_gain en_hv avdd vss supply_headers
 xin in col ref load q2c vbn vbls vcas en_hvb fc_hv avdd_in avdd vss tia_input
 * shunt peaking in the load, series peaking at the cascode collector. coils = 0
 * leaves each a picohenry, for the benches' comparison without them.

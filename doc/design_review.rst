@@ -28,8 +28,9 @@ so and names the part of the work that will bring it.
      - en low is an asynchronous reset that asserts power-down with no clock, and clk passes a kit clock-gating
        cell enabled by en.
      - powerdown bench with clk at 250 MHz and the clock input and gating cells on transistors; the logic case
-       with en falling while clk is stopped in tests/logic. The synthesised logic on transistors comes with the
-       logic's flow, and until then the powerdown row is listed in signoff/pending.
+       with en falling while clk is stopped in tests/logic. The powerdown row is met, but d_cosim draws nothing
+       for the logic itself: the synthesised logic on transistors comes with the logic's flow, and until then
+       powerdown_logic_leakage stands in signoff/pending.
    * - DR3
      - iref sunk to vss in power-down costs the lane's 100 µA reference.
      - blocks powerdown
@@ -92,7 +93,8 @@ so and names the part of the work that will bring it.
      - Kind models runs no DRC or LVS on the drawn stages.
      - no fault
      - each drawn stage gets a configuration of kind analog with one row and its layout key in signoff/tia.toml.
-     - not built yet: comes with the layout of the three signal stages, listed in signoff/pending.
+     - signoff/tia_input.toml, signoff/tia_gain.toml and signoff/tia_output.toml: DRC, LVS and one row each on
+       the extracted stage, with the layout faults pair_inputs_crossed and follower_emitter_open caught by LVS.
    * - R1
      - ss, 2.375 V, 0 °C: the tracking sink at G carries only about 0.6 mA, and code 63 with signal puts 0.83 mA
        into in, so Q3 cuts off and the loop opens.
@@ -114,3 +116,109 @@ so and names the part of the work that will bring it.
      - project rows for transimpedance, bandwidth and input peaking at dac_code 0 and 63.
      - rows transimpedance_end_codes, bandwidth_end_codes and input_stability_end_codes at every corner, 0 and
        85 °C.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a second design review with short simulations of its own benches and of added decks.
+DR21 to DR24 came from a reading of the revisions. Figures named CI come from the sign-off run of
+`.ci/run` on a fresh clone of this revision, recorded in the README; figures named hand runs come from
+`signoff sim` runs of one bench while the fix was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR13
+     - tt, code 32: Re{Zin} falls to −29 Ω near 55 GHz, so a photodiode bonded through a few hundred pH
+       makes the lane oscillate near 52 GHz.
+     - blocks every row in use
+     - Fixed: Q1's collector drives the cascode's emitter directly; Lp moves into the load (shunt peaking) and
+       Ls to Q2's collector (series peaking), still coupled with k = 0.8.
+     - benches/zin.sp with row input_resistance (rin_min_ohm ≥ 2 Ω, 1 to 150 GHz, every corner, 0 and 85 °C,
+       codes 0, 32 and 63); benches/stability.sp with row bonded_stability (ring_late_pct ≤ 5 % with 0, 0.25
+       and 0.5 nH of bond and 15 fF of pad, 0.2 ps step); the reversed coupling fault, caught by
+       input_stability_end_codes.
+   * - DR14
+     - Ten sg13_hv_pmos at L = 0.3 µm and two rppd at L = 0.37 µm, below the kit's minimums.
+     - blocks layout, loses Zt margin
+     - Fixed: every device at or above the kit's minimum sizes, headers widened to keep their drop.
+     - tests/test_device_sizes.py, which reads the minimums from the kit's PCell technology file and fails
+       without it; DRC on the three drawn stages.
+   * - DR15
+     - The gain pair's base current flows through the ref filter, so Zt at 1 kHz is 0.6 dB below its
+       100 MHz value and ref sits 8.2 mV below the replica at ss.
+     - loses Zt margin, slow tail
+     - Fixed: ref is driven by a PMOS source follower whose gate is the filtered replica level, taken down
+       first by a matching PMOS diode, so no signal current flows in the 2.2 kΩ filter.
+     - ac.zt_dbohm is the lowest Zt from 1 kHz to 1 GHz, read by the locked transimpedance rows at every
+       corner, temperature and end code.
+   * - DR16
+     - ss, 85 °C: the decision reaches the flop 4.29 ns after the edge that raised cmp_clk, so a trial near
+       zero takes the previous trial's bit.
+     - blocks offset at ss, 85 °C
+     - Fixed: level_up's outputs are inverters on the core node that its pull-down drives, so both rise as fast
+       as a pull-down acts; the comparator has no clock buffer of its own, and cmp reaches the code register
+       through one gate.
+     - row comparator_loop (comparator.path_ns at ss, 0 and 85 °C, at most 3.33 ns); the locked offset row at
+       ss, 0 and 85 °C; rows function_slow_hot and wake_slow_hot with −30 and +30 µA.
+   * - DR17
+     - The bias mirror has no fast-charge path, and the vbn reference and the sink at G carry a third of the
+       output noise at ff, 85 °C, code 63.
+     - breaks a requirement, loses noise margin
+     - Open: RC filters with a fast-charge bypass were built and taken out again (a 5 ns thermal tail on the
+       self-heated cascode stack corrupted the first trial). The bias header now has its own driver, so the
+       lines come up with the signal rails.
+     - row bias_settling (bias.settle_ns, every line within 1 % by the cycle 12 edge, 0 and 85 °C); the noise
+       rows; dr17_bias_filters and noise_design_target in signoff/pending.
+   * - DR18
+     - ss, 2.375 V, 0 °C: Q1's collector sits 32 mV above in, and 500 µA pp forward-biases Q1's and the
+       cascode's base-collector junctions.
+     - loses bandwidth and overload
+     - Partly fixed: col is 35 mV higher and the rows below are met; vcas still comes from a divider of the
+       switched rail and does not track the input's level.
+     - rows q1_junction and junction_forward (see DR21); dr18_vcas_tracking in signoff/pending.
+   * - DR19
+     - tt, +30 µA: the step from code 32 to 16 is still 0.5 LSB off at its strobe.
+     - loses offset margin
+     - Open: a source-switched DAC met its block figure but left the lane's operating point unconverged, and was
+       not kept.
+     - row strobe_error (offset.strobe_error_mv at ss and ff, 0 and 85 °C, against a settled search), row
+       dac_strobe_error (dac_step bench); both in signoff/pending with their figures.
+   * - DR20
+     - The offset bench passes whether or not cal_req ran a search.
+     - a row that cannot fail
+     - Fixed: the bench stops with an error unless ready is high before cal_req, falls after it and rises again,
+       and prints wake_code and search_code.
+     - the locked offset row itself, over its 20 draws at ss, 0 and 85 °C.
+   * - DR21
+     - ss, 2.375 V, 0 °C, code 63: no vcas keeps both Q1's and the cascode's base-collector junctions off.
+     - blocks a row as first written
+     - Fixed as a bound: Q1 and its replica at VBC ≤ 0, every other npn13G2 in use at VBC ≤ 0.3 V.
+     - rows q1_junction and junction_forward on the headroom bench (every corner, 0 and 85 °C, 2.375 and
+       2.625 V, the bench's codes and input currents); measure/headroom.py now fails on an instance whose
+       subcircuit it cannot find (tests/test_headroom.py).
+   * - DR22
+     - A Zt margin of 1.5 dB makes the half step 4.0 mV, and the offset budget sums to 13.5 mV.
+     - loses the offset limit on paper
+     - Partly fixed: the Zt target is 49 dBΩ. A 1/rppd unit current widened the step's spread in block runs and
+       was not kept.
+     - the locked offset row; dr22_dac_unit_tracking in signoff/pending.
+   * - DR23
+     - Lp at Q1's collector must stay below about 14 pH to keep Re{Zin} positive, so the coils do nothing.
+     - the technique becomes token
+     - Fixed with DR13: the coils sit in the load and at the cascode's collector.
+     - row coil_benefit (ac.coil_gain_pct ≥ 10 % at every corner, 0 and 85 °C); the table of chosen coils,
+       k = 0 and no coils in the design notes.
+   * - DR24
+     - The comparator's budget started at the logic's output, leaving out the launching flop's clock-to-output
+       and the gates before the code register.
+     - loses offset margin at ss, 85 °C
+     - Fixed: the path runs from cmp_clk at the kit buffer's input to the flop's cmp input, with the gates
+       between, against 4 ns less the slow library's clock-to-output and setup (3.33 ns).
+     - row comparator_loop; the flow's setup slack row comes with the logic's flow.
