@@ -6,11 +6,12 @@ out=build/crossings
 mkdir -p "$out"
 status=0
 
-# one job per bench, since a bench's run folder is shared by its corners
+# one job per bench, each corner in a run folder of its own, since signoff sim empties its folder first
 for bench in ac zin noise headroom comparator; do
   (
     for corner in ss_high ff_low ss_bcs ff_wcs; do
-      signoff sim crossings/tia_crossings.toml "$bench" --corner "$corner" > "$out/$bench.$corner.log" 2>&1 \
+      signoff sim crossings/tia_crossings.toml "$bench" --corner "$corner" -j 2 --out "$out/runs/$bench.$corner" \
+        > "$out/$bench.$corner.log" 2>&1 \
         || echo "$bench at $corner: signoff sim failed" >> "$out/failed.txt"
     done
   ) &

@@ -101,3 +101,63 @@ flows in the follower instead. A 1.2 kΩ resistor in the follower's drain gives 
 voltage, and the diode's width (11 µm against the follower's 100 µm at a tenth of its current) sets ref within
 4 mV of col at every corner, 0 and 85 °C, at code 32 (hand runs of the operating point). A 2 pF capacitor at ref
 filters the follower's own noise.
+
+Noise contributors
+------------------
+
+The ten largest contributors to the output noise power at ff, 85 °C, code 63, from a hand run of the noise
+bench's deck (schematics, 1 MHz to 15 GHz) with a per-device summary. The input-referred noise is 3.17 µA on
+schematics (3.24 µA with the drawn stages). The last column is from the same deck with a 100 Ω, 10 pF filter on
+vbn behind the reference's loop, which gave 2.89 µA but was not kept (see the design failures); the bias
+filters with a fast-charge path are still open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - What it is
+     - Share, as built
+     - Share, vbn filtered
+   * - xbias.xrr
+     - the vbn reference's 2 kΩ emitter resistor
+     - 18.9 %
+     - 9.3 %
+   * - xin.xreg
+     - the level-shift sink's emitter resistor at G
+     - 8.5 %
+     - 10.5 %
+   * - xin.xq1
+     - Q1
+     - 7.3 %
+     - 9.0 %
+   * - xiref.xmout
+     - the bench's iref source, output device
+     - 7.2 %
+     - 3.6 %
+   * - xin.xrf
+     - Rf
+     - 4.7 %
+     - 5.8 %
+   * - xin.xrls
+     - Rls
+     - 4.3 %
+     - 5.4 %
+   * - xin.xqg
+     - the level-shift sink at G
+     - 3.4 %
+     - 4.2 %
+   * - xbias.xqr
+     - the vbn reference's unit
+     - 3.3 %
+     - below 2.3 %
+   * - xiref.xmref
+     - the bench's iref source, reference device
+     - 3.1 %
+     - 2.4 %
+   * - xbias.xr0e
+     - the level-shift generator's emitter resistor
+     - 2.9 %
+     - 3.5 %
+
+Split at 200 MHz, the filtered deck's remaining xrr noise lies below 200 MHz (31 % of the power from 1 to
+200 MHz), where a 160 MHz pole does not reach it.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first cut was designed, with its cause and its fix. Figures are from ngspice runs at
+Each failure met while the lane was designed and drawn, with its cause and its fix. Figures are from ngspice runs at
 the typical corner unless a corner is named.
 
 Input stage and bias
@@ -121,3 +121,81 @@ Benches
    * - Without a step limit a transient stopped with 'timestep too small' at 9.4 ns on the iref branch.
      - Gear's step grew across the wake.
      - A step limit of 10 ps in the system bench and 20 ps in the offset bench.
+
+Input stage, bias and trim after the review of the first cut
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Re{Zin} of −29 Ω near 55 GHz at tt, and a bonded photodiode made the lane ring.
+     - Lp between Q1's collector and Q2's emitter made Q1's load inductive, and Q1's Cμ turned it into a negative
+       input conductance.
+     - Q1's collector drives Q2's emitter directly; Lp sits in the load and Ls at Q2's collector, with k = 0.8
+       kept.
+   * - Zt at ff, 85 °C, code 0 fell about 0.7 dB with the kit's minimum lengths.
+     - Longer headers, bleed and degeneration devices at the same widths.
+     - Rf + Rls raised from 265 to 300 Ω, headers widened for their drop.
+   * - Zt at 1 kHz 0.6 dB below its 100 MHz value, ref 8.2 mV below the replica at ss.
+     - The gain pair's base current flowed through the ref filter resistor.
+     - A PMOS source follower drives ref from the filtered level, behind a matching PMOS diode.
+   * - Peaking at col above the limit on the extracted input stage at ff, 0 °C, code 63.
+     - Drawn capacitance on col and q2e.
+     - Cf raised to 9 fF.
+   * - The ac operating point did not converge at some corners; self-heating npn13G2 devices reported NaN.
+     - ngspice's gmin and source stepping on floating internal nodes of the self-heated devices.
+     - The small-signal benches shunt every node with 1 TΩ (option rshunt) for the operating point.
+   * - Filtered bias lines: the system bench at tt with −30 µA ended its trim at −16.4 mV.
+     - A 5 ns thermal tail on the self-heated diode stack that set the tracking vcas corrupted the first trials.
+     - Filters and tracking stack taken out again; listed as open in signoff/pending.
+   * - Source-switched DAC: the ac operating point did not converge at tt, 27 °C, and with the gate-switched DAC
+       and the filtered bias the system bench stopped at tt with 'timestep too small' at Q1.
+     - Not found within three attempts.
+     - The first-cut gate-switched DAC kept; its strobe error stays open in signoff/pending.
+   * - A 1/rppd DAC unit current widened the step's spread over corners from 6.29–7.44 mV to 6.10–8.14 mV.
+     - The unit's own VBE and the reference's temperature behaviour outweighed the rppd tracking.
+     - Not kept; listed as open.
+   * - The offset bench's draw 10 at ss, 0 °C stopped with 'timestep too small' at Q1 13 ns into the run.
+     - en_hvb from level_up drove 2200 µm of header gate and took about 15 ns to fall, so the input rail opened
+       about 10 ns before the bias lines; Q1 sat in hard saturation with its base at 1.0 V.
+     - The bias header and the gain rail are driven from en_hv by their own inverters: every bias line is
+       within 1 % by 20.4 ns after en at ss, 85 °C (hand run of the bias bench at every corner).
+   * - A 100 Ω and 10 pF filter on vbn, behind the reference's loop, lowered the noise at ff, 85 °C, code 63 from
+       3.17 to 2.89 µA, but the bias lines then settled in 38.3 ns at ss, 0 °C (20.4 ns without), and the bias
+       bench at ss, 85 °C stopped with 'timestep too small' at the reference's qr.
+     - Not found in the one attempt made: vbn itself came up at 31.6 ns, so the 10 pF slowed the reference's
+       start.
+     - Not kept; the filters with their fast-charge path stay open in signoff/pending (dr17_bias_filters).
+   * - The decision reached the flop 4.29 ns after the clock edge at ss, 85 °C.
+     - level_up's slow rising edge and a clock buffer inside the comparator.
+     - level_up's outputs are inverters on the falling core nodes, no clock buffer in the comparator, cmp
+       through one gate: 3.17 ns against 3.33 ns.
+   * - measure/headroom.py gave a VCE figure while skipping an instance of an undefined subcircuit.
+     - Unknown subcircuits were passed over.
+     - It fails on them (tests/test_headroom.py).
+   * - The reversed-coupling fault stopped applying to the core.
+     - Its patch still named the coils' old nodes and values.
+     - Patch rewritten against the core; it is caught by input_stability_end_codes (1.81 dB at tt, 85 °C,
+       code 63, hand run).
+
+Drawn stages
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A coil value written with spaces inside braces was read as several tokens.
+     - Netlist readers that split an instance line on spaces.
+     - Coil values written without spaces.
+   * - Signal routes that carry bias current above the kit's current density.
+     - Routes drawn at signal widths.
+     - Widths from layout/rails.py's current-density table, towers and TopMetal1 straps on the heavy nets,
+       checked by tests/test_rails.py.

@@ -8,101 +8,136 @@ output is calibrated and settled about 102 ns after `en` rises. The analog circu
 and the calibration logic from dvdd (1.2 V ± 5 %), over 0 to 85 °C.
 
 The input stage is a cascoded shunt-feedback common-emitter npn13G2 amplifier with an emitter follower and a
-level shift in its loop. Two coupled coils on the cascode, Lp between Q1 and Q2 and Ls between Q2 and the
-collector node col, add transformer-coupled positive feedback (A Broadband Transimpedance Amplifier for Optical
-Receivers, section 2.3). A scaled replica of the input stage gives the DC level of col, filtered to `ref`, and a
-degenerated differential pair and two emitter followers give the differential output.
+level shift in its loop. Q1 drives the cascode Q2 directly. Two coupled coils outside the drawn core add
+transformer-coupled positive feedback (A Broadband Transimpedance Amplifier for Optical Receivers, section 2.3).
+Lp is in series with the load resistor RC, as shunt peaking at the collector node col, and Ls is in series
+between Q2's collector and col, as series peaking. A scaled replica of the input stage gives the DC level of col,
+filtered and buffered to `ref`, and a degenerated differential pair and two emitter followers give the
+differential output.
 
 ```
                      avdd_sw (headers, open in power-down)
-                          | RC  bleed       | Rc3                | RL   RL
- photodiode --> in --+-- Q1 -Lp- Q2 -Ls-- col -- Q3 -- F         |    |
-   100 fF, 15 Ohm    |   ^                 |          |     col -+ pair +- ref ---- replica, 72 MHz filter
-                     |   +-- Rf <-- G <-- Rls <-------+          |    |
-                     |        level-shift sink at G,  sink at F  op   on
-      offset_dac ----+                                            |    |
-   (D - 32) x 20 uA, -10 uA half step while searching       output followers --> outp, outn (100 fF each)
+                          | RC -Lp-+       | Rc3                 | RL   RL
+ photodiode --> in --+-- Q1 -- Q2 -Ls-- col -- Q3 -- F          |    |
+   100 fF, 15 Ohm    |   ^                 |          |    col -+ pair +- ref <-- PMOS follower <-- replica,
+                     |   +-- Rf <-- G <-- Rls <-------+         |    |           2.2 kOhm, 1 pF filter
+                     |        level-shift sink at G,  sink at F op   on
+      offset_dac ----+                                           |    |
+   (D - 32) x 20 uA, -10 uA half step while searching      output followers --> outp, outn (100 fF each)
             ^                                                              |
             +----- code[5:0] <-- offset_cal (6-step search, 250 MHz) <-- comparator (StrongARM, 1 kOhm inputs)
    iref --> bias --> vbn, vbls, vcas, idac          en, clk, cal_req --> offset_cal --> ready
 ```
 
+The input stage (tia_input), the gain pair (tia_gain) and the output followers (tia_output) are drawn from the
+kit's PCells by `make layout` (layout/draw_stages.py) and extracted for every row of the sign-off. The bias, the
+supply headers, the DAC, the comparator, the level shifters and the coils stay schematics, with estimated wire
+loads on the nodes that leave the drawn core.
+
+![the three drawn stages](doc/layout.png)
+
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/tia.toml` of this revision on 2026-12-21,
-whose table the tool writes to `build/signoff/tia/spec/table.md`. All of them are simulated on schematics with
-junction areas and estimated wire loads; no block is drawn or extracted yet. Worst is the worst value over the
-corners, temperatures, DAC codes and mismatch draws that the row runs.
+Every figure below comes from `signoff run signoff/tia.toml` in a run of `.ci/run` on a fresh clone of this
+revision with an empty HOME, on 2026-12-22. The tool writes its table to `build/signoff/tia/spec/table.md`. Each
+row simulates the extracted input, gain and output stages (capacitance only) with the rest of the lane on
+schematics, and the tool's status reads "met on the schematic" because those other cells have no layout. Worst
+is the worst value over the corners, temperatures, DAC codes and mismatch draws that the row runs.
 
-| Quantity | Specification | Worst | Where |
+### The specification's rows
+
+| Quantity | Limit | Worst | Where |
 |---|---|---|---|
-| Transimpedance, differential, 100 MHz | ≥ 48 dBΩ | 50.74 dBΩ | ff, 85 °C |
-| Transimpedance at DAC codes 0 and 63 | ≥ 48 dBΩ | 49.68 dBΩ | ff, 85 °C, code 0 |
-| −3 dB bandwidth | ≥ 15 GHz | 22.85 GHz | ss, 85 °C |
-| −3 dB bandwidth at DAC codes 0 and 63 | ≥ 15 GHz | 20.16 GHz | ss, 85 °C, code 0 |
-| −3 dB bandwidth, typical (stretch) | ≥ 20 GHz | 30.16 GHz | tt |
-| Input-referred noise, 1 MHz to 15 GHz, codes 0 and 63 | ≤ 3.5 µA | 3.20 µA | ff, 85 °C, code 63 |
-| Input stage peaking | ≤ 1.5 dB | 0.55 dB | ss, 85 °C |
-| Input stage peaking at DAC codes 0 and 63 | ≤ 1.5 dB | 0.86 dB | ss, 85 °C, code 63 |
-| Replica peaking | ≤ 1.5 dB | 0.51 dB | ff, 0 °C |
-| Largest VCE of an active npn13G2, avdd 2.625 V | ≤ 1.5 V | 1.476 V | ff, 0 °C |
-| Input follower current over the DC range at `in` | ≥ 1 mA | 2.11 mA | ss, 0 °C |
-| Enable to calibrated, settled output | ≤ 150 ns | 102.4 ns | ss |
-| Bit errors, PRBS-7 at 25 Gb/s, 200 µA pp | 0 | 0 | every corner |
-| Horizontal eye opening, noiseless (stretch) | ≥ 0.65 UI | 0.985 UI | tt |
-| Residual output offset after the search, 20 draws | ≤ 12 mV | 6.96 mV | ss |
-| Output offset before the search, 20 draws | reported | −51.8 to 51.7 mV | ss |
-| Comparator offset, sigma of 20 draws | ≤ 3 mV | 2.57 mV | tt |
-| Comparator clock to logic at 1 mV | ≤ 3 ns | 2.88 ns | ss, 85 °C |
-| Active power | ≤ 100 mW | 53.3 mW | tt |
-| Power-down current, both rails and `iref` | ≤ 20 µA | 8.13 µA | ff, 85 °C |
-| Calibration logic bench, failures and unknown outputs | 0 | 0 | Icarus |
+| Transimpedance, differential, lowest from 1 kHz to 1 GHz | ≥ 48 dBΩ | 51.12 dBΩ | ff, 85 °C |
+| −3 dB bandwidth | ≥ 15 GHz | 19.83 GHz | ss, 85 °C |
+| −3 dB bandwidth, typical (stretch) | ≥ 20 GHz | 27.43 GHz | tt |
+| Input-referred noise, 1 MHz to 15 GHz, codes 0 and 63 | ≤ 3.5 µA | 3.24 µA | ff, 85 °C, code 63 |
+| Input stage peaking | ≤ 1.5 dB | 0.52 dB | ss, 85 °C |
+| Replica peaking | ≤ 1.5 dB | 0.90 dB | ff, 85 °C |
+| Largest VCE of an active npn13G2, avdd 2.625 V | ≤ 1.5 V | 1.473 V | ff, 0 °C |
+| Enable to calibrated, settled output | ≤ 150 ns | 101.53 ns | ss |
+| Bit errors, PRBS-7 at 25 Gb/s, 200 µA pp, every corner | 0 | 0 | every corner |
+| Horizontal eye opening, noiseless (stretch) | ≥ 0.65 UI | 0.97 UI | ff |
+| Residual output offset after the search, 20 draws at 0 and 85 °C | ≤ 12 mV | 9.54 mV | ss, 0 °C, draw 6 |
+| Output offset before the search, 40 draws | reported | −54.2 to 15.9 mV | ss |
+| Comparator offset, sigma of 20 draws | ≤ 3 mV | 2.66 mV | tt |
+| Active power | ≤ 100 mW | 54.74 mW | tt |
+| Power-down current, both rails and `iref` | ≤ 20 µA | 7.96 µA | ff, 85 °C |
+| Calibration logic bench and reset test, failures and unknown outputs | 0 | 0 | Icarus |
+| Model bandwidth against the extracted transistors | ≤ 8 % | not built | |
+| Logic flow violations, setup and hold slack | 0, ≥ 0 ns, ≥ 0 ns | not built | |
 
-The transimpedance and bandwidth curves at the three corners and the noiseless eye at tt come from the same run,
-drawn by `make plots` (doc/plots.py):
+### The project's own rows
+
+These limits are the project's, set by the design review, and are held in `signoff/tia.toml` beside the
+specification's.
+
+| Quantity | Limit | Worst | Where |
+|---|---|---|---|
+| Transimpedance at DAC codes 0 and 63 | ≥ 48 dBΩ | 49.83 dBΩ | ff, 85 °C, code 0 |
+| −3 dB bandwidth at DAC codes 0 and 63 | ≥ 15 GHz | 16.47 GHz | ss, 85 °C, code 0 |
+| Input stage peaking at DAC codes 0 and 63 | ≤ 1.5 dB | 1.07 dB | ff, 0 °C, code 63 |
+| Lowest Re{Zin} from 1 to 150 GHz, codes 0, 32 and 63 | ≥ 2 Ω | 6.06 Ω | ff, 0 °C, code 63 |
+| Late ringing after a 20 µA step through 0 to 0.5 nH of bond | ≤ 5 % | 0.72 % | tt, 85 °C, 0.5 nH |
+| Bandwidth gained by the coils over no coils | ≥ 10 % | 10.38 % | ss, 85 °C |
+| Input follower current over the DC range at `in` | ≥ 1 mA | 2.31 mA | ss, 0 °C |
+| VBC of Q1 and its replica, 2.375 and 2.625 V | ≤ 0 V | −2.7 mV | ss, 0 °C, 2.375 V |
+| VBC of every other conducting npn13G2 | ≤ 0.3 V | 0.295 V | ss, 0 °C, 2.375 V |
+| Bias lines within 1 % after `en` | ≤ 53 ns | 20.41 ns | ss, 85 °C |
+| Comparator clock to logic at 1 mV | ≤ 3 ns | 2.35 ns | ss, 85 °C |
+| Comparator loop, cmp_clk to the code register | ≤ 3.33 ns | 3.17 ns | ss, 85 °C |
+| Wake with −30 and +30 µA of offset | ≤ 150 ns | 102.57 ns | tt, +30 µA |
+| Wake and bit errors at ss, 85 °C with −30 and +30 µA | ≤ 150 ns, 0 | 103.09 ns, 0 | ss, 85 °C, +30 µA |
+| DAC error 4 ns after a code change | ≤ 0.14 LSB | 1.13 LSB, missed | ss, 85 °C |
+| Output error at a strobe against a settled search | ≤ 1 mV | 7.34 mV, missed | ff, 0 °C |
+
+The two misses stand in `signoff/pending` with their figures. The planted fault `tests/faults/reversed_coupling.patch`
+(the secondary coil connected the wrong way round) is caught by the input stage peaking at the end codes.
+
+### The drawn stages
+
+Each drawn stage has a configuration of its own with zero DRC errors, an LVS match and one row on the extracted
+stage alone. All three end SIGNOFF PASS in the same CI run.
+
+| Stage | Configuration | Rows on the extracted stage, worst | Area | Layout fault |
+|---|---|---|---|---|
+| tia_input | `signoff/tia_input.toml` | Zt from in to col 47.14 dBΩ (≥ 47.04), Re{Zin} 6.10 Ω (≥ 2), bandwidth 17.93 GHz at ss, 85 °C, code 0 (stretch, 25 GHz, missed) | 13931 µm² | none |
+| tia_gain | `signoff/tia_gain.toml` | gain 1.50 (≥ 1.35), bandwidth 58.2 GHz (≥ 35) | 4410 µm² | pair_inputs_crossed, caught by LVS |
+| tia_output | `signoff/tia_output.toml` | gain 1.00 (≥ 0.85), bandwidth 41.62 GHz at ss, 85 °C (stretch, 50 GHz, missed) | 6406 µm² | follower_emitter_open, caught by LVS |
+
+The transimpedance at the three corners and the noiseless eye at tt come from the same CI run, drawn by
+`make plots` (doc/plots.py). The transimpedance row reads the lowest value from 1 kHz to 1 GHz, which takes
+in the dip of about 0.7 dB near 500 MHz.
 
 ![transimpedance over frequency](doc/ac_response.png)
 ![eye at tt](doc/eye_tt.png)
 
-The eye has no noise, because ngspice's devices are silent in a transient. The comparator's delay is taken 1 mV
-beyond each draw's own trip point, so that a draw whose offset exceeds 1 mV still decides; at the corners without
-mismatch the trip point is −0.075 mV.
+The eye has no noise, because ngspice's devices are silent in a transient.
 
-### Coupled coils
-
-The coupling of Lp and Ls is what keeps the input stage stable over the corners. Hand runs of `benches/ac.sp` at
-each corner's own temperature, with k = 0.8 (the design) and with k = 0 in `cells/coupled_coils.spice`, before the
-estimated wire loads were added:
-
-| Corner | k | Transimpedance | Bandwidth | Input peaking |
-|---|---|---|---|---|
-| tt | 0.8 | 51.73 dBΩ | 32.4 GHz | 0.17 dB |
-| tt | 0 | 51.73 dBΩ | 46.6 GHz | 1.05 dB |
-| ss | 0.8 | 52.29 dBΩ | 26.4 GHz | 0.18 dB |
-| ss | 0 | 52.29 dBΩ | 33.4 GHz | 0.64 dB |
-| ff | 0.8 | 50.74 dBΩ | 37.6 GHz | 0.16 dB |
-| ff | 0 | 50.74 dBΩ | 58.7 GHz | 1.88 dB |
-
-Without coupling the stage has more bandwidth but peaks by 1.88 dB at ff, above the 1.5 dB that shows its
-stability. Reversed coupling peaks by 3.1 to 12.4 dB over the corners and temperatures in the sign-off run of the
-planted fault `tests/faults/reversed_coupling.patch`.
+The design review and its tests are in doc/design_review.rst, the design failures in doc/failures.rst, and the
+coils, the noise contributors and the ref buffer in doc/design_notes.rst.
 
 ## Using it
 
-The project needs ngspice 45 with Verilator (`ngspice vlnggen`), Icarus Verilog, the IHP SG13G2 kit under
-`$PDK_ROOT/ihp-sg13g2`, Python 3 with numpy, matplotlib and pytest, and `signoff`, the sign-off command. The last
-line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. Today's verdict is SIGNOFF OPEN:
-every miss is on the list in `signoff/pending`.
+The project needs ngspice 45 with Verilator (`ngspice vlnggen`), Icarus Verilog, KLayout's Python module, the
+IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with numpy, matplotlib and pytest, and `signoff`, the
+sign-off command. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off.
+Today's verdict on `signoff/tia.toml` is SIGNOFF OPEN, because every miss is on the list in `signoff/pending`.
+The three stage configurations end SIGNOFF PASS.
 
 | Command | What it does |
 |---|---|
-| `make test` | installs the Python packages, builds the logic for d_cosim, runs the logic bench and the measurement tests |
-| `make signoff` | the same set-up, then `signoff run` on every configuration in `signoff/` |
+| `make test` | installs the Python packages, builds the logic for d_cosim, runs the logic bench and the tests |
+| `make signoff` | the same set-up and the layout, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws tia_input, tia_gain and tia_output into `build/gds/` |
 | `make plots` | redraws the curves above from the last sign-off run |
-| `bash .ci/run` | what CI runs: Debian packages, `make test`, every sign-off configuration, and the pending list |
+| `make crossings` | each block's shortest bench at the supply, temperature and passive crossings, outside CI |
+| `make wake-request` | the offset bench with five draws at tt and at ss, wake code against the code found by `cal_req`, outside CI |
+| `bash .ci/run` | what CI runs: Debian packages, `make test`, `make layout`, every sign-off configuration, and the pending list |
 
-A whole run of `.ci/run` in a fresh clone with an empty HOME took 491 s (8 min 11 s of wall time, 49.5 CPU
-minutes) on an 8-core machine on 2026-12-21, of which `signoff run` took 453 s for its spec check.
+The run of `.ci/run` that gave the figures above took 2116 s (35 min 16 s of wall time, 253 CPU minutes) on
+this 8-core machine, of which the spec check of `signoff/tia.toml` took 2029 s. That is longer than the
+30 minutes aimed at. The offset bench's runs (40 draws and four strobe checks of 790 ns each) span 1996 s of it.
 
 ## Layout of the repository
 
@@ -110,16 +145,21 @@ minutes) on an 8-core machine on 2026-12-21, of which `signoff run` took 453 s f
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and `tia_core.spice`, which connects them |
 | `rtl/` | `offset_cal.sv`, the calibration logic, and its d_cosim wrapper |
-| `benches/` | ngspice decks: ac, noise, headroom, system, offset, powerdown, comparator |
+| `layout/` | the drawing script of the three stages, the route widths for their currents, the picture |
+| `benches/` | ngspice decks of the lane (ac, zin, stability, noise, headroom, system, offset, powerdown, bias), of blocks (comparator, dac, dac_step) and of the drawn stages |
 | `benches/include/` | the lane with its logic and kit cells, the reference source, static logic levels, the PRBS-7 photocurrent (made by `benches/make_prbs.py`) |
-| `measure/` | the eye, bit-error and wake measurement, and the VCE measurement over every npn13G2 |
-| `signoff/` | `tia.toml`, the locked limits `tia.limits.toml`, and `pending` |
-| `tests/` | measurement tests, their cases, the logic bench and the planted fault |
-| `doc/` | the design review, the design failures, the plots |
+| `measure/` | the eye, bit-error and wake measurement, and the junction measurement over every npn13G2 |
+| `signoff/` | `tia.toml`, the locked limits `tia.limits.toml`, the three stage configurations, and `pending` |
+| `crossings/` | the configuration and script of `make crossings`, kept outside `signoff/` so that CI does not run it |
+| `tests/` | the tests and their cases, the logic bench, and the planted faults |
+| `doc/` | the design review, the design failures, the design notes, the recorded sweeps, the plots |
 
 ## Open items
 
-`signoff/pending` holds what is not met or not built: the behavioural model and its bandwidth comparison, the
-logic's OpenROAD flow (violations and slack), the drawn and extracted signal stages with their layout fault, the
-logic fault and the model fault, the logic's own leakage on transistors in the powerdown bench, and the recorded
-system run that compares the code found at wake with the code found by `cal_req`.
+`signoff/pending` holds what is not met or not built. Not built yet are the behavioural model and its bandwidth
+comparison, the logic's OpenROAD flow with its violations and slack, the logic fault, the model fault and the
+logic's own leakage on transistors in the powerdown bench. Not met are the DAC's settling at the strobe (rows
+dac_strobe_error and strobe_error), the bias filters with their fast-charge path, vcas tracking the input's
+level, a DAC unit that tracks the rppd spread, the design targets for noise (3.0 µA) and bandwidth (18 GHz) on
+schematics, the vce design target (1.4 V), the comparator's design target (2 mV sigma), and the block budgets of
+the DAC and of the input and output stages' own bandwidth.
