@@ -45,6 +45,7 @@ crossings: setup cosim layout
 
 wake-request: setup cosim layout
 	mkdir -p $(BUILD)/wake_request
-	signoff sim signoff/tia.toml offset --corner tt --at temp=27 --samples 5 > $(BUILD)/wake_request/tt.log 2>&1
-	signoff sim signoff/tia.toml offset --corner ss --samples 5 > $(BUILD)/wake_request/ss.log 2>&1
-	grep -h -E '^offset ' $(BUILD)/wake_request/*.log
+	-signoff sim signoff/tia.toml offset --corner tt --at temp=27 --samples 5 --out $(BUILD)/wake_request/tt > $(BUILD)/wake_request/tt.log 2>&1
+	-signoff sim signoff/tia.toml offset --corner ss --samples 5 --out $(BUILD)/wake_request/ss > $(BUILD)/wake_request/ss.log 2>&1
+	$(PYTHON) -m measure.wake_request $(BUILD)/wake_request/tt $(BUILD)/wake_request/ss > $(BUILD)/wake_request/codes.txt; \
+	  status=$$?; cat $(BUILD)/wake_request/codes.txt; exit $$status

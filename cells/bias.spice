@@ -4,7 +4,7 @@
 * before the supply headers open the signal rails
 xdrvp hg en_hv avdd avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6 $ about 1 pF of header gate in under 1 ns
 xdrvn hg en_hv vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 $ half of xdrvp
-xhdr bsw hg avdd avdd sg13_hv_pmos w=400u l=0.4u ng=40 as=68e-12 ad=68e-12 ps=400e-6 pd=400e-6 $ 1.5 mA, under 15 mV at ss, 0 C
+xhdr bsw hg avdd avdd sg13_hv_pmos w=400u l=0.4u ng=40 as=68e-12 ad=68e-12 ps=400e-6 pd=400e-6 $ 0.54 mA, 10 mV of drop at ss, 0 C
 
 * reference and vbn buffer
 xsw iref hg nref avdd sg13_hv_pmos w=13.4u l=0.4u ng=2 as=2.28e-12 ad=2.28e-12 ps=13.4e-6 pd=13.4e-6 $ opens iref in power-down

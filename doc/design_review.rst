@@ -87,8 +87,9 @@ so and names the part of the work that will bring it.
      - With the ref pole at 20 MHz, ref is 3 to 17 mV short at the first two trials after a wake.
      - loses offset margin
      - the ref pole lies between 50 and 100 MHz and the fast-charge path covers ref.
-     - not run yet: a recorded system run with a few mismatch draws, comparing the code found at wake with the
-       code found by cal_req, comes with the corner work. The row wake_offsets (R2) covers the same error at tt.
+     - make wake-request, recorded in doc/wake_request.rst: 15 draws of the offset bench at tt and at ss, 0 and
+       85 °C, all with the same code at wake and after cal_req. The row wake_offsets (R2) covers the same error
+       at tt, and wake_slow_hot at ss, 85 °C.
    * - DR12
      - Kind models runs no DRC or LVS on the drawn stages.
      - no fault
@@ -143,7 +144,7 @@ DR21 to DR24 came from a reading of the revisions. Figures named CI come from th
      - benches/zin.sp with row input_resistance (rin_min_ohm ≥ 2 Ω, 1 to 150 GHz, every corner, 0 and 85 °C,
        codes 0, 32 and 63); benches/stability.sp with row bonded_stability (ring_late_pct ≤ 5 % with 0, 0.25
        and 0.5 nH of bond and 15 fF of pad, 0.2 ps step); the reversed coupling fault, caught by
-       input_stability_end_codes.
+       input_stability_end_codes. CI: 6.06 Ω at ff, 0 °C, code 63 and 0.72 % at tt, 85 °C, 0.5 nH.
    * - DR14
      - Ten sg13_hv_pmos at L = 0.3 µm and two rppd at L = 0.37 µm, below the kit's minimums.
      - blocks layout, loses Zt margin
@@ -157,7 +158,7 @@ DR21 to DR24 came from a reading of the revisions. Figures named CI come from th
      - Fixed: ref is driven by a PMOS source follower whose gate is the filtered replica level, taken down
        first by a matching PMOS diode, so no signal current flows in the 2.2 kΩ filter.
      - ac.zt_dbohm is the lowest Zt from 1 kHz to 1 GHz, read by the locked transimpedance rows at every
-       corner, temperature and end code.
+       corner, temperature and end code. CI: 51.12 dBΩ at code 32 and 49.83 dBΩ at code 0, ff, 85 °C.
    * - DR16
      - ss, 85 °C: the decision reaches the flop 4.29 ns after the edge that raised cmp_clk, so a trial near
        zero takes the previous trial's bit.
@@ -166,7 +167,8 @@ DR21 to DR24 came from a reading of the revisions. Figures named CI come from th
        as a pull-down acts; the comparator has no clock buffer of its own, and cmp reaches the code register
        through one gate.
      - row comparator_loop (comparator.path_ns at ss, 0 and 85 °C, at most 3.33 ns); the locked offset row at
-       ss, 0 and 85 °C; rows function_slow_hot and wake_slow_hot with −30 and +30 µA.
+       ss, 0 and 85 °C; rows function_slow_hot and wake_slow_hot with −30 and +30 µA. CI: 3.17 ns, 9.54 mV
+       over 40 draws, no bit errors and 103.09 ns.
    * - DR17
      - The bias mirror has no fast-charge path, and the vbn reference and the sink at G carry a third of the
        output noise at ff, 85 °C, code 63.
@@ -186,8 +188,10 @@ DR21 to DR24 came from a reading of the revisions. Figures named CI come from th
    * - DR19
      - tt, +30 µA: the step from code 32 to 16 is still 0.5 LSB off at its strobe.
      - loses offset margin
-     - Open: a source-switched DAC met its block figure but left the lane's operating point unconverged, and was
-       not kept.
+     - Open after three attempts: a source-switched DAC met its block figure but left the lane's operating point
+       unconverged; with the filtered bias it stopped the system bench; a three-cycle trial settled the DAC
+       (0.0026 LSB) but left the lane's strobe error at 3.23 mV at ss, 85 °C and broke the 115 ns wake budget.
+       None was kept.
      - row strobe_error (offset.strobe_error_mv at ss and ff, 0 and 85 °C, against a settled search), row
        dac_strobe_error (dac_step bench); both in signoff/pending with their figures.
    * - DR20
@@ -202,7 +206,7 @@ DR21 to DR24 came from a reading of the revisions. Figures named CI come from th
      - Fixed as a bound: Q1 and its replica at VBC ≤ 0, every other npn13G2 in use at VBC ≤ 0.3 V.
      - rows q1_junction and junction_forward on the headroom bench (every corner, 0 and 85 °C, 2.375 and
        2.625 V, the bench's codes and input currents); measure/headroom.py now fails on an instance whose
-       subcircuit it cannot find (tests/test_headroom.py).
+       subcircuit it cannot find (tests/test_headroom.py). CI: −2.7 mV and 0.295 V at ss, 0 °C, 2.375 V.
    * - DR22
      - A Zt margin of 1.5 dB makes the half step 4.0 mV, and the offset budget sums to 13.5 mV.
      - loses the offset limit on paper
@@ -214,7 +218,7 @@ DR21 to DR24 came from a reading of the revisions. Figures named CI come from th
      - the technique becomes token
      - Fixed with DR13: the coils sit in the load and at the cascode's collector.
      - row coil_benefit (ac.coil_gain_pct ≥ 10 % at every corner, 0 and 85 °C); the table of chosen coils,
-       k = 0 and no coils in the design notes.
+       k = 0 and no coils in the design notes. CI: 10.38 % at ss, 85 °C.
    * - DR24
      - The comparator's budget started at the logic's output, leaving out the launching flop's clock-to-output
        and the gates before the code register.

@@ -156,6 +156,12 @@ Input stage, bias and trim after the review of the first cut
        and the filtered bias the system bench stopped at tt with 'timestep too small' at Q1.
      - Not found within three attempts.
      - The first-cut gate-switched DAC kept; its strobe error stays open in signoff/pending.
+   * - A trial of three cycles, so that the comparator strobes 8 ns after each code change, took the DAC's own
+       error at the strobe from 1.13 to 0.0026 LSB at ss, 85 °C, but the lane's strobe error there only from
+       3.78 to 3.23 mV, and the wake from 101.5 to 125.5 ns at tt (hand runs of dac_step, offset and system).
+     - The lane's error is largest at the second trial, 2.5 % of its 128 mV step 8 ns on, so most of it settles
+       far slower than the DAC.
+     - Not kept, because it misses the plan's 115 ns wake budget for little gain. The strobe rows stay open.
    * - A 1/rppd DAC unit current widened the step's spread over corners from 6.29–7.44 mV to 6.10–8.14 mV.
      - The unit's own VBE and the reference's temperature behaviour outweighed the rppd tracking.
      - Not kept; listed as open.

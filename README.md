@@ -114,6 +114,16 @@ in the dip of about 0.7 dB near 500 MHz.
 
 The eye has no noise, because ngspice's devices are silent in a transient.
 
+### Recorded sweeps outside CI
+
+`make crossings` runs each block's shortest bench at four crossings of process, passives and supply (ss with wcs
+passives at 2.625 V, ff with bcs at 2.375 V, ss with bcs at 2.375 V and ff with wcs at 2.625 V). Its run on this
+revision is in doc/crossings.rst. Every row of the lane's benches is met there except vce at ff with wcs
+passives, 0 °C (1.511 V against 1.5 V, the gain pair at code 63 with +200 µA at in), and the comparator bench
+found no operating point for some of its mismatch draws at ss. Both are listed in `signoff/pending`.
+`make wake-request` compares the code found at wake with the code found by `cal_req` over 15 mismatch draws at tt
+and ss (doc/wake_request.rst), and every draw found the same code.
+
 The design review and its tests are in doc/design_review.rst, the design failures in doc/failures.rst, and the
 coils, the noise contributors and the ref buffer in doc/design_notes.rst.
 
