@@ -132,9 +132,32 @@ junction rows) runs at those values within each crossing, so the table gives the
      - 0.263
      - 0.242
      - 0.251
-COMPARATOR_ROWS
+   * - comparator_delay (ns)
+     - ≤ 3
+     - 2.14
+     - 1.94
+     - 2.37
+     - 1.78
+   * - comparator_loop (ns)
+     - ≤ 3.33
+     - 2.78
+     - 2.46
+     - 3.14
+     - 2.22
+   * - comparator_offset (mV, sigma of 20 draws)
+     - ≤ 3
+     - **2 of 20 draws gave no operating point**
+     - not run
+     - not run
+     - not run
 
-The one miss is the gain pair's VCE at ff_wcs, 0 °C, 2.625 V, code 63 with +200 µA at in: 1.511 V against
+The comparator bench ran its 20 mismatch draws at ss_high only. There, draws 4 and 7 stopped before the
+transient with no operating point (gmin and source stepping both failed), so comparator_offset has no figure at
+that crossing. The three other crossings ran the comparator bench by hand with the command line of crossings/run.sh and
+`--samples 0` (its delay and loop rows only), because its draws took about 20 minutes a crossing on two cores.
+That is the only part of the run that was not made by `make crossings` itself.
+
+The one miss of a row is the gain pair's VCE at ff_wcs, 0 °C, 2.625 V, code 63 with +200 µA at in: 1.511 V against
 1.5 V (extracted device x14 of tia_gain). It is listed in signoff/pending as crossing_vce_ff_wcs. Against the
 design targets on schematics, the crossings also show the lowest Zt at code 0 at ss_bcs, 85 °C (48.57 dBΩ
 against 49) and the noise at ss_bcs, 85 °C, code 63 (3.12 µA against 3.0), both with the drawn stages, and

@@ -2,10 +2,10 @@
 
 ductlight-tia is the transimpedance amplifier of one 25 Gb/s NRZ burst-mode optical receiver lane on IHP SG13G2.
 It takes the current of a 100 fF photodiode at `in` and drives a differential voltage into the limiting amplifier's
-100 fF per side. Between bursts the lane powers down. At every wake it powers up within the first 8 ns, lets its
-bias settle, and runs a 6-step search that trims its output offset with a 6-bit current DAC at the input, so the
-output is calibrated and settled about 102 ns after `en` rises. The analog circuit runs from avdd (2.5 V ± 5 %)
-and the calibration logic from dvdd (1.2 V ± 5 %), over 0 to 85 °C.
+100 fF per side. Between bursts the lane powers down. At every wake its bias lines settle within about 20 ns,
+and it runs a 6-step search that trims its output offset with a 6-bit current DAC at the input, so the output is
+calibrated and settled about 102 ns after `en` rises. The analog circuit runs from avdd (2.5 V ± 5 %) and the
+calibration logic from dvdd (1.2 V ± 5 %), over 0 to 85 °C.
 
 The input stage is a cascoded shunt-feedback common-emitter npn13G2 amplifier with an emitter follower and a
 level shift in its loop. Q1 drives the cascode Q2 directly. Two coupled coils outside the drawn core add
@@ -17,15 +17,19 @@ differential output.
 
 ```
                      avdd_sw (headers, open in power-down)
-                          | RC -Lp-+       | Rc3                 | RL   RL
- photodiode --> in --+-- Q1 -- Q2 -Ls-- col -- Q3 -- F          |    |
-   100 fF, 15 Ohm    |   ^                 |          |    col -+ pair +- ref <-- PMOS follower <-- replica,
-                     |   +-- Rf <-- G <-- Rls <-------+         |    |           2.2 kOhm, 1 pF filter
-                     |        level-shift sink at G,  sink at F op   on
-      offset_dac ----+                                           |    |
-   (D - 32) x 20 uA, -10 uA half step while searching      output followers --> outp, outn (100 fF each)
-            ^                                                              |
-            +----- code[5:0] <-- offset_cal (6-step search, 250 MHz) <-- comparator (StrongARM, 1 kOhm inputs)
+                                        |            |
+                                     RC, Lp         Rc3
+                                        |            |
+ photodiode --> in --+-- Q1 -- Q2 -Ls--col -------- Q3 -- F
+   100 fF, 15 Ohm    |                  |                 |
+                     +--- Rf <-- G <----|----- Rls <------+
+                     |   level-shift sink at G, sink at F
+      offset_dac ----+                  |
+   (D - 32) x 20 uA, -10 uA half step   +--> degenerated pair <-- ref <-- PMOS follower <-- filtered replica
+   while searching                             | op, on
+            ^                                  +--> output followers --> outp, outn (100 fF each)
+            |                                                              |
+            +--- code[5:0] <-- offset_cal (6-step search, 250 MHz) <-- comparator (StrongARM, 1 kOhm inputs)
    iref --> bias --> vbn, vbls, vcas, idac          en, clk, cal_req --> offset_cal --> ready
 ```
 
@@ -120,7 +124,7 @@ The eye has no noise, because ngspice's devices are silent in a transient.
 passives at 2.625 V, ff with bcs at 2.375 V, ss with bcs at 2.375 V and ff with wcs at 2.625 V). Its run on this
 revision is in doc/crossings.rst. Every row of the lane's benches is met there except vce at ff with wcs
 passives, 0 °C (1.511 V against 1.5 V, the gain pair at code 63 with +200 µA at in), and the comparator bench
-found no operating point for some of its mismatch draws at ss. Both are listed in `signoff/pending`.
+found no operating point for 2 of its 20 mismatch draws at ss with wcs passives, 2.625 V. Both are listed in `signoff/pending`.
 `make wake-request` compares the code found at wake with the code found by `cal_req` over 15 mismatch draws at tt
 and ss (doc/wake_request.rst), and every draw found the same code.
 
