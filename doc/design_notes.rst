@@ -88,8 +88,10 @@ the slow thermal tail. Self-heating of the npn13G2 devices (the gain pair above 
 below about 30 MHz by 0.5 to 0.7 dB against its 100 MHz value, so the lowest value sits at 1 kHz. The DAC's
 current flows through Rf and Rls, so code 0 raises col by about 0.19 V and code 63 lowers it by as much. Q1's
 current, and with it the loop gain, follows, which makes code 0 at ss, 85 °C the slowest case (18.4 GHz) and
-code 63 at ff, 0 °C the most peaked (1.21 dB at col). Cf = 8 fF and the coil values are chosen between these two
-ends.
+code 63 at ff, 0 °C the most peaked (1.21 dB at col), figures from hand runs on schematics with Cf = 8 fF. The
+coil values are chosen between these two ends, and Cf was raised to 9 fF for the extracted stage's peaking at
+ff, 0 °C, code 63. In the CI run of the drawn stages, code 0 at ss, 85 °C gives 16.47 GHz and code 63 at ff,
+0 °C peaks by 1.07 dB.
 
 Reference for the gain pair
 ---------------------------

@@ -42,8 +42,9 @@ loads on the nodes that leave the drawn core.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tia.toml` in a run of `.ci/run` on a fresh clone of this
-revision with an empty HOME, on 2026-12-22. The tool writes its table to `build/signoff/tia/spec/table.md`. Each
+Every figure below comes from `signoff run signoff/tia.toml` in a run of `.ci/run` on a fresh clone of revision
+3d7c2ca with an empty HOME, on 2026-12-22. Later commits changed only documents and the wording of the pending
+list. An earlier run on revision cf371c6, whose circuits and benches are the same, gave the same figures. The tool writes its table to `build/signoff/tia/spec/table.md`. Each
 row simulates the extracted input, gain and output stages (capacitance only) with the rest of the lane on
 schematics, and the tool's status reads "met on the schematic" because those other cells have no layout. Worst
 is the worst value over the corners, temperatures, DAC codes and mismatch draws that the row runs.
@@ -109,7 +110,7 @@ stage alone. All three end SIGNOFF PASS in the same CI run.
 | tia_gain | `signoff/tia_gain.toml` | gain 1.50 (≥ 1.35), bandwidth 58.2 GHz (≥ 35) | 4410 µm² | pair_inputs_crossed, caught by LVS |
 | tia_output | `signoff/tia_output.toml` | gain 1.00 (≥ 0.85), bandwidth 41.62 GHz at ss, 85 °C (stretch, 50 GHz, missed) | 6406 µm² | follower_emitter_open, caught by LVS |
 
-The transimpedance at the three corners and the noiseless eye at tt come from the same CI run, drawn by
+The transimpedance at the three corners and the noiseless eye at tt come from the CI run on cf371c6, drawn by
 `make plots` (doc/plots.py). The transimpedance row reads the lowest value from 1 kHz to 1 GHz, which takes
 in the dip of about 0.7 dB near 500 MHz.
 
@@ -149,9 +150,10 @@ The three stage configurations end SIGNOFF PASS.
 | `make wake-request` | the offset bench with five draws at tt and at ss, wake code against the code found by `cal_req`, outside CI |
 | `bash .ci/run` | what CI runs: Debian packages, `make test`, `make layout`, every sign-off configuration, and the pending list |
 
-The run of `.ci/run` that gave the figures above took 2116 s (35 min 16 s of wall time, 253 CPU minutes) on
-this 8-core machine, of which the spec check of `signoff/tia.toml` took 2029 s. That is longer than the
-30 minutes aimed at. The offset bench's runs (40 draws and four strobe checks of 790 ns each) span 1996 s of it.
+The run of `.ci/run` that gave the figures above took 2148 s (35 min 48 s of wall time, 263 CPU minutes) on
+this 8-core machine, of which the spec check of `signoff/tia.toml` took 2066 s. That is longer than the
+30 minutes aimed at. The offset bench's runs (40 draws and four strobe checks of 790 ns each) span most of it
+(1996 s in the earlier run).
 
 ## Layout of the repository
 
