@@ -96,8 +96,10 @@ specification's.
 | DAC error 4 ns after a code change | ≤ 0.14 LSB | 1.13 LSB, missed | ss, 85 °C |
 | Output error at a strobe against a settled search | ≤ 1 mV | 7.34 mV, missed | ff, 0 °C |
 
-The two misses stand in `signoff/pending` with their figures. The planted fault `tests/faults/reversed_coupling.patch`
-(the secondary coil connected the wrong way round) is caught by the input stage peaking at the end codes.
+The two misses stand in `signoff/pending` with their figures. Two planted faults are applied to a copy of the
+project by the sign-off. `tests/faults/reversed_coupling.patch` (the secondary coil connected the wrong way round)
+is caught by the input stage peaking at the end codes, and `tests/faults/comparator_sense.patch` (the code
+register reading the comparator the wrong way round) by the logic bench.
 
 ### The drawn stages
 
@@ -173,8 +175,8 @@ this 8-core machine, of which the spec check of `signoff/tia.toml` took 2066 s. 
 ## Open items
 
 `signoff/pending` holds what is not met or not built. Not built yet are the behavioural model and its bandwidth
-comparison, the logic's OpenROAD flow with its violations and slack, the logic fault, the model fault and the
-logic's own leakage on transistors in the powerdown bench. Not met are the DAC's settling at the strobe (rows
+comparison, the logic's OpenROAD flow with its violations and slack, the model fault and the logic's own
+leakage on transistors in the powerdown bench. Not met are the DAC's settling at the strobe (rows
 dac_strobe_error and strobe_error), the bias filters with their fast-charge path, vcas tracking the input's
 level, a DAC unit that tracks the rppd spread, the design targets for noise (3.0 µA) and bandwidth (18 GHz) on
 schematics, the vce design target (1.4 V), the comparator's design target (2 mV sigma), and the block budgets of
