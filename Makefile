@@ -3,7 +3,7 @@ BUILD := build
 COSIM := $(BUILD)/cosim/offset_cal_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup cosim logic-bench test signoff prbs plots clean layout crossings wake-request
+.PHONY: setup cosim logic-bench test signoff prbs plots clean layout crossings wake-request flow
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -29,6 +29,9 @@ signoff: setup cosim layout
 layout:
 	mkdir -p $(BUILD)/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout LAYOUT_OUT=$(BUILD)/gds klayout -zz -r layout/draw_stages.py
+
+flow:
+	bash flow/run.sh
 
 prbs:
 	$(PYTHON) benches/make_prbs.py benches/include/prbs7.spice
