@@ -31,3 +31,4 @@ export POST_DETAIL_ROUTE_TCL = $(DESIGN_DIR)/route.tcl
 
 # decaps left out of the fill
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export PRE_DETAIL_ROUTE_TCL = $(DESIGN_DIR)/fill.tcl

@@ -33,11 +33,14 @@ def metric(stage, key):
     return value
 
 
-violations = [metric("5_2_route", key) for key in (
+violations = sum(metric("5_2_route", key) for key in (
     "detailedroute__route__drc_errors",
     "detailedroute__antenna__violating__nets",
-    "detailedroute__route__net__unrouted")]
-print(f"violations = {int(sum(violations))}")
-print(f"setup_slack_ns = {metric('6_report', 'finish__timing__setup__ws'):.4f}")
-print(f"hold_slack_ns = {metric('6_report', 'finish__timing__hold__ws'):.4f}")
+    "detailedroute__route__net__unrouted"))
+setup = metric("6_report", "finish__timing__setup__ws")
+hold = metric("6_report", "finish__timing__hold__ws")
+
+print(f"violations = {int(violations)}")
+print(f"setup_slack_ns = {setup:.4f}")
+print(f"hold_slack_ns = {hold:.4f}")
 PY
