@@ -8,6 +8,7 @@ export VERILOG_DEFINES = -D SYNTHESIS
 
 # corners
 export CORNERS = slow fast
+# synthesis maps against the slow liberty, where the comparator loop is tightest
 export LIB_FILES = $(SLOW_LIB_FILES)
 export HOLD_SLACK_MARGIN = 0.05
 
