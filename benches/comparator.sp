@@ -46,17 +46,17 @@ cinn inn 0 100f
 
 xcmp inp inn clk_hv q avdd dvdd 0 comparator
 
-* logic input cell, then the gates from cmp to the code register as synthesised
-* on the slow library: one sg13g2_a221oi_1 per code bit (one sg13g2_a21o_1 for
-* the last), each with cmp on A1. xg5 is the sensitised path into a flop's D.
-xbq qx q dvdd 0 sg13g2_buf_1
-xg0 g0 qx dvdd 0 0 0 dvdd 0 sg13g2_a221oi_1
-xg1 g1 qx dvdd 0 0 0 dvdd 0 sg13g2_a221oi_1
-xg2 g2 qx dvdd 0 0 0 dvdd 0 sg13g2_a221oi_1
-xg3 g3 qx dvdd 0 0 0 dvdd 0 sg13g2_a221oi_1
-xg4 g4 qx dvdd 0 dvdd 0 sg13g2_a21o_1
-xg5 g5 qx dvdd 0 0 0 dvdd 0 sg13g2_a221oi_1
-xcode code coden 0 g5 dvdd dvdd 0 sg13g2_dfrbp_1
+* the flow's input buffer on cmp, then one sg13g2_a21oi_1 per code bit with cmp on
+* A2, as the logic instantiates them, into the flow's sg13g2_dfrbpq_1. xg5 is the
+* sensitised path into a flop's D.
+xbq qx q dvdd 0 sg13g2_buf_8
+xg0 g0 0 qx 0 dvdd 0 sg13g2_a21oi_1
+xg1 g1 0 qx 0 dvdd 0 sg13g2_a21oi_1
+xg2 g2 0 qx 0 dvdd 0 sg13g2_a21oi_1
+xg3 g3 0 qx 0 dvdd 0 sg13g2_a21oi_1
+xg4 g4 0 qx 0 dvdd 0 sg13g2_a21oi_1
+xg5 g5 dvdd qx 0 dvdd 0 sg13g2_a21oi_1
+xcode code 0 g5 dvdd dvdd 0 sg13g2_dfrbpq_1
 
 .option method=gear reltol=1e-4
 .tran 20p {tstop}

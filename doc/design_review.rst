@@ -225,4 +225,7 @@ DR21 to DR24 came from a reading of the revisions. Figures named CI come from th
      - loses offset margin at ss, 85 °C
      - Fixed: the path runs from cmp_clk at the kit buffer's input to the flop's cmp input, with the gates
        between, against 4 ns less the slow library's clock-to-output and setup (3.33 ns).
-     - row comparator_loop; the flow's setup slack row comes with the logic's flow.
+     - row comparator_loop; row flow_setup_slack, whose constraints carry level_up and the comparator
+       (2.79 ns at ss, 85 °C) as the output delay of cmp_clk and the input delay of cmp, so the flow times the
+       rest of the loop with its own cells. Each code bit's gate on cmp is a kit cell in the logic, because
+       synthesis had put cmp through three gates (−0.28 ns of setup slack).

@@ -180,6 +180,9 @@ Input stage, bias and trim after the review of the first cut
      - level_up's slow rising edge and a clock buffer inside the comparator.
      - level_up's outputs are inverters on the falling core nodes, no clock buffer in the comparator, cmp
        through one gate: 3.17 ns against 3.33 ns.
+   * - The logic's flow missed setup by 0.28 ns on the path from cmp to the code register at the slow corner.
+     - Synthesis put cmp through and4, a21oi and nor2 (0.58 ns) where the comparator loop's budget allows one gate.
+     - Each code bit's gate is an sg13g2_a21oi_1 instantiated in the logic: +0.046 ns of setup slack.
    * - measure/headroom.py gave a VCE figure while skipping an instance of an undefined subcircuit.
      - Unknown subcircuits were passed over.
      - It fails on them (tests/test_headroom.py).

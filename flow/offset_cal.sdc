@@ -13,13 +13,13 @@ set_load 0.030 [get_ports cmp_clk]
 set outside [at_mean_arrival clk]
 
 # comparator loop
-# of the 3.17 ns loop at ss, 85 C, level_up and the comparator take 2.77 ns and
+# of the 3.10 ns loop at ss, 85 C, level_up and the comparator take 2.79 ns and
 # the kit buffers and the gate the rest, which the flow times itself. cmp_clk
 # must leave within the flop's 0.43 ns and the buffer's 0.12 ns, so its output
-# delay is 4 - 0.55 ns and cmp arrives 0.55 + 2.77 ns after the edge.
+# delay is 4 - 0.55 ns and cmp arrives 0.55 + 2.79 ns after the edge.
 set_output_delay {*}$outside -max 3.45 [get_ports cmp_clk]
 set_output_delay {*}$outside -min 0.0 [get_ports cmp_clk]
-set_input_delay {*}$outside -max 3.32 [get_ports cmp]
+set_input_delay {*}$outside -max 3.34 [get_ports cmp]
 set_input_delay {*}$outside -min 0.0 [get_ports cmp]
 
 # rst_n, en and cal_req are asynchronous and synchronised inside, so their hold

@@ -106,9 +106,21 @@ module offset_cal (
   assign code_keep = start ? 6'd32 : deciding ? code_q | (trial >> 1) : code_q;
   assign drop = deciding ? trial : 6'd0;
 
+  logic [5:0] code_next;
+
+  // synthesis would merge these into a tree of three gates on cmp, so each bit's
+  // gate is the kit cell itself
+`ifdef SYNTHESIS
+  for (genvar index = 0; index < 6; index++) begin : decide
+    sg13g2_a21oi_1 gate (.Y(code_next[index]), .A1(drop[index]), .A2(cmp), .B1(~code_keep[index]));
+  end
+`else
+  assign code_next = code_keep & ~(drop & {6{cmp}});
+`endif
+
   always_ff @(posedge gclk or negedge run_n)
     if (!run_n) code_q <= 6'd32;
-    else code_q <= code_keep & ~(drop & {6{cmp}});
+    else code_q <= code_next;
 
   // outputs
   assign pwr_en = run_n;
