@@ -177,9 +177,9 @@ this 8-core machine, of which the spec check of `signoff/tia.toml` took 2066 s. 
 ## Open items
 
 `signoff/pending` holds what is not met or not built. Not built yet are the behavioural model and its bandwidth
-comparison, the model fault and the logic's own leakage on transistors in the powerdown bench. Not met are the DAC's settling at the strobe (rows
-dac_strobe_error and strobe_error), the bias filters with their fast-charge path, vcas tracking the input's
-level, a DAC unit that tracks the rppd spread, the design targets for noise (3.0 µA), bandwidth (18 GHz) and Zt
-(49 dBΩ), the vce design target (1.4 V), the comparator's design target (2 mV sigma), the gain pair's VCE and
-the comparator's operating point at two crossings, and the block budgets of the DAC and of the input and output
-stages' own bandwidth.
+comparison, the model fault and the logic's own leakage on transistors in the powerdown bench. Not met are the
+DAC's settling at the strobe (rows dac_strobe_error and strobe_error), the bias filters with their fast-charge
+path, vcas tracking the input's level, a DAC unit that tracks the rppd spread, the design targets for noise (3.0
+µA), bandwidth (18 GHz) and Zt (49 dBΩ), the vce design target (1.4 V), the comparator's design target (2 mV
+sigma), the gain pair's VCE and the comparator's operating point at two crossings, and the block budgets of the
+DAC and of the input and output stages' own bandwidth.
