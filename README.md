@@ -43,8 +43,9 @@ loads on the nodes that leave the drawn core.
 ## Results
 
 Every figure below comes from `signoff run signoff/tia.toml` in a run of `.ci/run` on a fresh clone of revision
-3d7c2ca with an empty HOME, on 2026-12-22. Later commits changed only documents and the wording of the pending
-list. An earlier run on revision cf371c6, whose circuits and benches are the same, gave the same figures. The tool writes its table to `build/signoff/tia/spec/table.md`. Each
+473fc4d with an empty HOME, on 2026-12-22. Later commits changed only documents. Against the earlier run on
+3d7c2ca, only the comparator loop and comparator delay rows moved, since the comparator bench now models the
+flow's cells on `cmp`; every other figure is the same. The tool writes its table to `build/signoff/tia/spec/table.md`. Each
 row simulates the extracted input, gain and output stages (capacitance only) with the rest of the lane on
 schematics, and the tool's status reads "met on the schematic" because those other cells have no layout. Worst
 is the worst value over the corners, temperatures, DAC codes and mismatch draws that the row runs.
@@ -70,7 +71,9 @@ is the worst value over the corners, temperatures, DAC codes and mismatch draws 
 | Power-down current, both rails and `iref` | ≤ 20 µA | 7.96 µA | ff, 85 °C |
 | Calibration logic bench and reset test, failures and unknown outputs | 0 | 0 | Icarus |
 | Model bandwidth against the extracted transistors | ≤ 8 % | not built | |
-| Logic flow violations, setup and hold slack | 0, ≥ 0 ns, ≥ 0 ns | not built | |
+| Logic flow: routing, antenna and unrouted-net violations | 0 | 0 | slow and fast Liberty |
+| Logic flow: setup slack, 5 % derate, with the comparator loop in the constraints | ≥ 0 ns | +0.067 ns | slow and fast Liberty |
+| Logic flow: hold slack, 5 % derate | ≥ 0 ns | +0.097 ns | slow and fast Liberty |
 
 ### The project's own rows
 
@@ -89,8 +92,8 @@ specification's.
 | VBC of Q1 and its replica, 2.375 and 2.625 V | ≤ 0 V | −2.7 mV | ss, 0 °C, 2.375 V |
 | VBC of every other conducting npn13G2 | ≤ 0.3 V | 0.295 V | ss, 0 °C, 2.375 V |
 | Bias lines within 1 % after `en` | ≤ 53 ns | 20.41 ns | ss, 85 °C |
-| Comparator clock to logic at 1 mV | ≤ 3 ns | 2.35 ns | ss, 85 °C |
-| Comparator loop, cmp_clk to the code register | ≤ 3.33 ns | 3.17 ns | ss, 85 °C |
+| Comparator clock to logic at 1 mV | ≤ 3 ns | 2.38 ns | ss, 85 °C |
+| Comparator loop, cmp_clk to the code register | ≤ 3.33 ns | 3.10 ns | ss, 85 °C |
 | Wake with −30 and +30 µA of offset | ≤ 150 ns | 102.57 ns | tt, +30 µA |
 | Wake and bit errors at ss, 85 °C with −30 and +30 µA | ≤ 150 ns, 0 | 103.09 ns, 0 | ss, 85 °C, +30 µA |
 | DAC error 4 ns after a code change | ≤ 0.14 LSB | 1.13 LSB, missed | ss, 85 °C |
@@ -153,8 +156,8 @@ The three stage configurations end SIGNOFF PASS.
 | `make wake-request` | the offset bench with five draws at tt and at ss, wake code against the code found by `cal_req`, outside CI |
 | `bash .ci/run` | what CI runs: Debian packages, `make test`, `make layout`, every sign-off configuration, and the pending list |
 
-The run of `.ci/run` that gave the figures above took 2148 s (35 min 48 s of wall time, 263 CPU minutes) on
-this 8-core machine, of which the spec check of `signoff/tia.toml` took 2066 s. That is longer than the
+The run of `.ci/run` that gave the figures above took 1883 s (31 min 23 s of wall time, 228 CPU minutes) on
+this 8-core machine, of which the spec check of `signoff/tia.toml` took 1794 s. That is a little longer than the
 30 minutes aimed at. The offset bench's runs (40 draws and four strobe checks of 790 ns each) span most of it
 (1996 s in the earlier run).
 
