@@ -3,7 +3,7 @@ BUILD := build
 COSIM := $(BUILD)/cosim/offset_cal_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup cosim logic-bench test signoff prbs plots clean layout crossings wake-request flow
+.PHONY: setup cosim logic-bench test signoff prbs plots clean layout crossings wake-request flow overload
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -45,6 +45,9 @@ plots:
 # sweeps outside ci, recorded in doc/
 crossings: setup cosim layout
 	bash crossings/run.sh
+
+overload: setup cosim layout
+	bash overload/run.sh
 
 wake-request: setup cosim layout
 	mkdir -p $(BUILD)/wake_request

@@ -1,0 +1,170 @@
+ductlight-tia datasheet
+=======================
+
+ductlight-tia is the transimpedance amplifier of one 25 Gb/s NRZ burst-mode optical receiver lane on IHP SG13G2.
+It converts the current of a 100 fF photodiode at ``in`` into a differential voltage at ``outp`` and ``outn``,
+which drive the limiting amplifier's 100 fF per side. Between bursts the lane powers down. At every wake the
+bias settles, a 6-step search trims the output offset with a 6-bit current DAC at the input, and ``ready``
+rises about 102 ns after ``en``.
+
+The input stage is a cascoded shunt-feedback common-emitter npn13G2 amplifier with an emitter follower and a
+level shift in its loop, boosted by two coupled coils (A Broadband Transimpedance Amplifier for Optical
+Receivers, section 2.3). A degenerated differential pair takes the input stage's collector node against a
+filtered replica of it, and two emitter followers drive the outputs. A StrongARM comparator senses the output
+during the search, and the logic (``offset_cal``) sets the DAC code.
+
+.. code-block:: none
+
+    photodiode --> in --> tia_input --col--> tia_gain --op, on--> tia_output --> outp, outn
+                   ^        (coils)    ref -->   ^                                  |
+                   |                             |                                  v
+               offset_dac <-- code[5:0] <-- offset_cal <-- cmp <-- comparator <-----+
+                   ^                            ^
+    iref --> bias -+                            en, clk, rst_n, cal_req --> ready
+
+Pins
+----
+
+============  =========  ======  ==============================================================  ====================
+Pin           Direction  Domain  Function                                                        Range
+============  =========  ======  ==============================================================  ====================
+in            input      avdd    photodiode current, positive into the pin gives positive         DC −630 to +830 µA
+                                 outp − outn
+outp, outn    output     avdd    differential output into 100 fF per side                         1.2 to 1.6 V common
+                                                                                                 mode
+iref          input      avdd    100 µA reference current from the lane's bias, opened in         0 to avdd
+                                 power-down
+en            input      dvdd    1 wakes the lane, 0 powers it down at once with no clock needed  0 to dvdd
+clk           input      dvdd    250 MHz lane clock, which may run while en is low                 0 to dvdd
+rst_n         input      dvdd    asynchronous reset of the logic                                 0 to dvdd
+cal_req       input      dvdd    a pulse repeats the search once the wake search has ended        0 to dvdd
+ready         output     dvdd    1 while the output is trimmed, 0 during every search             0 to dvdd
+code[5:0]     output     dvdd    the DAC code, for test                                          0 to dvdd
+avdd          supply             analog supply                                                   2.375 to 2.625 V
+dvdd          supply             logic supply                                                    1.14 to 1.26 V
+vss           supply             ground                                                          0 V
+============  =========  ======  ==============================================================  ====================
+
+Operating conditions
+--------------------
+
+================================  ============================================================
+Condition                         Value
+================================  ============================================================
+avdd                              2.5 V ± 5 %
+dvdd                              1.2 V ± 5 %
+Junction temperature              0 to 85 °C
+Photodiode                        100 fF with 15 Ω of contact resistance
+Signal                            200 µA pp NRZ at 25 Gb/s
+Load                              100 fF per output, the comparator's inputs and 10 fF of wire
+Clock                             250 MHz on clk
+Reference                         100 µA into iref
+================================  ============================================================
+
+The sign-off runs the corners tt (2.5 V, 1.2 V), ss (2.375 V, 1.14 V, wcs passives) and ff (2.625 V, 1.26 V,
+bcs passives), each at 0 and 85 °C where the row asks for both ends of the temperature range.
+
+Wake and calibration
+--------------------
+
+``en`` low is an asynchronous reset of the logic. It opens the supply headers, pulls every base low, opens
+``iref`` and stops the comparator clock, with no clock needed. ``clk`` reaches the logic through the kit's clock
+gating cell, enabled by ``en``, so a running lane clock toggles no flop in power-down.
+
+===========================================  =============  =========================================
+Event                                        Clock edge     Time after en rises
+===========================================  =============  =========================================
+reset released through two flops             2              about 8 ns
+fast-charge path held                        2 to 10        8 to 40 ns
+bias lines within 1 % of their final value                  20.4 ns worst (ss, 85 °C)
+first trial, code 32                         12             48 ns
+six trials, two cycles each                  12 to 24       48 to 96 ns
+final code applied, half step released,      about 26       about 102 ns
+ready rises
+===========================================  =============  =========================================
+
+Each trial changes the code on its first edge and clocks the comparator on its second, so the DAC and the
+amplifier have 4 ns to settle and the comparator 4 ns to decide. A ``cal_req`` pulse after ``ready`` repeats the
+search from code 32, and ``ready`` is low while it runs. During the search the DAC applies (D − 32) × 20 µA with
+a −10 µA half step, and once ``ready`` rises it applies (D − 31.5) × 20 µA, so the search ends within half a
+step of zero.
+
+Results
+-------
+
+Figures come from ``signoff run signoff/tia.toml`` in the CI run of revision 473fc4d (2026-12-22) unless the
+Source column says otherwise. "Extracted" means that the input, gain and output stages are their extracted
+layout (capacitance only) and the rest of the lane is on schematics with estimated wire loads. Typical is tt at
+0 and 85 °C. Minimum and maximum are over tt, ss and ff at both temperatures and over the DAC codes and
+mismatch draws that the row runs.
+
+=============================================  ========  ==============  ==========  ===========  ===================
+Quantity                                       Min       Typ             Max         Unit         Source
+=============================================  ========  ==============  ==========  ===========  ===================
+Transimpedance, lowest from 1 kHz to 1 GHz     51.12     51.93 to 52.35  52.84       dBΩ          extracted
+Transimpedance at DAC codes 0 and 63           49.83                     52.34       dBΩ          extracted
+−3 dB bandwidth                                19.83     25.47 to 28.38  39.14       GHz          extracted
+−3 dB bandwidth at DAC codes 0 and 63          16.47                     40.58       GHz          extracted
+Input-referred noise, 1 MHz to 15 GHz,         2.32      2.46 to 2.96    3.24        µA rms       extracted, .noise
+codes 0 and 63
+Input stage peaking                            0.39      0.39 to 0.42    0.52        dB           extracted
+Lowest Re{Zin}, 1 to 150 GHz                   6.06      6.79 to 7.62    8.50        Ω            extracted
+Largest VCE of an active npn13G2 at 2.625 V    1.386     1.386 to 1.44   1.473       V            extracted
+Enable to calibrated, settled output           101.43    101.5           101.53      ns           extracted
+Residual output offset, 40 draws               0.14                      9.54        mV           extracted
+Output offset before the search, 40 draws      −54.2                     15.9        mV           extracted
+Comparator offset, sigma of 20 draws                     2.66                        mV           schematic
+Active power                                             54.74                       mW           extracted
+Power-down current, both rails and iref                                  7.96        µA           extracted, ff 85 °C
+Horizontal eye, PRBS-7, noiseless              0.97      0.98            0.985       UI           extracted
+Bit errors, PRBS-7 at every corner             0         0               0                        extracted
+Model −3 dB bandwidth                          MODEL                                 GHz          model
+PRBS-31 eye at 1e-12, model with noise         MODEL                                 UI           model
+Offset yield, 1,000 draws                      MODEL                                 %            model
+=============================================  ========  ==============  ==========  ===========  ===================
+
+Input overload
+--------------
+
+OVERLOAD
+
+Sensitivity
+-----------
+
+At a bit error ratio of 1e-12 the decision needs a signal of Q = 7.03 times the noise on each side of the
+threshold, so the optical modulation amplitude that the noise alone allows is 2 × 7.03 × i\ :sub:`n`. With the
+input-referred noise above this is 32.6 µA pp at the quietest corner, 35 to 42 µA pp at tt and 45.6 µA pp at ff,
+85 °C, code 63. The noise comes from .noise at the operating point, because ngspice's devices are silent in a
+transient and ngspice has no periodic noise analysis. The figure leaves out the limiting amplifier's noise,
+its threshold and the eye's closure by intersymbol interference.
+
+Power-down
+----------
+
+With ``en`` low and ``clk`` running, the lane draws 7.96 µA from avdd, dvdd and iref together at ff, 85 °C,
+against 20 µA.
+
+Known limitations
+-----------------
+
+- The trim calibrates the dark output (the data's zero level) to zero, so the limiting amplifier must set its own
+  threshold between the zero and one levels.
+- The coupled coils are lumped models with Q of 10, outside the drawn core, and their layout is the lane's.
+- Only the input, gain and output stages are drawn. The bias, headers, DAC, comparator and level shifters are
+  schematics with estimated wire loads.
+- Extraction is capacitance only, so the routes' resistance and inductance are not in any figure.
+- Noise figures come from .noise at the operating point. The eyes of the transient benches are noiseless.
+
+Open items
+----------
+
+``signoff/pending`` lists every figure that is not met. Against the specification's rows, the DAC's error at the
+comparator's strobe (dac_strobe_error, 1.13 LSB against 0.14 LSB at ss, 85 °C) and the output's error at a strobe
+(strobe_error, 7.34 mV against 1 mV at ff, 0 °C) are project rows that are not met. The design targets for noise,
+bandwidth, Zt and VCE, the block budgets of the DAC and of the input and output stages' own bandwidth, and two
+corner crossings (doc/crossings.rst) are listed there with their figures.
+
+Curves
+------
+
+CURVES
