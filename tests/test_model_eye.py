@@ -77,6 +77,12 @@ def test_every_post_cursor_counts_in_either_order(cursors):
     assert figures["eye_height_mv_1e12"] == pytest.approx(1e3 * (AMPLITUDE - 0.016), rel=1e-3)
 
 
+def test_distant_post_cursor_counts():
+    time, pulse = shaped_pulse([AMPLITUDE] + [0.0] * 9 + [-0.008])
+    figures = eye.eye_figures(time, pulse, 0.0)
+    assert figures["eye_height_mv_1e12"] == pytest.approx(1e3 * (AMPLITUDE - 0.008), rel=1e-3)
+
+
 def test_pre_cursor_counts_as_well():
     time, pulse = shaped_pulse([0.01, AMPLITUDE])
     figures = eye.eye_figures(time, pulse, 0.0)

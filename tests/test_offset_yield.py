@@ -37,14 +37,14 @@ def python_codes(offsets):
     return offset_yield.trim_search(lambda code: offsets + (code - 31.5 - 0.5) > 0.0, len(offsets))
 
 
-def logic_codes(tmp_path):
+def logic_codes(tmp_path, cases=CASES):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed, so the logic bench cannot run")
     image = tmp_path / "cases.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "tests/logic/offset_cal_cases_tb.sv"),
                     str(ROOT / "rtl/offset_cal.sv")], check=True)
-    run = subprocess.run(["vvp", "-n", str(image), f"+cases={CASES}"], capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(image), f"+cases={cases}"], capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     codes, count = {}, None
     for line in run.stdout.splitlines():
@@ -67,6 +67,17 @@ def test_search_matches_the_logic(tmp_path):
     python = python_codes(offsets)
     mismatched = [(offset, int(mine), code) for offset, mine, (_, code) in zip(offsets, python, logic) if mine != code]
     assert not mismatched
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(shutil, "which", lambda tool: None)
+    with pytest.raises(pytest.fail.Exception):
+        logic_codes(tmp_path)
+
+
+def test_garbled_case_stops_the_bench(tmp_path):
+    with pytest.raises(AssertionError, match="unparsed case line"):
+        logic_codes(tmp_path, CASES.parent / "garbled.txt")
 
 
 def test_cases_cover_both_signs_and_both_ends():
