@@ -61,7 +61,7 @@ def check_inputs(time, pulse, noise_rms_v, ui, ber):
 
 
 def q_function(x):
-    """Gaussian tail probability, from the erfc fit of Numerical Recipes (Chebyshev fitting, section 6.2), fractional error below 1.2e-7."""
+    """Gaussian tail probability, from the erfc fit in Numerical Recipes in C, section 6.2, whose fractional error is below 1.2e-7."""
     x = np.asarray(x, dtype=float) / math.sqrt(2.0)
     t = 1.0 / (1.0 + 0.5 * np.abs(x))
     poly = -1.26551223 + t * (1.00002368 + t * (0.37409196 + t * (0.09678418 + t * (
