@@ -126,7 +126,9 @@ Offset yield, 1,000 draws                      MODEL                            
 Input overload
 --------------
 
-OVERLOAD
+The horizontal eye of the transistor-level lane (extracted stages) falls below 0.65 UI at about 2.5 mA pp of
+photocurrent, between 2 mA pp (0.825 UI) and 3 mA pp (0.45 UI), with no bit error up to 4 mA pp. The figures
+come from the recorded sweep ``make overload`` at tt, 27 °C (doc/overload.rst), with noiseless transients.
 
 Sensitivity
 -----------
