@@ -17,6 +17,6 @@ Photocurrent    Horizontal eye     Bit errors
 6000 µA pp      0 UI               47
 ==============  =================  ==========
 
-The eye falls below 0.65 UI between 2 and 3 mA pp, at about 2.5 mA pp by linear interpolation. Above that the
-input follower and the gain pair limit, and the zero and one levels stay apart while the crossings spread.
+The eye falls below 0.65 UI between 2 and 3 mA pp, at about 2.5 mA pp by linear interpolation. The eye closes at
+6 mA pp. Which stage limits first was not examined.
 The sweep ran at tt only. The eyes are noiseless, because ngspice's devices are silent in a transient.
