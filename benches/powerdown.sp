@@ -1,7 +1,7 @@
 ductlight-tia powerdown: supply and reference current with en low and the lane clock running
 .include $ROOT/cells/tia_core.spice
 .include $ROOT/benches/include/iref_source.spice
-.include $ROOT/benches/include/lane.spice
+.include $ROOT/benches/include/lane_cells.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vavdd avdd 0 {vdd}
@@ -23,7 +23,7 @@ rpd pd in 15
 xiref iref_src avdd_ref 0 iref_source
 viref iref_src iref dc 0
 
-xlane in outp outn iref clk_pad en_pad rst_pad req_pad ready code0 code1 code2 code3 code4 code5 avdd dvdd 0 lane
+xlane in outp outn iref clk_pad en_pad rst_pad req_pad ready code0 code1 code2 code3 code4 code5 avdd dvdd 0 lane_cells
 cla_p outp 0 100f
 cla_n outn 0 100f
 xload_ready ready_in ready dvdd 0 sg13g2_buf_1

@@ -28,9 +28,8 @@ so and names the part of the work that will bring it.
      - en low is an asynchronous reset that asserts power-down with no clock, and clk passes a kit clock-gating
        cell enabled by en.
      - powerdown bench with clk at 250 MHz and the clock input and gating cells on transistors; the logic case
-       with en falling while clk is stopped in tests/logic. The powerdown row is met, but d_cosim draws nothing
-       for the logic itself: the synthesised logic on transistors comes with the logic's flow, and until then
-       powerdown_logic_leakage stands in signoff/pending.
+       with en falling while clk is stopped in tests/logic. The powerdown bench runs the routed logic on the
+       kit's cells, so its own leakage is counted.
    * - DR3
      - iref sunk to vss in power-down costs the lane's 100 µA reference.
      - blocks powerdown

@@ -44,3 +44,18 @@ print(f"violations = {int(violations)}")
 print(f"setup_slack_ns = {setup:.4f}")
 print(f"hold_slack_ns = {hold:.4f}")
 PY
+
+# transistor netlist of the logic
+results=$work/results/$design
+cat > "$work/powered.tcl" <<TCL
+read_db $results/6_final.odb
+write_verilog -include_pwr_gnd $work/offset_cal_powered.v
+exit
+TCL
+"${OPENROAD_EXE:-openroad}" -no_init -exit "$work/powered.tcl" > "$work/powered.log" 2>&1
+python3 "$root/flow/netlist_spice.py" "$work/offset_cal_powered.v" \
+  "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" "$work/offset_cal_logic.spice"
+if ! diff -q "$work/offset_cal_logic.spice" "$root/cells/offset_cal_logic.spice" > /dev/null; then
+  echo "cells/offset_cal_logic.spice differs from $work/offset_cal_logic.spice; commit the new netlist" >&2
+  exit 1
+fi

@@ -151,7 +151,7 @@ The three stage configurations end SIGNOFF PASS.
 | `make signoff` | the same set-up and the layout, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws tia_input, tia_gain and tia_output into `build/gds/` |
 | `make plots` | redraws the curves above from the last sign-off run |
-| `make flow` | runs the calibration logic through the kit's stock OpenROAD flow into `build/flow/` and prints its violations and slack |
+| `make flow` | runs the calibration logic through the kit's stock OpenROAD flow into `build/flow/`, prints its violations and slack, and fails when the routed netlist no longer matches `cells/offset_cal_logic.spice` |
 | `make crossings` | each block's shortest bench at the supply, temperature and passive crossings, outside CI |
 | `make wake-request` | the offset bench with five draws at tt and at ss, wake code against the code found by `cal_req`, outside CI |
 | `bash .ci/run` | what CI runs: Debian packages, `make test`, `make layout`, every sign-off configuration, and the pending list |
@@ -165,14 +165,14 @@ this 8-core machine, of which the spec check of `signoff/tia.toml` took 1794 s. 
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit per block, and `tia_core.spice`, which connects them |
+| `cells/` | one SPICE subcircuit per block, `tia_core.spice`, which connects them, and `offset_cal_logic.spice`, the routed logic on the kit's cells (made by `flow/netlist_spice.py`) |
 | `rtl/` | `offset_cal.sv`, the calibration logic, and its d_cosim wrapper |
 | `layout/` | the drawing script of the three stages, the route widths for their currents, the picture |
 | `benches/` | ngspice decks of the lane (ac, zin, stability, noise, headroom, system, offset, powerdown, bias), of blocks (comparator, dac, dac_step) and of the drawn stages |
-| `benches/include/` | the lane with its logic and kit cells, the reference source, static logic levels, the PRBS-7 photocurrent (made by `benches/make_prbs.py`) |
+| `benches/include/` | the lane with its logic in d_cosim (`lane.spice`) or on the kit's cells (`lane_cells.spice`, powerdown bench), the reference source, static logic levels, the PRBS-7 photocurrent (made by `benches/make_prbs.py`) |
 | `measure/` | the eye, bit-error and wake measurement, and the junction measurement over every npn13G2 |
 | `signoff/` | `tia.toml`, the locked limits `tia.limits.toml`, the three stage configurations, and `pending` |
-| `flow/` | the logic's OpenROAD flow: its settings, constraints and script |
+| `flow/` | the logic's OpenROAD flow: its settings, constraints and script, and the generator of the logic's SPICE netlist |
 | `crossings/` | the configuration and script of `make crossings`, kept outside `signoff/` so that CI does not run it |
 | `tests/` | the tests and their cases, the logic bench, and the planted faults |
 | `doc/` | the design review, the design failures, the design notes, the recorded sweeps, the plots |
@@ -180,7 +180,7 @@ this 8-core machine, of which the spec check of `signoff/tia.toml` took 1794 s. 
 ## Open items
 
 `signoff/pending` holds what is not met or not built. Not built yet are the behavioural model and its bandwidth
-comparison, the model fault and the logic's own leakage on transistors in the powerdown bench. Not met are the
+comparison and the model fault. Not met are the
 DAC's settling at the strobe (rows dac_strobe_error and strobe_error), the bias filters with their fast-charge
 path, vcas tracking the input's level, a DAC unit that tracks the rppd spread, the design targets for noise (3.0
 µA), bandwidth (18 GHz) and Zt (49 dBΩ), the vce design target (1.4 V), the comparator's design target (2 mV
