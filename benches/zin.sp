@@ -35,5 +35,6 @@ while index < length(rin)
 end
 let rin_min_ghz = real(frequency[lowest])/1e9
 print rin_min_ghz
+wrdata zin.txt rin
 .endc
 .end

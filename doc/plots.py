@@ -1,6 +1,7 @@
 """Draw the datasheet's curves from the sign-off run's bench folders."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -52,6 +53,81 @@ def eye_diagram(runs, output, period=40e-12, start=130e-9, bits=254, skip=16):
     figure.savefig(output, dpi=110)
 
 
+def parameters(deck):
+    values = {}
+    for line in Path(deck).read_text().splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)=([-+\w.]+)", line):
+                values[name] = value
+    return values
+
+
+def enable_edge(deck):
+    """Rise time of en and its high level, from the deck's en source."""
+    for line in Path(deck).read_text().splitlines():
+        match = re.match(r"ven\s+\S+\s+\S+\s+pulse\(\s*0\s+\{dvdd\}\s+(\S+)", line, re.I)
+        if match:
+            return number(match[1]), float(parameters(deck)["dvdd"])
+    raise SystemExit(f"{deck}: no en pulse source")
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([fpnum]?)", text.lower())
+    if not match:
+        raise SystemExit(f"not a number: {text}")
+    return float(match[1]) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}[match[2]]
+
+
+def wake(runs, corner, output):
+    folder = runs / "system" / corner
+    table = np.loadtxt(folder / "system.txt")
+    time, value, ready = table[:, 0], table[:, 1], table[:, 3]
+    rise, high = enable_edge(folder / "run.sp")
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6, 3.5), gridspec_kw={"height_ratios": [1, 2, 1]})
+    axes[0].plot([0, rise * 1e9, rise * 1e9, time[-1] * 1e9], [0, 0, high, high], color="tab:green", linewidth=0.8)
+    axes[0].set_ylabel("en (V)")
+    axes[1].plot(time * 1e9, value * 1e3, color="tab:blue", linewidth=0.3)
+    axes[1].set_ylabel("outp - outn (mV)")
+    axes[2].plot(time * 1e9, ready, color="tab:red", linewidth=0.8)
+    axes[2].set_ylabel("ready (V)")
+    axes[2].set_xlabel("time (ns)")
+    axes[2].set_xlim(0, time[-1] * 1e9)
+    for axis in axes:
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_title(f"Wake from power-down to data, {run_corner(folder / 'run.sp')}", fontsize=10)
+    figure.tight_layout(pad=0.4)
+    figure.savefig(output, dpi=100)
+
+
+def input_resistance(runs, corner, output):
+    folders = sorted(folder for folder in (runs / "zin").glob(f"{corner}*") if (folder / "zin.txt").exists())
+    if not folders:
+        raise FileNotFoundError(f"no zin.txt under {runs / 'zin'} at {corner}, the zin bench of that run wrote none")
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for folder in folders:
+        table = np.loadtxt(folder / "zin.txt")
+        settings = dict(re.findall(r"(dac_code|temp)_([-\d.]+)", folder.name))
+        temperature = settings.get("temp", "27").removesuffix(".0")
+        axis.plot(table[:, 0] / 1e9, table[:, 1], linewidth=0.8, label=f"code {settings.get('dac_code', '32')}, {temperature} C")
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("Re{Zin} (Ohm)")
+    axis.set_xlim(table[0, 0] / 1e9, table[-1, 0] / 1e9)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title(f"Input resistance, {run_corner(folders[0] / 'run.sp', temperature=False)}", fontsize=10)
+    figure.tight_layout(pad=0.4)
+    figure.savefig(output, dpi=100)
+
+
+def run_corner(deck, temperature=True):
+    """Corner named on the title line of a sign-off deck."""
+    title = Path(deck).read_text().splitlines()[0]
+    if not title.startswith("* run at "):
+        raise SystemExit(f"{deck}: no corner on the title line")
+    parts = title.removeprefix("* run at ").split(", ")
+    return ", ".join(part for part in parts if temperature or not part.endswith(" C"))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default="build/signoff/tia/spec")
@@ -60,6 +136,18 @@ def main(argv=None):
     runs, out = Path(args.runs), Path(args.out)
     response(runs, out / "ac_response.png")
     eye_diagram(runs, out / "eye_tt.png")
+    for corner in CORNERS:
+        wake(runs, corner, out / f"wake_{corner}.png")
+
+    # a run from before the zin bench wrote its curve has none to draw, so the others are drawn first
+    missing = []
+    for corner in CORNERS:
+        try:
+            input_resistance(runs, corner, out / f"zin_{corner}.png")
+        except FileNotFoundError as error:
+            missing.append(str(error))
+    if missing:
+        raise SystemExit("\n".join(missing))
 
 
 if __name__ == "__main__":

@@ -124,6 +124,15 @@ in the dip of about 0.7 dB near 500 MHz.
 
 The eye has no noise, because ngspice's devices are silent in a transient.
 
+The wake from power-down to data at each corner comes from the CI run of 473fc4d. The system bench records the
+output and ready, and en rises at 4 ns. The noise bench writes no density curve, and the zin bench writes its
+Re{Zin} curve (zin.txt) only from this revision on, so `make plots` draws it and stops with an error on older
+runs.
+
+![wake at tt](doc/wake_tt.png)
+![wake at ss](doc/wake_ss.png)
+![wake at ff](doc/wake_ff.png)
+
 ### Recorded sweeps outside CI
 
 `make crossings` runs each block's shortest bench at four crossings of process, passives and supply (ss with wcs
@@ -150,7 +159,7 @@ The three stage configurations end SIGNOFF PASS.
 | `make test` | installs the Python packages, builds the logic for d_cosim, runs the logic bench and the tests |
 | `make signoff` | the same set-up and the layout, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws tia_input, tia_gain and tia_output into `build/gds/` |
-| `make plots` | redraws the curves above from the last sign-off run |
+| `make plots` | redraws the curves above from the last sign-off run, or from the spec folder given by `--runs` |
 | `make flow` | runs the calibration logic through the kit's stock OpenROAD flow into `build/flow/`, prints its violations and slack, and fails when the routed netlist no longer matches `cells/offset_cal_logic.spice` |
 | `make crossings` | each block's shortest bench at the supply, temperature and passive crossings, outside CI |
 | `make wake-request` | the offset bench with five draws at tt and at ss, wake code against the code found by `cal_req`, outside CI |
