@@ -30,6 +30,18 @@ xload_ready ready_in ready dvdd 0 sg13g2_buf_1
 
 .control
 save i(vavdd) i(vdvdd) i(viref)
+save @n.xlane.xdut.xhdr.xhdr1.nsg13_hv_pmos[ids]
+save @n.xlane.xdut.xhdr.xhdr2.nsg13_hv_pmos[ids]
+save @n.xlane.xdut.xhdr.xhdr3.nsg13_hv_pmos[ids]
+save @n.xlane.xdut.xhdr.xhdr4.nsg13_hv_pmos[ids]
+save @n.xlane.xdut.xhdr.xhdrg.nsg13_hv_pmos[ids]
+save @n.xlane.xdut.xbias.xhdr.nsg13_hv_pmos[ids]
+save @n.xlane.xdut.xbias.xsw.nsg13_hv_pmos[ids]
+save @n.xlane.xdut.xbias.xpd1.nsg13_hv_nmos[ids]
+save @n.xlane.xdut.xbias.xpd2.nsg13_hv_nmos[ids]
+save @n.xlane.xdut.xbias.xpd3.nsg13_hv_nmos[ids]
+save @n.xlane.xdut.xbias.xpd4.nsg13_hv_nmos[ids]
+save @n.xlane.xdut.xbias.xpd5.nsg13_hv_nmos[ids]
 tran 5p 60n 0 50p
 let lane_a = -i(vavdd) - i(vdvdd) + i(viref)
 meas tran lane_avg_a avg lane_a from=20n to=60n
@@ -41,20 +53,20 @@ let avdd_ua = -avdd_avg_a*1e6
 let dvdd_ua = -dvdd_avg_a*1e6
 let iref_ua = iref_avg_a*1e6
 print current_ua avdd_ua dvdd_ua iref_ua
-* headers and bias pulls at the power-down operating point. the clamps inside the
-* drawn stages are renamed by extraction, so their currents are not probed.
-op
-print @n.xlane.xdut.xhdr.xhdr1.nsg13_hv_pmos[ids]
-print @n.xlane.xdut.xhdr.xhdr2.nsg13_hv_pmos[ids]
-print @n.xlane.xdut.xhdr.xhdr3.nsg13_hv_pmos[ids]
-print @n.xlane.xdut.xhdr.xhdr4.nsg13_hv_pmos[ids]
-print @n.xlane.xdut.xhdr.xhdrg.nsg13_hv_pmos[ids]
-print @n.xlane.xdut.xbias.xhdr.nsg13_hv_pmos[ids]
-print @n.xlane.xdut.xbias.xsw.nsg13_hv_pmos[ids]
-print @n.xlane.xdut.xbias.xpd1.nsg13_hv_nmos[ids]
-print @n.xlane.xdut.xbias.xpd2.nsg13_hv_nmos[ids]
-print @n.xlane.xdut.xbias.xpd3.nsg13_hv_nmos[ids]
-print @n.xlane.xdut.xbias.xpd4.nsg13_hv_nmos[ids]
-print @n.xlane.xdut.xbias.xpd5.nsg13_hv_nmos[ids]
+* headers and bias pulls at the end of the transient. a separate op does not converge with
+* the flops of the logic on transistors, and the clamps inside the drawn stages are renamed by
+* extraction, so their currents are not probed.
+meas tran hdr1_ids_a find @n.xlane.xdut.xhdr.xhdr1.nsg13_hv_pmos[ids] at=60n
+meas tran hdr2_ids_a find @n.xlane.xdut.xhdr.xhdr2.nsg13_hv_pmos[ids] at=60n
+meas tran hdr3_ids_a find @n.xlane.xdut.xhdr.xhdr3.nsg13_hv_pmos[ids] at=60n
+meas tran hdr4_ids_a find @n.xlane.xdut.xhdr.xhdr4.nsg13_hv_pmos[ids] at=60n
+meas tran hdrg_ids_a find @n.xlane.xdut.xhdr.xhdrg.nsg13_hv_pmos[ids] at=60n
+meas tran bias_hdr_ids_a find @n.xlane.xdut.xbias.xhdr.nsg13_hv_pmos[ids] at=60n
+meas tran bias_sw_ids_a find @n.xlane.xdut.xbias.xsw.nsg13_hv_pmos[ids] at=60n
+meas tran bias_pd1_ids_a find @n.xlane.xdut.xbias.xpd1.nsg13_hv_nmos[ids] at=60n
+meas tran bias_pd2_ids_a find @n.xlane.xdut.xbias.xpd2.nsg13_hv_nmos[ids] at=60n
+meas tran bias_pd3_ids_a find @n.xlane.xdut.xbias.xpd3.nsg13_hv_nmos[ids] at=60n
+meas tran bias_pd4_ids_a find @n.xlane.xdut.xbias.xpd4.nsg13_hv_nmos[ids] at=60n
+meas tran bias_pd5_ids_a find @n.xlane.xdut.xbias.xpd5.nsg13_hv_nmos[ids] at=60n
 .endc
 .end
