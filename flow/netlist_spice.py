@@ -141,12 +141,12 @@ class Parser:
 
     def module(self):
         self.take("module")
-        module = {"name": self.identifier(), "ports": [], "directions": {}, "instances": []}
+        module = {"name": self.identifier(), "ports": [], "instances": []}
         self.take("(")
-        module["port_names"] = [self.identifier()]
+        self.identifier()
         while self.peek()[1] == ",":
             self.take(",")
-            module["port_names"].append(self.identifier())
+            self.identifier()
         self.take(")")
         self.take(";")
 
@@ -160,9 +160,7 @@ class Parser:
                 width = self.bit_range()
                 for name in self.names():
                     bits = [name] if width is None else [f"{name}[{bit}]" for bit in range(min(width), max(width) + 1)]
-                    for bit in bits:
-                        module["directions"][bit] = value
-                        module["ports"].append(bit)
+                    module["ports"].extend(bits)
             elif value == "wire":
                 self.take()
                 self.bit_range()
