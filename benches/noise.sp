@@ -30,6 +30,7 @@ set zt_mid = $&zt_mid_ohm
 noise v(outp,outn) ipd dec 40 1e6 15e9
 let in_rms_ua = onoise_total/$zt_mid*1e6
 print in_rms_ua
+wrdata noise.txt noise1.inoise_spectrum noise1.onoise_spectrum
 set noise_coils = "$&in_rms_ua"
 
 * the same stage without the coils

@@ -119,6 +119,22 @@ def input_resistance(runs, corner, output):
     figure.savefig(output, dpi=100)
 
 
+def noise_density(runs, output, code=63, temperature=85):
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for corner in CORNERS:
+        folder = runs / "noise" / f"{corner}_dac_code_{code}_temp_{temperature}"
+        table = np.loadtxt(folder / "noise.txt")
+        axis.loglog(table[:, 0], table[:, 1] * 1e12, linewidth=0.8, label=run_corner(folder / "run.sp", temperature=False))
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (pA/sqrt(Hz))")
+    axis.set_xlim(1e6, 15e9)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title(f"Input-referred noise density from .noise, code {code}, {temperature} C", fontsize=10)
+    figure.tight_layout(pad=0.4)
+    figure.savefig(output, dpi=100)
+
+
 def run_corner(deck, temperature=True):
     """Corner named on the title line of a sign-off deck."""
     title = Path(deck).read_text().splitlines()[0]
@@ -136,8 +152,9 @@ def main(argv=None):
     runs, out = Path(args.runs), Path(args.out)
     response(runs, out / "ac_response.png")
     eye_diagram(runs, out / "eye_tt.png")
-    for corner in CORNERS:
-        wake(runs, corner, out / f"wake_{corner}.png")
+    wake(runs, "tt", out / "wake_tt.png")
+
+    noise_density(runs, out / "noise_density.png")
 
     # a run from before the zin bench wrote its curve has none to draw, so the others are drawn first
     missing = []
