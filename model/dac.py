@@ -1,0 +1,47 @@
+import numpy as np
+
+BITS = 6
+
+
+class OffsetDac:
+    """Binary-weighted trim DAC seen at the output: one step per unit of each bit, and the half step."""
+
+    def __init__(self, unit_steps, half_step, full_scale):
+        self.unit_steps = np.asarray(unit_steps, dtype=float)
+        if self.unit_steps.shape != (BITS,):
+            raise ValueError(f"the DAC needs {BITS} unit steps, bit 0 first")
+        self.half_step = float(half_step)
+        self.full_scale = float(full_scale)
+
+    @classmethod
+    def from_offsets(cls, offsets):
+        """Build from output offsets at code 0, each single-bit code (1 to 32), code 63 and the half step at 32."""
+        needed = [0, 63, "half"] + [1 << bit for bit in range(BITS)]
+        missing = [code for code in needed if code not in offsets]
+        if missing:
+            raise ValueError(f"no output offset for code {missing[0]}")
+        steps = [offsets[1 << bit] - offsets[0] for bit in range(BITS)]
+        return cls(steps, offsets["half"] - offsets[32], offsets[63] - offsets[0])
+
+    @property
+    def lsb(self):
+        return self.full_scale / (2 ** BITS - 1)
+
+    def weights(self):
+        return 2.0 ** np.arange(BITS)
+
+    def unit_errors_lsb(self):
+        """Each bit's step less its ideal weight, in LSB."""
+        return self.unit_steps / self.lsb - self.weights()
+
+    def largest_unit_error_lsb(self):
+        return float(np.max(np.abs(self.unit_errors_lsb())))
+
+    def output(self, code, half=False):
+        """Output offset relative to code 0, from the unit steps alone."""
+        bits = [(code >> bit) & 1 for bit in range(BITS)]
+        return float(np.dot(bits, self.unit_steps) + (self.half_step if half else 0.0))
+
+    def dnl_lsb(self):
+        levels = np.array([self.output(code) for code in range(2 ** BITS)])
+        return np.diff(levels) / self.lsb - 1
