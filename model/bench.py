@@ -16,6 +16,8 @@ FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulati
                      r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
                      r"Unable to open input file|measure .* failed|failed!", re.M)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+DRAWS = 8
+CODES = (0, 1, 2, 4, 8, 16, 32, 63)
 
 
 class SimulationFailed(RuntimeError):
@@ -38,22 +40,34 @@ def write_core(folder, root):
     return path
 
 
-def write_deck(name, folder, root, settings, core):
+def mismatch_header(settings, folder, seed):
+    """The corner's header with the kit's mismatch sections and a seed of its own, for one draw."""
+    text = Path(settings["SIGNOFF_HEADER"]).read_text()
+    text, count = re.subn(r"(?m)^(\.lib \S+ (?:mos|res|cap|hbt)_[a-z]+)$", r"\1_mismatch", text)
+    text, seeds = re.subn(r"(?m)^(\.option .*)\bseed=\d+", rf"\g<1>seed={seed}", text)
+    if count != 5 or seeds != 1:
+        raise SimulationFailed("the header does not hold the five model sections and one seed that a draw replaces")
+    path = folder / f"header_draw{seed}.spice"
+    path.write_text(text)
+    return path
+
+
+def write_deck(name, folder, root, settings, core, header=None, label=None):
     lines = (root / DECKS / f"{name}.sp").read_text().splitlines()
     body = []
     for line in lines[1:]:
         if line.strip() == ".include $ROOT/cells/tia_core.spice":
             line = f".include {core}"
         body.append(line.replace("$ROOT", str(root)).replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("$SIGNOFF_DVDD", settings["SIGNOFF_DVDD"]))
-    text = [lines[0], f".include {settings['SIGNOFF_HEADER']}", f".include {settings['SIGNOFF_NETLIST']}"] + body
-    path = folder / f"{name}.sp"
+    text = [lines[0], f".include {header or settings['SIGNOFF_HEADER']}", f".include {settings['SIGNOFF_NETLIST']}"] + body
+    path = folder / f"{label or name}.sp"
     path.write_text("\n".join(text) + "\n")
     return path
 
 
-def simulate(name, folder, root, settings, core):
-    deck = write_deck(name, folder, root, settings, core)
-    log = folder / f"{name}.log"
+def simulate(name, folder, root, settings, core, header=None, label=None):
+    deck = write_deck(name, folder, root, settings, core, header, label)
+    log = folder / f"{label or name}.log"
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text()
@@ -100,15 +114,25 @@ def build_lane(folder, root, settings):
     noise_frequency, (output_noise, _) = read_table(folder / "noise.txt", 2, False)
 
     # dac
-    text = simulate("dac", folder, root, settings, core)
-    offsets = {code: read_printed(text, f"offset_{code}") for code in (0, 1, 2, 4, 8, 16, 32, 63)}
-    offsets["half"] = read_printed(text, "offset_half")
-    dac = OffsetDac.from_offsets(offsets)
+    dac = OffsetDac.from_offsets(read_offsets(simulate("dac", folder, root, settings, core)))
+
+    # dac and untrimmed offset under mismatch, fixed seeds
+    draws = []
+    for seed in range(1, DRAWS + 1):
+        header = mismatch_header(settings, folder, seed)
+        draws.append(OffsetDac.from_offsets(read_offsets(
+            simulate("dac", folder, root, settings, core, header, f"dac_draw{seed}"))))
 
     lane = Lane(input_stage, gain_stage, output_stage, dac, noise_frequency, output_noise)
     core_bw = bandwidth_hz(frequency, output_v, MID_HZ)
     fits = {"input": input_error, "gain": gain_error, "output": output_error}
-    return lane, core_bw, offsets, fits
+    return lane, core_bw, draws, fits
+
+
+def read_offsets(text):
+    offsets = {code: read_printed(text, f"offset_{code}") for code in CODES}
+    offsets["half"] = read_printed(text, "offset_half")
+    return offsets
 
 
 def optional(module):
@@ -125,7 +149,7 @@ def main():
     folder = Path(settings["SIGNOFF_DIR"])
     root = Path.cwd()
     try:
-        lane, core_bw, offsets, fits = build_lane(folder, root, settings)
+        lane, core_bw, draws, fits = build_lane(folder, root, settings)
     except (SimulationFailed, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -149,16 +173,20 @@ def main():
         print(f"{stage.name} stage: gain {stage.gain.real:.4g}, poles (GHz) "
               f"{', '.join(f'{value / 1e9:.3g}' for value in stage.pole_frequencies_hz())}", file=sys.stderr)
 
+    params = yield_parameters(draws)
+    figures["untrimmed_mean_mv"] = params["offset_mean_mv"]
+    figures["untrimmed_sigma_mv"] = params["offset_sigma_mv"]
+    figures["unit_sigma_lsb"] = max(params["unit_sigma_mv"]) / (lane.dac.lsb * 1e3)
+
     eye = optional("model.eye")
     if eye is not None:
         time, pulse = lane.pulse_response(ui=40e-12, amplitude=200e-6, step=1e-12)
         figures.update(eye.eye_figures(time, pulse, lane.output_noise_rms_v(), ui=40e-12))
 
+    # the comparator's own draws are not run yet, so the yield waits for its sigma
     offset_yield = optional("model.offset_yield")
-    if offset_yield is not None:
-        params = yield_parameters(lane, offsets)
-        if params is not None:
-            figures.update(offset_yield.yield_figures(params, draws=1000, seed=1))
+    if offset_yield is not None and params["comparator_sigma_mv"] is not None:
+        figures.update(offset_yield.yield_figures(yield_parameters(draws), draws=1000, seed=1))
 
     for name, value in figures.items():
         if not np.isfinite(value):
@@ -168,9 +196,18 @@ def main():
     return 0
 
 
-def yield_parameters(lane, offsets):
-    """Offset-yield inputs. The mismatch sigmas need draws that this bench does not run yet."""
-    return None
+def yield_parameters(draws):
+    """Offset-yield inputs from the mismatch draws. The untrimmed offset is the output at code 32."""
+    untrimmed = np.array([dac.offset_at_32 for dac in draws]) * 1e3
+    steps = np.array([dac.unit_steps for dac in draws]) * 1e3
+    return {
+        "offset_mean_mv": float(np.mean(untrimmed)),
+        "offset_sigma_mv": float(np.std(untrimmed, ddof=1)),
+        "unit_steps_mv": [float(value) for value in np.mean(steps, axis=0)],
+        "unit_sigma_mv": [float(value) for value in np.std(steps, axis=0, ddof=1)],
+        "half_step_mv": float(np.mean([dac.half_step for dac in draws]) * 1e3),
+        "comparator_sigma_mv": None,
+    }
 
 
 if __name__ == "__main__":

@@ -6,12 +6,13 @@ BITS = 6
 class OffsetDac:
     """Binary-weighted trim DAC seen at the output: one step per unit of each bit, and the half step."""
 
-    def __init__(self, unit_steps, half_step, full_scale):
+    def __init__(self, unit_steps, half_step, full_scale, offset_at_32=None):
         self.unit_steps = np.asarray(unit_steps, dtype=float)
         if self.unit_steps.shape != (BITS,):
             raise ValueError(f"the DAC needs {BITS} unit steps, bit 0 first")
         self.half_step = float(half_step)
         self.full_scale = float(full_scale)
+        self.offset_at_32 = offset_at_32
 
     @classmethod
     def from_offsets(cls, offsets):
@@ -21,7 +22,7 @@ class OffsetDac:
         if missing:
             raise ValueError(f"no output offset for code {missing[0]}")
         steps = [offsets[1 << bit] - offsets[0] for bit in range(BITS)]
-        return cls(steps, offsets["half"] - offsets[32], offsets[63] - offsets[0])
+        return cls(steps, offsets["half"] - offsets[32], offsets[63] - offsets[0], offsets[32])
 
     @property
     def lsb(self):
