@@ -105,3 +105,20 @@ def test_dac_unit_errors():
 def test_dac_needs_every_code():
     with pytest.raises(ValueError):
         OffsetDac.from_offsets({0: 0.0, 63: 63.0, "half": -0.5})
+
+
+# mismatch header
+
+def test_mismatch_header(tmp_path):
+    from model.bench import SimulationFailed, mismatch_header
+    lines = [f".lib /kit/models/corner{part}.lib {section}" for part, section in
+             [("MOSlv", "mos_tt"), ("MOShv", "mos_tt"), ("RES", "res_typ"), ("CAP", "cap_typ"), ("HBT", "hbt_typ"),
+              ("DIO", "dio_tt")]]
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n" + "\n".join(lines) + "\n.option seed=1 method=gear\n.temp 27\n")
+    text = mismatch_header({"SIGNOFF_HEADER": str(header)}, tmp_path, 3).read_text()
+    assert text.count("_mismatch") == 5 and "dio_tt_mismatch" not in text
+    assert ".option seed=3 method=gear" in text
+    header.write_text("* tt\n.option seed=1\n")
+    with pytest.raises(SimulationFailed):
+        mismatch_header({"SIGNOFF_HEADER": str(header)}, tmp_path, 2)
