@@ -7,12 +7,11 @@ SCALE_HZ = 10e9
 class Stage:
     """A rational transfer function, gain * prod(1 - s/z) / prod(1 - s/p), with s in rad/s."""
 
-    def __init__(self, name, gain, poles, zeros=(), noise_density=None):
+    def __init__(self, name, gain, poles, zeros=()):
         self.name = name
         self.gain = gain
         self.poles = np.asarray(poles, dtype=complex)
         self.zeros = np.asarray(zeros, dtype=complex)
-        self.noise_density = noise_density
 
     def response(self, frequency):
         s = 2j * np.pi * np.asarray(frequency, dtype=float)
