@@ -13,6 +13,8 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import eye  # noqa: E402
+from model import eye as model_eye_module  # noqa: E402
+from model import offset_yield  # noqa: E402
 
 CORNERS = {"tt": ("tt, 2.5 V, 27 C", ""), "ss": ("ss, 2.375 V, 0 C", "_temp_0"), "ff": ("ff, 2.625 V, 85 C", "_temp_85")}
 
@@ -135,6 +137,28 @@ def noise_density(runs, output, code=63, temperature=85):
     figure.savefig(output, dpi=100)
 
 
+def model_curves(runs, corner):
+    folders = sorted((runs / "model").glob(f"{corner}*"))
+    if not folders or not (folders[0] / "model_curves.npz").exists():
+        raise SystemExit(f"no model_curves.npz under {runs / 'model'} at {corner}")
+    curves = np.load(folders[0] / "model_curves.npz")
+    return folders[0], {name: curves[name] for name in curves.files}
+
+
+def model_eye(runs, output, corner="tt"):
+    _, curves = model_curves(runs, corner)
+    title = f"PRBS-31 eye of the model, 200 uA pp at 25 Gb/s, {corner}"
+    model_eye_module.plot_eye(output, curves["time"], curves["pulse"], float(curves["noise_rms_v"]), title=title)
+
+
+def model_offsets(runs, output, corner="tt"):
+    _, curves = model_curves(runs, corner)
+    residual = curves["residual_mv"]
+    figures = {"untrimmed_mv": curves["untrimmed_mv"], "residual_mv": residual, "draws": residual.size,
+               "yield_pct": 100.0 * np.mean(np.abs(residual) <= 12.0)}
+    offset_yield.plot_offsets(output, figures, title=f"Output offset of the model, {corner}")
+
+
 def run_corner(deck, temperature=True):
     """Corner named on the title line of a sign-off deck."""
     title = Path(deck).read_text().splitlines()[0]
@@ -155,6 +179,8 @@ def main(argv=None):
     wake(runs, "tt", out / "wake_tt.png")
 
     noise_density(runs, out / "noise_density.png")
+    model_eye(runs, out / "model_eye_tt.png")
+    model_offsets(runs, out / "model_offsets_tt.png")
 
     # a run from before the zin bench wrote its curve has none to draw, so the others are drawn first
     missing = []

@@ -17,7 +17,8 @@ FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulati
                      r"Unable to open input file|measure .* failed|failed!", re.M)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 DRAWS = 8
-CODES = (0, 1, 2, 4, 8, 16, 32, 63)
+CODES = (0, 31, 32, 33, 34, 36, 40, 48, 63)
+COMPARATOR_SPAN_MV = 11.5
 
 
 class SimulationFailed(RuntimeError):
@@ -68,10 +69,13 @@ def write_deck(name, folder, root, settings, core, header=None, label=None):
 def simulate(name, folder, root, settings, core, header=None, label=None):
     deck = write_deck(name, folder, root, settings, core, header, label)
     log = folder / f"{label or name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    notes = folder / f"{label or name}.err"
+
+    # ngspice writes its convergence notes to stderr unbuffered, which can split a printed value in a shared log
+    with open(log, "w") as handle, open(notes, "w") as errors:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=errors)
     text = log.read_text()
-    found = FAILURE.search(text)
+    found = FAILURE.search(text) or FAILURE.search(notes.read_text())
     if done.returncode != 0 or found:
         reason = found.group(0).strip() if found else f"exit code {done.returncode}"
         raise SimulationFailed(f"ngspice failed on {deck.name}: {reason}; see {log}")
@@ -123,10 +127,20 @@ def build_lane(folder, root, settings):
         draws.append(OffsetDac.from_offsets(read_offsets(
             simulate("dac", folder, root, settings, core, header, f"dac_draw{seed}"))))
 
+    # comparator trip point under mismatch, the same seeds
+    trips = []
+    for seed in range(1, DRAWS + 1):
+        header = mismatch_header(settings, folder, seed)
+        trip = read_printed(simulate("comparator", folder, root, settings, core, header, f"comparator_draw{seed}"),
+                            "comparator_offset_mv")
+        if not -COMPARATOR_SPAN_MV < trip < COMPARATOR_SPAN_MV:
+            raise SimulationFailed(f"comparator draw {seed} trips at {trip:.2f} mV, outside the deck's staircase")
+        trips.append(trip)
+
     lane = Lane(input_stage, gain_stage, output_stage, dac, noise_frequency, output_noise)
     core_bw = bandwidth_hz(frequency, output_v, MID_HZ)
     fits = {"input": input_error, "gain": gain_error, "output": output_error}
-    return lane, core_bw, draws, fits
+    return lane, core_bw, draws, trips, fits
 
 
 def read_offsets(text):
@@ -149,7 +163,7 @@ def main():
     folder = Path(settings["SIGNOFF_DIR"])
     root = Path.cwd()
     try:
-        lane, core_bw, draws, fits = build_lane(folder, root, settings)
+        lane, core_bw, draws, trips, fits = build_lane(folder, root, settings)
     except (SimulationFailed, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -173,20 +187,27 @@ def main():
         print(f"{stage.name} stage: gain {stage.gain.real:.4g}, poles (GHz) "
               f"{', '.join(f'{value / 1e9:.3g}' for value in stage.pole_frequencies_hz())}", file=sys.stderr)
 
-    params = yield_parameters(draws)
+    params = yield_parameters(draws, trips)
     figures["untrimmed_mean_mv"] = params["offset_mean_mv"]
     figures["untrimmed_sigma_mv"] = params["offset_sigma_mv"]
     figures["unit_sigma_lsb"] = max(params["unit_sigma_mv"]) / (lane.dac.lsb * 1e3)
+    figures["comparator_sigma_mv"] = params["comparator_sigma_mv"]
+    curves = {"noise_rms_v": lane.output_noise_rms_v()}
 
     eye = optional("model.eye")
     if eye is not None:
         time, pulse = lane.pulse_response(ui=40e-12, amplitude=200e-6, step=1e-12)
         figures.update(eye.eye_figures(time, pulse, lane.output_noise_rms_v(), ui=40e-12))
+        curves.update(time=time, pulse=pulse)
 
-    # the comparator's own draws are not run yet, so the yield waits for its sigma
     offset_yield = optional("model.offset_yield")
-    if offset_yield is not None and params["comparator_sigma_mv"] is not None:
-        figures.update(offset_yield.yield_figures(yield_parameters(draws), draws=1000, seed=1))
+    if offset_yield is not None:
+        results = offset_yield.yield_figures(params, draws=1000, seed=1)
+        figures.update({name: value for name, value in results.items() if np.ndim(value) == 0})
+        curves.update({name: value for name, value in results.items() if np.ndim(value) > 0})
+
+    # for the datasheet's curves
+    np.savez(folder / "model_curves.npz", **curves)
 
     for name, value in figures.items():
         if not np.isfinite(value):
@@ -196,7 +217,7 @@ def main():
     return 0
 
 
-def yield_parameters(draws):
+def yield_parameters(draws, trips):
     """Offset-yield inputs from the mismatch draws. The untrimmed offset is the output at code 32."""
     untrimmed = np.array([dac.offset_at_32 for dac in draws]) * 1e3
     steps = np.array([dac.unit_steps for dac in draws]) * 1e3
@@ -205,8 +226,9 @@ def yield_parameters(draws):
         "offset_sigma_mv": float(np.std(untrimmed, ddof=1)),
         "unit_steps_mv": [float(value) for value in np.mean(steps, axis=0)],
         "unit_sigma_mv": [float(value) for value in np.std(steps, axis=0, ddof=1)],
-        "half_step_mv": float(np.mean([dac.half_step for dac in draws]) * 1e3),
-        "comparator_sigma_mv": None,
+        # the search's model takes the half unit as the amount by which it lowers the output
+        "half_step_mv": -float(np.mean([dac.half_step for dac in draws]) * 1e3),
+        "comparator_sigma_mv": float(np.std(trips, ddof=1)),
     }
 
 

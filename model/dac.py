@@ -16,17 +16,22 @@ class OffsetDac:
 
     @classmethod
     def from_offsets(cls, offsets):
-        """Build from output offsets at code 0, each single-bit code (1 to 32), code 63 and the half step at 32."""
-        needed = [0, 63, "half"] + [1 << bit for bit in range(BITS)]
+        """Build from output offsets at codes 0, 31, 32, 32 plus each lower bit, 63 and the half step at 32.
+
+        The units are weighed around code 32, where the search runs, since the lane's gain is not the
+        same across the DAC's full scale. Bit 5's step is the rise from 31 to 32 plus the lower bits."""
+        needed = [0, 31, 32, 63, "half"] + [32 + (1 << bit) for bit in range(BITS - 1)]
         missing = [code for code in needed if code not in offsets]
         if missing:
             raise ValueError(f"no output offset for code {missing[0]}")
-        steps = [offsets[1 << bit] - offsets[0] for bit in range(BITS)]
+        lower = [offsets[32 + (1 << bit)] - offsets[32] for bit in range(BITS - 1)]
+        steps = lower + [offsets[32] - offsets[31] + sum(lower)]
         return cls(steps, offsets["half"] - offsets[32], offsets[63] - offsets[0], offsets[32])
 
     @property
     def lsb(self):
-        return self.full_scale / (2 ** BITS - 1)
+        """Mean step of the units around code 32."""
+        return float(np.sum(self.unit_steps)) / (2 ** BITS - 1)
 
     def weights(self):
         return 2.0 ** np.arange(BITS)

@@ -94,12 +94,19 @@ def test_pulse_response_area():
 # dac
 
 def test_dac_unit_errors():
-    offsets = {0: 0.0, 63: 63.0, 32: 32.6, "half": 32.1}
-    offsets.update({1 << bit: float(1 << bit) for bit in range(5)})
+    # bit 5 is 0.63 LSB heavy and bit 2 weighs 4, so the mean step is 1.01
+    offsets = {0: -32.0, 31: -1.63, 32: 0.0, 63: 31.0, "half": -0.505}
+    offsets.update({32 + (1 << bit): float(1 << bit) for bit in range(5)})
     dac = OffsetDac.from_offsets(offsets)
-    assert dac.lsb == pytest.approx(1.0)
-    assert dac.largest_unit_error_lsb() == pytest.approx(0.6)
+    assert dac.unit_steps[5] == pytest.approx(32.63)
+    assert dac.lsb == pytest.approx(63.63 / 63)
+    assert dac.largest_unit_error_lsb() == pytest.approx(32.63 / (63.63 / 63) - 32)
     assert dac.half_step / dac.lsb == pytest.approx(-0.5)
+
+    # a heavy bit 2 is caught and no other
+    offsets[36] = 8.0
+    errors = OffsetDac.from_offsets(offsets).unit_errors_lsb()
+    assert np.argmax(np.abs(errors)) == 2
 
 
 def test_dac_needs_every_code():

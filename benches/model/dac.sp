@@ -22,7 +22,7 @@ xcmp_load cmp_in cmp dvdd 0 sg13g2_buf_1
 
 .control
 save outp outn
-foreach code 0 1 2 4 8 16 32 63
+foreach code 0 31 32 33 34 36 40 48 63
   alterparam dac_code=$code
   reset
   op
