@@ -169,4 +169,33 @@ corner crossings (doc/crossings.rst) are listed there with their figures.
 Curves
 ------
 
-CURVES
+The curves are drawn by ``make plots`` (doc/plots.py) from the sign-off run named under Results.
+
+.. figure:: ac_response.png
+
+   Differential transimpedance at tt, ss and ff at their own temperatures, extracted stages.
+
+.. figure:: noise_density.png
+
+   Input-referred noise density from .noise at code 63 and 85 °C, extracted stages.
+
+.. figure:: zin_tt.png
+
+   Real part of the impedance into ``in`` at tt, codes 0, 32 and 63, extracted stages.
+
+.. figure:: model_eye_tt.png
+
+   PRBS-31 statistical eye of the model at tt with bit error ratio contours. Devices are silent in an ngspice
+   transient, so the noise is the model's output noise from .noise.
+
+.. figure:: wake_tt.png
+
+   Wake from power-down to data at tt, transistor-level lane with the logic in co-simulation.
+
+.. figure:: model_offsets_tt.png
+
+   Output offset before and after the trim over the model's 1,000 draws at tt.
+
+.. figure:: layout.png
+
+   The three drawn stages.
