@@ -92,8 +92,9 @@ step of zero.
 Results
 -------
 
-Figures come from ``signoff run signoff/tia.toml`` in the CI run of revision 473fc4d (2026-12-22) unless the
-Source column says otherwise. "Extracted" means that the input, gain and output stages are their extracted
+Figures come from ``signoff run signoff/tia.toml`` in the CI run of revision c10d8c8 (2026-12-22). The model's
+rows come from the ``model`` bench, run by hand with ``signoff sim`` at each corner on the same revision, and
+their eyes add the output noise from .noise, because ngspice's devices are silent in a transient. "Extracted" means that the input, gain and output stages are their extracted
 layout (capacitance only) and the rest of the lane is on schematics with estimated wire loads. Typical is tt at
 0 and 85 °C. Minimum and maximum are over tt, ss and ff at both temperatures and over the DAC codes and
 mismatch draws that the row runs.
@@ -115,12 +116,12 @@ Residual output offset, 40 draws               0.14                      9.54   
 Output offset before the search, 40 draws      −54.2                     15.9        mV           extracted
 Comparator offset, sigma of 20 draws                     2.66                        mV           schematic
 Active power                                             54.74                       mW           extracted
-Power-down current, both rails and iref                                  7.96        µA           extracted, ff 85 °C
+Power-down current, both rails and iref                                  9.03        µA           extracted, ff 85 °C
 Horizontal eye, PRBS-7, noiseless              0.97      0.98            0.985       UI           extracted
 Bit errors, PRBS-7 at every corner             0         0               0                        extracted
-Model −3 dB bandwidth                          MODEL                                 GHz          model
-PRBS-31 eye at 1e-12, model with noise         MODEL                                 UI           model
-Offset yield, 1,000 draws                      MODEL                                 %            model
+Model −3 dB bandwidth                          21.46     27.54           34.40       GHz          model
+PRBS-31 eye at 1e-12, model with noise         0.94      0.94            0.94        UI           model
+Offset yield within 12 mV, 1,000 draws         97.3      97.4            97.5        %            model
 =============================================  ========  ==============  ==========  ===========  ===================
 
 Input overload
@@ -143,8 +144,9 @@ its threshold and the eye's closure by intersymbol interference.
 Power-down
 ----------
 
-With ``en`` low and ``clk`` running, the lane draws 7.96 µA from avdd, dvdd and iref together at ff, 85 °C,
-against 20 µA.
+With ``en`` low and ``clk`` running, the lane draws 9.03 µA from avdd, dvdd and iref together at ff, 85 °C,
+against 20 µA. The figure counts the logic as its routed netlist on the kit's standard cells, about 1.1 µA of
+leakage, beside the clock input buffer and gating cell, which draw most of the rest while the clock runs.
 
 Known limitations
 -----------------
@@ -160,7 +162,9 @@ Known limitations
 Open items
 ----------
 
-``signoff/pending`` lists every figure that is not met. Against the specification's rows, the DAC's error at the
+``signoff/pending`` lists every figure that is not met. The model's offset yield is 97.3 to 97.5 % within 12 mV,
+with a residual 99.9th percentile of 26.6 to 29.6 mV, because bit 5 of the DAC spreads by about 1.3 LSB over the
+model's eight draws. Against the specification's rows, the DAC's error at the
 comparator's strobe (dac_strobe_error, 1.13 LSB against 0.14 LSB at ss, 85 °C) and the output's error at a strobe
 (strobe_error, 7.34 mV against 1 mV at ff, 0 °C) are project rows that are not met. The design targets for noise,
 bandwidth, Zt and VCE, the block budgets of the DAC and of the input and output stages' own bandwidth, and two

@@ -211,7 +211,8 @@ DR21 to DR24 came from a reading of the revisions. Figures named CI come from th
      - loses the offset limit on paper
      - Partly fixed: the Zt target is 49 dBΩ. A 1/rppd unit current widened the step's spread in block runs and
        was not kept.
-     - the locked offset row; dr22_dac_unit_tracking in signoff/pending.
+     - the locked offset row; the model bench's 1,000-draw yield (97.4 % within 12 mV at tt, hand run), listed
+       as model_offset_yield; dr22_dac_unit_tracking in signoff/pending.
    * - DR23
      - Lp at Q1's collector must stay below about 14 pH to keep Re{Zin} positive, so the coils do nothing.
      - the technique becomes token
@@ -228,3 +229,13 @@ DR21 to DR24 came from a reading of the revisions. Figures named CI come from th
        (2.79 ns at ss, 85 °C) as the output delay of cmp_clk and the input delay of cmp, so the flow times the
        rest of the loop with its own cells. Each code bit's gate on cmp is a kit cell in the logic, because
        synthesis had put cmp through three gates (−0.28 ns of setup slack).
+   * - Also seen: overload
+     - The lane limits from about 2 mA pp of photocurrent.
+     - minor, for the datasheet
+     - Recorded: the eye falls below 0.65 UI at about 2.5 mA pp at tt, and the datasheet gives it.
+     - make overload (doc/overload.rst).
+   * - Also seen: dark threshold
+     - Calibrated at dark, the output's zero level sits at 0 V, so a fixed zero threshold reads zeros as ones.
+     - minor, for the datasheet
+     - The datasheet's known limitations say that the limiting amplifier sets its own threshold.
+     - none, a statement of use.

@@ -68,9 +68,9 @@ is the worst value over the corners, temperatures, DAC codes and mismatch draws 
 | Output offset before the search, 40 draws | reported | −54.2 to 15.9 mV | ss |
 | Comparator offset, sigma of 20 draws | ≤ 3 mV | 2.66 mV | tt |
 | Active power | ≤ 100 mW | 54.74 mW | tt |
-| Power-down current, both rails and `iref` | ≤ 20 µA | 7.96 µA | ff, 85 °C |
+| Power-down current, both rails and `iref`, logic on transistors | ≤ 20 µA | 9.03 µA | ff, 85 °C |
 | Calibration logic bench and reset test, failures and unknown outputs | 0 | 0 | Icarus |
-| Model bandwidth against the extracted transistors | ≤ 8 % | not built | |
+| Model bandwidth against the extracted transistors | ≤ 8 % | 0.43 % | tt |
 | Logic flow: routing, antenna and unrouted-net violations | 0 | 0 | slow and fast Liberty |
 | Logic flow: setup slack, 5 % derate, with the comparator loop in the constraints | ≥ 0 ns | +0.067 ns | slow and fast Liberty |
 | Logic flow: hold slack, 5 % derate | ≥ 0 ns | +0.097 ns | slow and fast Liberty |
@@ -98,11 +98,38 @@ specification's.
 | Wake and bit errors at ss, 85 °C with −30 and +30 µA | ≤ 150 ns, 0 | 103.09 ns, 0 | ss, 85 °C, +30 µA |
 | DAC error 4 ns after a code change | ≤ 0.14 LSB | 1.13 LSB, missed | ss, 85 °C |
 | Output error at a strobe against a settled search | ≤ 1 mV | 7.34 mV, missed | ff, 0 °C |
+| Largest DAC bit error around code 32, from the model's block runs | ≤ 0.5 LSB | 0.18 LSB | ff |
 
-The two misses stand in `signoff/pending` with their figures. Two planted faults are applied to a copy of the
-project by the sign-off. `tests/faults/reversed_coupling.patch` (the secondary coil connected the wrong way round)
+The two misses stand in `signoff/pending` with their figures. Three planted faults are applied to a copy of the
+project by `signoff/tia.toml`, and two more, in the layout, by the stage configurations (table below).
+`tests/faults/dac_unit_doubled.patch` (bit 2's source unit drawn at bit 3's size) is caught by the model's DAC
+bit error (3.55 LSB at tt, hand run). `tests/faults/reversed_coupling.patch` (the secondary coil connected the wrong way round)
 is caught by the input stage peaking at the end codes, and `tests/faults/comparator_sense.patch` (the code
 register reading the comparator the wrong way round) by the logic bench.
+
+### The model
+
+The `model` bench (model/) fits each stage's gain, poles and zeros to one ac run of the core with the extracted
+stages, takes the output noise from .noise, weighs each DAC bit around code 32 and draws the DAC and the
+comparator eight times with fixed seeds, all at the corner that it runs. The figures below come from
+`signoff sim signoff/tia.toml model` at each corner on revision c10d8c8 (hand runs, the same command as in CI).
+The eyes add the output noise from .noise to the model's pulse response, because ngspice's devices are silent in
+a transient.
+
+| Figure | tt, 27 °C | ss, 0 °C | ff, 85 °C |
+|---|---|---|---|
+| Model −3 dB bandwidth (core) | 27.54 GHz (27.42) | 21.46 GHz (21.50) | 34.40 GHz (34.33) |
+| Bandwidth error | 0.43 % | 0.16 % | 0.21 % |
+| Input-referred noise, code 32 | 2.43 µA | 2.19 µA | 2.84 µA |
+| PRBS-31 eye at 1e-12, 200 µA pp, with noise | 0.94 UI | 0.94 UI | 0.94 UI |
+| Eye height at 1e-12 | 72.4 mV | 77.3 mV | 61.6 mV |
+| Untrimmed offset, 8 draws, mean and sigma | 8.8 and 27.2 mV | −0.6 and 21.7 mV | 15.7 and 33.5 mV |
+| Comparator offset sigma, 8 draws | 2.60 mV | 2.31 mV | 2.98 mV |
+| Offset yield within 12 mV, 1,000 draws | 97.4 % | 97.5 % | 97.3 % |
+| Residual, 99.9th percentile | 29.6 mV | 26.6 mV | 27.6 mV |
+
+The yield misses come from bit 5's spread over the eight DAC draws (1.27 to 1.38 LSB sigma), which leaves an
+uneven step between codes 31 and 32 where many draws trim. It is listed in `signoff/pending`.
 
 ### The drawn stages
 
@@ -143,7 +170,8 @@ found no operating point for 2 of its 20 mismatch draws at ss with wcs passives,
 `make wake-request` compares the code found at wake with the code found by `cal_req` over 15 mismatch draws at tt
 and ss (doc/wake_request.rst), and every draw found the same code.
 
-The design review and its tests are in doc/design_review.rst, the design failures in doc/failures.rst, and the
+The datasheet, written for a designer who integrates the lane, is doc/datasheet.rst. The design review and its
+tests are in doc/design_review.rst, the design failures in doc/failures.rst, and the
 coils, the noise contributors and the ref buffer in doc/design_notes.rst.
 
 ## Using it
@@ -162,6 +190,7 @@ The three stage configurations end SIGNOFF PASS.
 | `make plots` | redraws the curves above from the last sign-off run, or from the spec folder given by `--runs` |
 | `make flow` | runs the calibration logic through the kit's stock OpenROAD flow into `build/flow/`, prints its violations and slack, and fails when the routed netlist no longer matches `cells/offset_cal_logic.spice` |
 | `make crossings` | each block's shortest bench at the supply, temperature and passive crossings, outside CI |
+| `make overload` | the system bench at 0.2 to 6 mA pp of photocurrent at tt, outside CI (doc/overload.rst) |
 | `make wake-request` | the offset bench with five draws at tt and at ss, wake code against the code found by `cal_req`, outside CI |
 | `bash .ci/run` | what CI runs: Debian packages, `make test`, `make layout`, every sign-off configuration, and the pending list |
 
@@ -182,15 +211,16 @@ this 8-core machine, of which the spec check of `signoff/tia.toml` took 1794 s. 
 | `measure/` | the eye, bit-error and wake measurement, and the junction measurement over every npn13G2 |
 | `signoff/` | `tia.toml`, the locked limits `tia.limits.toml`, the three stage configurations, and `pending` |
 | `flow/` | the logic's OpenROAD flow: its settings, constraints and script, and the generator of the logic's SPICE netlist |
+| `model/` | the behavioural model of gain, poles, noise and DAC steps, its PRBS-31 eye and offset yield, and the `model` bench's command |
+| `overload/` | the configuration and script of `make overload`, outside `signoff/` |
 | `crossings/` | the configuration and script of `make crossings`, kept outside `signoff/` so that CI does not run it |
 | `tests/` | the tests and their cases, the logic bench, and the planted faults |
 | `doc/` | the design review, the design failures, the design notes, the recorded sweeps, the plots |
 
 ## Open items
 
-`signoff/pending` holds what is not met or not built. Not built yet are the behavioural model and its bandwidth
-comparison and the model fault. Not met are the
-DAC's settling at the strobe (rows dac_strobe_error and strobe_error), the bias filters with their fast-charge
+`signoff/pending` holds what is not met. Every row, cell and fault of the specification is built. Not met are
+the model's offset yield (97.4 % within 12 mV at tt, from the spread of the DAC's bit 5), the DAC's settling at the strobe (rows dac_strobe_error and strobe_error), the bias filters with their fast-charge
 path, vcas tracking the input's level, a DAC unit that tracks the rppd spread, the design targets for noise (3.0
 µA), bandwidth (18 GHz) and Zt (49 dBΩ), the vce design target (1.4 V), the comparator's design target (2 mV
 sigma), the gain pair's VCE and the comparator's operating point at two crossings, and the block budgets of the
