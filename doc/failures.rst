@@ -214,10 +214,12 @@ Model's DAC units weighed from code 0
 
 The model first weighed each DAC bit as the output's rise from code 0 to the code of that bit alone. The lane's
 gain is not the same across the DAC's full scale (7.5 mV per step near code 0, about 8.6 mV near code 32), so
-bit 5 read 2.7 LSB heavy and the model's trim missed 12 mV in 30 % of its draws. The bits are now weighed around
+bit 5 read 2.7 LSB heavy. With the half unit's sign also wrong (below), the model's trim missed 12 mV in 30 % of
+its draws at tt. The bits are now weighed around
 code 32, where the search runs (codes 31, 32 and 32 plus each lower bit), and the nominal bit error is 0.10 to
-0.18 LSB. In the same change the half unit's sign was passed the wrong way round to the search's model, which
-centred the trim half a step low. It is now passed as the drop that the half unit makes.
+0.18 LSB. The half unit's sign had been passed the wrong way round to the search's model, which centred the trim half a
+step low (23 % of draws missed 12 mV with the new weighing). It is now passed as the drop that the half unit
+makes, and 2.6 % miss.
 
 Model's values split by ngspice's notes
 ---------------------------------------
