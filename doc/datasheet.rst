@@ -13,7 +13,7 @@ Receivers, section 2.3). A degenerated differential pair takes the input stage's
 filtered replica of it, and two emitter followers drive the outputs. A StrongARM comparator senses the output
 during the search, and the logic (``offset_cal``) sets the DAC code.
 
-.. code-block:: none
+.. code-block:: text
 
     photodiode --> in --> tia_input --col--> tia_gain --op, on--> tia_output --> outp, outn
                    ^        (coils)    ref -->   ^                                  |
@@ -25,25 +25,74 @@ during the search, and the logic (``offset_cal``) sets the DAC code.
 Pins
 ----
 
-============  =========  ======  ==============================================================  ====================
-Pin           Direction  Domain  Function                                                        Range
-============  =========  ======  ==============================================================  ====================
-in            input      avdd    photodiode current, positive into the pin gives positive         DC −630 to +830 µA
-                                 outp − outn
-outp, outn    output     avdd    differential output into 100 fF per side                         1.2 to 1.6 V common
-                                                                                                 mode
-iref          input      avdd    100 µA reference current from the lane's bias, opened in         0 to avdd
-                                 power-down
-en            input      dvdd    1 wakes the lane, 0 powers it down at once with no clock needed  0 to dvdd
-clk           input      dvdd    250 MHz lane clock, which may run while en is low                 0 to dvdd
-rst_n         input      dvdd    asynchronous reset of the logic                                 0 to dvdd
-cal_req       input      dvdd    a pulse repeats the search once the wake search has ended        0 to dvdd
-ready         output     dvdd    1 while the output is trimmed, 0 during every search             0 to dvdd
-code[5:0]     output     dvdd    the DAC code, for test                                          0 to dvdd
-avdd          supply             analog supply                                                   2.375 to 2.625 V
-dvdd          supply             logic supply                                                    1.14 to 1.26 V
-vss           supply             ground                                                          0 V
-============  =========  ======  ==============================================================  ====================
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+     - Range
+   * - in
+     - input
+     - avdd
+     - photodiode current, positive into the pin gives positive outp − outn
+     - DC −630 to +830 µA
+   * - outp, outn
+     - output
+     - avdd
+     - differential output into 100 fF per side
+     - 1.2 to 1.6 V common mode
+   * - iref
+     - input
+     - avdd
+     - 100 µA reference current from the lane's bias, opened in power-down
+     - 0 to avdd
+   * - en
+     - input
+     - dvdd
+     - 1 wakes the lane, 0 powers it down at once with no clock needed
+     - 0 to dvdd
+   * - clk
+     - input
+     - dvdd
+     - 250 MHz lane clock, which may run while en is low
+     - 0 to dvdd
+   * - rst_n
+     - input
+     - dvdd
+     - asynchronous reset of the logic
+     - 0 to dvdd
+   * - cal_req
+     - input
+     - dvdd
+     - a pulse repeats the search once the wake search has ended
+     - 0 to dvdd
+   * - ready
+     - output
+     - dvdd
+     - 1 while the output is trimmed, 0 during every search
+     - 0 to dvdd
+   * - code[5:0]
+     - output
+     - dvdd
+     - the DAC code, for test
+     - 0 to dvdd
+   * - avdd
+     - supply
+     - 
+     - analog supply
+     - 2.375 to 2.625 V
+   * - dvdd
+     - supply
+     - 
+     - logic supply
+     - 1.14 to 1.26 V
+   * - vss
+     - supply
+     - 
+     - ground
+     - 0 V
 
 Operating conditions
 --------------------
