@@ -43,9 +43,9 @@ loads on the nodes that leave the drawn core.
 ## Results
 
 Every figure below comes from `signoff run signoff/tia.toml` in a run of `.ci/run` on a fresh clone of revision
-473fc4d with an empty HOME, on 2026-12-22. Later commits changed only documents. Against the earlier run on
-3d7c2ca, only the comparator loop and comparator delay rows moved, since the comparator bench now models the
-flow's cells on `cmp`; every other figure is the same. The tool writes its table to `build/signoff/tia/spec/table.md`. Each
+c10d8c8 with an empty HOME, on 2026-12-22. Later commits changed only documents. Against the earlier run on
+473fc4d, the power-down current moved (the logic is now its routed netlist on the kit's cells) and the model's
+rows were added; every other figure is the same. The tool writes its table to `build/signoff/tia/spec/table.md`. Each
 row simulates the extracted input, gain and output stages (capacitance only) with the rest of the lane on
 schematics, and the tool's status reads "met on the schematic" because those other cells have no layout. Worst
 is the worst value over the corners, temperatures, DAC codes and mismatch draws that the row runs.
@@ -142,7 +142,7 @@ stage alone. All three end SIGNOFF PASS in the same CI run.
 | tia_gain | `signoff/tia_gain.toml` | gain 1.50 (≥ 1.35), bandwidth 58.2 GHz (≥ 35) | 4410 µm² | pair_inputs_crossed, caught by LVS |
 | tia_output | `signoff/tia_output.toml` | gain 1.00 (≥ 0.85), bandwidth 41.62 GHz at ss, 85 °C (stretch, 50 GHz, missed) | 6406 µm² | follower_emitter_open, caught by LVS |
 
-The transimpedance at the three corners and the noiseless eye at tt come from the CI run on cf371c6, drawn by
+The transimpedance at the three corners and the noiseless eye at tt come from the CI run on c10d8c8, drawn by
 `make plots` (doc/plots.py). The transimpedance row reads the lowest value from 1 kHz to 1 GHz, which takes
 in the dip of about 0.7 dB near 500 MHz.
 
@@ -194,9 +194,9 @@ The three stage configurations end SIGNOFF PASS.
 | `make wake-request` | the offset bench with five draws at tt and at ss, wake code against the code found by `cal_req`, outside CI |
 | `bash .ci/run` | what CI runs: Debian packages, `make test`, `make layout`, every sign-off configuration, and the pending list |
 
-The run of `.ci/run` that gave the figures above took 1883 s (31 min 23 s of wall time, 228 CPU minutes) on
-this 8-core machine, of which the spec check of `signoff/tia.toml` took 1794 s. That is a little longer than the
-30 minutes aimed at. The offset bench's runs (40 draws and four strobe checks of 790 ns each) span most of it
+The run of `.ci/run` that gave the figures above took 2527 s (42 min 7 s of wall time, 250 CPU minutes) on
+this 8-core machine, of which the spec check of `signoff/tia.toml` took 1865 s. That is longer than the
+30 minutes aimed at, and the model bench with its planted fault added most of the difference. The offset bench's runs (40 draws and four strobe checks of 790 ns each) span most of it
 (1996 s in the earlier run).
 
 ## Layout of the repository
