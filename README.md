@@ -196,7 +196,7 @@ The three stage configurations end SIGNOFF PASS.
 
 The run of `.ci/run` that gave the figures above took 2527 s (42 min 7 s of wall time, 250 CPU minutes) on
 this 8-core machine, of which the spec check of `signoff/tia.toml` took 1865 s. That is longer than the
-30 minutes aimed at, and the model bench with its planted fault added most of the difference. The offset bench's runs (40 draws and four strobe checks of 790 ns each) span most of it
+30 minutes aimed at. The model bench and its planted fault are new in this run; how much of the added time they take was not measured. The offset bench's runs (40 draws and four strobe checks of 790 ns each) span most of it
 (1996 s in the earlier run).
 
 ## Layout of the repository
