@@ -221,11 +221,14 @@ def yield_parameters(draws, trips):
     """Offset-yield inputs from the mismatch draws. The untrimmed offset is the output at code 32."""
     untrimmed = np.array([dac.offset_at_32 for dac in draws]) * 1e3
     steps = np.array([dac.unit_steps for dac in draws]) * 1e3
+    joint = np.column_stack([untrimmed, steps])
     return {
         "offset_mean_mv": float(np.mean(untrimmed)),
         "offset_sigma_mv": float(np.std(untrimmed, ddof=1)),
         "unit_steps_mv": [float(value) for value in np.mean(steps, axis=0)],
         "unit_sigma_mv": [float(value) for value in np.std(steps, axis=0, ddof=1)],
+        # the offset and the steps move together over the draws, mostly through the shared reference
+        "correlation": np.corrcoef(joint, rowvar=False).tolist(),
         # the search's model takes the half unit as the amount by which it lowers the output
         "half_step_mv": -float(np.mean([dac.half_step for dac in draws]) * 1e3),
         "comparator_sigma_mv": float(np.std(trips, ddof=1)),

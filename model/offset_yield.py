@@ -5,6 +5,11 @@ half-LSB unit on, each of six trials sets the next lower bit, and a comparator
 decision of 1 (output too positive) drops the trial bit. The half-LSB unit is
 released after the last trial, which centres the residual on zero. Raising the
 code raises the output.
+
+The untrimmed offset and the six steps are drawn together: their means and sigmas, and the
+correlation between them, are those of the bench's mismatch draws. The binary-weighted
+sources share one reference, so their steps move together, and drawing them one by one
+would open gaps at the carries that no die has.
 """
 
 import math
@@ -14,7 +19,10 @@ import numpy as np
 BITS = 6
 MIDSCALE = 32
 LIMIT_MV = 12.0
-KEYS = ("offset_mean_mv", "offset_sigma_mv", "unit_steps_mv", "unit_sigma_mv", "half_step_mv", "comparator_sigma_mv")
+KEYS = ("offset_mean_mv", "offset_sigma_mv", "unit_steps_mv", "unit_sigma_mv", "correlation", "half_step_mv",
+        "comparator_sigma_mv")
+# the correlation's rows and columns: the untrimmed offset, then bits 0 to 5
+JOINT = BITS + 1
 
 
 def trim_search(too_positive, draws=1):
@@ -47,7 +55,7 @@ def check_params(params):
             value = np.asarray(params[key], dtype=float)
         except (TypeError, ValueError):
             raise ValueError(f"{key} is not numeric: {params[key]!r}") from None
-        shape = (BITS,) if key.startswith("unit_") else ()
+        shape = (BITS,) if key.startswith("unit_") else (JOINT, JOINT) if key == "correlation" else ()
         if value.shape != shape:
             raise ValueError(f"{key} must have shape {shape}, found {value.shape}")
         if not np.all(np.isfinite(value)):
@@ -55,7 +63,27 @@ def check_params(params):
         if key.endswith("sigma_mv") and np.any(value < 0):
             raise ValueError(f"{key} is negative")
         values[key] = value
+    correlation = values["correlation"]
+    if not np.allclose(correlation, correlation.T) or not np.allclose(np.diag(correlation), 1.0):
+        raise ValueError("correlation must be symmetric with ones on its diagonal")
+    if np.any(np.abs(correlation) > 1.0 + 1e-9) or np.min(np.linalg.eigvalsh(correlation)) < -1e-9:
+        raise ValueError("correlation is not a correlation matrix")
     return values
+
+
+def identity_correlation():
+    """The correlation of draws that do not move together."""
+    return np.eye(JOINT).tolist()
+
+
+def joint_draws(values, rng, draws):
+    """Untrimmed offsets (one per draw) and steps (one row per draw) with the given means, sigmas and correlation."""
+    eigenvalues, vectors = np.linalg.eigh(values["correlation"])
+    root = vectors * np.sqrt(np.clip(eigenvalues, 0.0, None))
+    normal = rng.standard_normal((draws, JOINT)) @ root.T
+    offset = values["offset_mean_mv"] + values["offset_sigma_mv"] * normal[:, 0]
+    steps = values["unit_steps_mv"] + values["unit_sigma_mv"] * normal[:, 1:]
+    return offset, steps
 
 
 def yield_figures(params, draws=1000, seed=1):
@@ -64,8 +92,7 @@ def yield_figures(params, draws=1000, seed=1):
     if isinstance(draws, bool) or not isinstance(draws, (int, np.integer)) or draws < 1:
         raise ValueError(f"draws must be a positive whole number: {draws!r}")
     rng = np.random.default_rng(seed)
-    offset = rng.normal(values["offset_mean_mv"], values["offset_sigma_mv"], draws)
-    steps = rng.normal(values["unit_steps_mv"], values["unit_sigma_mv"], (draws, BITS))
+    offset, steps = joint_draws(values, rng, draws)
     comparator = rng.normal(0.0, values["comparator_sigma_mv"], draws)
     half = float(values["half_step_mv"])
 

@@ -18,6 +18,7 @@ IDEAL = {
     "offset_sigma_mv": 15.0,
     "unit_steps_mv": [7.0 * (1 << bit) for bit in range(6)],
     "unit_sigma_mv": offset_yield.unit_sigmas(0.1),
+    "correlation": offset_yield.identity_correlation(),
     "half_step_mv": 3.5,
     "comparator_sigma_mv": 2.7,
 }
@@ -143,6 +144,10 @@ def test_percentiles_and_seed():
     {"half_step_mv": float("nan")},
     {"comparator_sigma_mv": -1.0},
     {"offset_mean_mv": float("inf")},
+    {"correlation": np.eye(6).tolist()},
+    {"correlation": (np.eye(7) + np.triu(np.full((7, 7), 0.3), 1)).tolist()},
+    {"correlation": (np.full((7, 7), -0.5) + 1.5 * np.eye(7)).tolist()},
+    {"correlation": (2.0 * np.eye(7)).tolist()},
 ])
 def test_bad_params_raise(change):
     params = dict(IDEAL, **change)
@@ -164,3 +169,32 @@ def test_plot_writes_a_png(tmp_path):
     path = tmp_path / "offsets.png"
     offset_yield.plot_offsets(path, offset_yield.yield_figures(IDEAL, draws=200))
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def scaled_steps_params(correlation):
+    # every step 5 % high or low at one sigma, the offset spread wide so that draws land near the carry at code 32
+    return dict(IDEAL, offset_sigma_mv=60.0, unit_sigma_mv=[0.05 * step for step in IDEAL["unit_steps_mv"]],
+                comparator_sigma_mv=0.0, correlation=correlation)
+
+
+def test_steps_that_move_together_leave_no_gap_at_the_carry():
+    together = np.eye(7)
+    together[1:, 1:] = 1.0
+    figures = offset_yield.yield_figures(scaled_steps_params(together.tolist()), draws=2000, seed=5)
+    inside = np.abs(figures["untrimmed_mv"]) < 0.8 * 7.0 * 31
+    # one scale for all steps keeps the residual within half of the scaled step
+    assert np.max(np.abs(figures["residual_mv"][inside])) <= 0.5 * 7.0 * 1.25
+    apart = offset_yield.yield_figures(scaled_steps_params(offset_yield.identity_correlation()), draws=2000, seed=5)
+    inside = np.abs(apart["untrimmed_mv"]) < 0.8 * 7.0 * 31
+    assert np.max(np.abs(apart["residual_mv"][inside])) > 2.0 * 7.0
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_correlation_keeps_its_sign(sign):
+    correlation = np.eye(7)
+    correlation[0, 6] = correlation[6, 0] = sign
+    params = dict(IDEAL, unit_sigma_mv=[0.0] * 5 + [10.0], correlation=correlation.tolist())
+    values = offset_yield.check_params(params)
+    offset, steps = offset_yield.joint_draws(values, np.random.default_rng(2), 500)
+    assert np.allclose((steps[:, 5] - IDEAL["unit_steps_mv"][5]) / 10.0, sign * offset / 15.0)
+    assert np.allclose(steps[:, :5], IDEAL["unit_steps_mv"][:5])
