@@ -12,11 +12,15 @@ xmref idac idac sref avdd sg13_hv_pmos w=4u l=0.5u ng=5 as=0.88p ad=0.88p ps=7u 
 xmrefoff idac en_hv avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gate line off
 
 * sink reference
-xrcopy avdd scopy vss rppd w=2u l=14.5u $ four units, 80 uA
-xmcopy nref idac scopy avdd sg13_hv_pmos w=3.2u l=0.5u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u
-xrnref snref vss vss rppd w=2u l=9.5u $ 0.1 V, sink headroom at 0.75 V
-xrvds nref dnref vss rppd w=1u l=22u $ VDS as the sink's at 0.9 V
-xmnref dnref nref snref vss sg13_hv_nmos w=2.2u l=0.5u ng=4 as=0.583p ad=0.418p ps=5.42u pd=3.72u
+* Eight units on each side, 160 uA. With the sink itself, the copy and the sink's diode are the only
+* devices that bit 5 does not share with bits 0 to 4, so their area sets much of the gap at the carry
+* from 31 to 32, and their current how fast nref recovers when the sink switches. Four times the first
+* size stopped the offset bench at ff, 85 C in the wake; eight times loaded idac (design failures).
+xrcopy avdd scopy vss rppd w=4u l=14.5u $ eight units, 160 uA
+xmcopy nref idac scopy avdd sg13_hv_pmos w=6.4u l=0.5u ng=8 as=1.456p ad=1.216p ps=11.64u pd=9.44u
+xrnref snref vss vss rppd w=4u l=9.5u $ 0.1 V, sink headroom at 0.75 V
+xrvds nref dnref vss rppd w=2u l=22u $ VDS as the sink's at 0.9 V
+xmnref dnref nref snref vss sg13_hv_nmos w=4.4u l=0.5u ng=8 as=0.961p ad=0.836p ps=9.14u pd=7.44u
 xmnrefoff nref en_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * switch drivers

@@ -227,3 +227,43 @@ Model's values split by ngspice's notes
 A mismatch draw at tt needed gmin stepping at code 40, and ngspice wrote its note to stderr in the middle of the
 printed value, which the bench shared with stdout in one log. The bench could not read the value and stopped.
 It now writes stderr to a file of its own and looks for failures in both.
+
+Model's offset yield short of 99.9 % within 12 mV
+-------------------------------------------------
+
+The model's 1,000-draw trim left 97.4 % of draws within 12 mV at tt, with a residual 99.9th percentile of 29.6
+mV. Every miss ended at code 31: in those draws bit 5's step was about 4 LSB larger than the lower bits' sum, so
+the output could not reach the gap between codes 31 and 32. Three attempts, each a hand run of the model bench at
+tt, 27 °C (the DAC block and the offset bench as named):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Attempt
+     - Figures
+     - Kept or not
+   * - The model drew each DAC bit on its own, from its own sigma. Over the bench's eight mismatch draws the
+       steps of bits 0 to 4 move together (correlation 0.84 to 0.97, one shared reference), and bit 5 less so
+       (0.32 to 0.71 with the others). The offset and the six steps are now drawn together, with the
+       correlation of those eight draws.
+     - 98.9 % within 12 mV, 99.9th percentile 18.5 mV. The gap at the carry over the eight draws has a sigma of
+       about 8.6 mV (one LSB).
+     - Kept: the model now draws what the block runs show.
+   * - The sink's reference (the PMOS copy and the NMOS diode that bit 5 alone uses) at four times its area and
+       current, 320 µA.
+     - 99.6 % and 14.4 mV at tt (99.9 % and 10.2 mV at ss, 99.8 % and 13.0 mV at ff). The DAC's own error at
+       the strobe fell from 1.13 to 0.24 LSB at ss, 85 °C. The lane's strobe error stayed at 7.41 mV at ff,
+       0 °C, 4.28 mV at ss, 0 °C and 3.96 mV at ss, 85 °C, and the offset bench with its strobe check stopped at
+       ff, 85 °C with 'timestep too small' at the bias reference's qr 11.2 ns into the wake.
+     - Not kept, for the stopped run. Eight times the area (640 µA) gave the same yield and 0.38 LSB at the
+       strobe at ss, 85 °C, from the copy's gate load on idac.
+   * - The sink's reference at twice its area and current, 160 µA.
+     - 99.0 % and 17.4 mV at tt. The DAC's own error at the strobe is 0.30 LSB at ss, 85 °C (from 1.13), and
+       the offset bench with its strobe check runs at ff, 85 °C (0.34 mV).
+     - Kept. The yield stays listed in signoff/pending.
+
+With no spread of the DAC's units at all, the same model leaves 100 % of 1,000 draws within 12 mV and a 99.9th
+percentile of 9.7 mV at tt (10.9 mV over 20,000 draws): the comparator's 2.6 mV sigma and the half step of 4.3
+mV take most of the 12 mV, so the rest of the DAC's spread, in the sink device and in each source, has about
+1 mV left. A smaller step or a quieter comparator would be needed as well as a larger sink.
