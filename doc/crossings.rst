@@ -5,7 +5,7 @@ Each block's shortest bench was run outside CI at four crossings of process, pas
 `make crossings` (crossings/run.sh with crossings/tia_crossings.toml, which is kept outside signoff/ so that CI
 does not run it). The lane's benches (ac, zin, noise and headroom) simulate the drawn input, gain and output
 stages from their extraction, and the comparator bench its schematic. The run was made on 2026-12-22 on the
-revision that the README's results come from, and its logs are in build/crossings/.
+revision that the README's results then came from, and its logs are in build/crossings/. It was not repeated after the DAC's sink reference was doubled in revision ba1b407.
 
 .. list-table::
    :header-rows: 1

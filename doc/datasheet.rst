@@ -141,8 +141,8 @@ step of zero.
 Results
 -------
 
-Figures come from ``signoff run signoff/tia.toml`` in the CI run of revision c10d8c8 (2026-12-22). The model's
-rows come from the ``model`` bench, run by hand with ``signoff sim`` at each corner on the same revision, and
+Figures come from ``signoff run signoff/tia.toml`` in the CI run of revision ba1b407 (2026-12-22). The model's
+rows come from the ``model`` bench's own output (its command.log) in the same run, and
 their eyes add the output noise from .noise, because ngspice's devices are silent in a transient. "Extracted" means that the input, gain and output stages are their extracted
 layout (capacitance only) and the rest of the lane is on schematics with estimated wire loads. Typical is tt at
 0 and 85 °C. Minimum and maximum are over tt, ss and ff at both temperatures and over the DAC codes and
@@ -154,23 +154,23 @@ Quantity                                       Min       Typ             Max    
 Transimpedance, lowest from 1 kHz to 1 GHz     51.12     51.93 to 52.35  52.84       dBΩ          extracted
 Transimpedance at DAC codes 0 and 63           49.83                     52.34       dBΩ          extracted
 −3 dB bandwidth                                19.83     25.47 to 28.38  39.14       GHz          extracted
-−3 dB bandwidth at DAC codes 0 and 63          16.47                     40.58       GHz          extracted
-Input-referred noise, 1 MHz to 15 GHz,         2.32      2.46 to 2.96    3.24        µA rms       extracted, .noise
+−3 dB bandwidth at DAC codes 0 and 63          16.46                     40.58       GHz          extracted
+Input-referred noise, 1 MHz to 15 GHz,         2.34      2.48 to 2.95    3.23        µA rms       extracted, .noise
 codes 0 and 63
 Input stage peaking                            0.39      0.39 to 0.42    0.52        dB           extracted
-Lowest Re{Zin}, 1 to 150 GHz                   6.06      6.79 to 7.62    8.50        Ω            extracted
+Lowest Re{Zin}, 1 to 150 GHz                   6.06      6.70 to 7.61    8.49        Ω            extracted
 Largest VCE of an active npn13G2 at 2.625 V    1.386     1.386 to 1.44   1.473       V            extracted
 Enable to calibrated, settled output           101.43    101.5           101.53      ns           extracted
 Residual output offset, 40 draws               0.14                      9.54        mV           extracted
 Output offset before the search, 40 draws      −54.2                     15.9        mV           extracted
 Comparator offset, sigma of 20 draws                     2.66                        mV           schematic
-Active power                                             54.74                       mW           extracted
+Active power                                             54.93                       mW           extracted
 Power-down current, both rails and iref                                  9.03        µA           extracted, ff 85 °C
 Horizontal eye, PRBS-7, noiseless              0.97      0.98            0.985       UI           extracted
 Bit errors, PRBS-7 at every corner             0         0               0                        extracted
 Model −3 dB bandwidth                          21.46     27.54           34.40       GHz          model
 PRBS-31 eye at 1e-12, model with noise         0.94      0.94            0.94        UI           model
-Offset yield within 12 mV, 1,000 draws         97.3      97.4            97.5        %            model
+Offset yield within 12 mV, 1,000 draws         99.0      99.0            99.8        %            model
 =============================================  ========  ==============  ==========  ===========  ===================
 
 Input overload
@@ -185,7 +185,7 @@ Sensitivity
 
 At a bit error ratio of 1e-12 the decision needs a signal of Q = 7.03 times the noise on each side of the
 threshold, so the optical modulation amplitude that the noise alone allows is 2 × 7.03 × i\ :sub:`n`. With the
-input-referred noise above this is 32.6 µA pp at the quietest corner, 35 to 42 µA pp at tt and 45.6 µA pp at ff,
+input-referred noise above this is 32.8 µA pp at the quietest corner, 35 to 42 µA pp at tt and 45.4 µA pp at ff,
 85 °C, code 63. The noise comes from .noise at the operating point, because ngspice's devices are silent in a
 transient and ngspice has no periodic noise analysis. The figure leaves out the limiting amplifier's noise,
 its threshold and the eye's closure by intersymbol interference.
@@ -211,11 +211,11 @@ Known limitations
 Open items
 ----------
 
-``signoff/pending`` lists every figure that is not met. The model's offset yield is 97.3 to 97.5 % within 12 mV,
-with a residual 99.9th percentile of 26.6 to 29.6 mV, because bit 5 of the DAC spreads by about 1.3 LSB over the
-model's eight draws. Against the specification's rows, the DAC's error at the
-comparator's strobe (dac_strobe_error, 1.13 LSB against 0.14 LSB at ss, 85 °C) and the output's error at a strobe
-(strobe_error, 7.34 mV against 1 mV at ff, 0 °C) are project rows that are not met. The design targets for noise,
+``signoff/pending`` lists every figure that is not met. The model's offset yield is 99.0 to 99.8 % within 12 mV,
+with a residual 99.9th percentile of 13.6 to 17.4 mV, from the gap at the DAC's carry from code 31 to 32, which
+bit 5's sink and its reference do not share with the lower bits. Against the specification's rows, the DAC's error at the
+comparator's strobe (dac_strobe_error, 0.30 LSB against 0.14 LSB at ss, 85 °C) and the output's error at a strobe
+(strobe_error, 7.37 mV against 1 mV at ff, 0 °C) are project rows that are not met. The design targets for noise,
 bandwidth, Zt and VCE, the block budgets of the DAC and of the input and output stages' own bandwidth, and two
 corner crossings (doc/crossings.rst) are listed there with their figures.
 

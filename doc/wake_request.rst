@@ -8,8 +8,8 @@ line still settling at the first trials would show as a wake code that differs f
 with the drawn stages extracted, and measure/wake_request.py lists both codes for each draw. It fails when a draw
 gives no codes.
 
-The run was made on 2026-12-22 on the revision that the README's results come from, in 13 min 36 s of wall
-time. Its output is in build/wake_request/codes.txt.
+The run was made on 2026-12-22 on the revision that the README's results then came from, in 13 min 36 s of wall
+time. It was not repeated after the DAC's sink reference was doubled in revision ba1b407. Its output is in build/wake_request/codes.txt.
 
 .. list-table::
    :header-rows: 1

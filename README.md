@@ -43,9 +43,10 @@ loads on the nodes that leave the drawn core.
 ## Results
 
 Every figure below comes from `signoff run signoff/tia.toml` in a run of `.ci/run` on a fresh clone of revision
-c10d8c8 with an empty HOME, on 2026-12-22. Later commits changed only documents. Against the earlier run on
-473fc4d, the power-down current moved (the logic is now its routed netlist on the kit's cells) and the model's
-rows were added; every other figure is the same. The tool writes its table to `build/signoff/tia/spec/table.md`. Each
+ba1b407 with an empty HOME, on 2026-12-22. Later commits changed only documents. Against the earlier run on
+c10d8c8, the DAC's sink reference is at twice its first size: the DAC's error at the strobe fell from 1.13 to
+0.30 LSB, the noise, the active power, the bandwidth at code 0, the wake with an offset and the output's strobe
+error moved in their last digits, and the model's offset yield rose; every other figure is the same. The tool writes its table to `build/signoff/tia/spec/table.md`. Each
 row simulates the extracted input, gain and output stages (capacitance only) with the rest of the lane on
 schematics, and the tool's status reads "met on the schematic" because those other cells have no layout. Worst
 is the worst value over the corners, temperatures, DAC codes and mismatch draws that the row runs.
@@ -57,7 +58,7 @@ is the worst value over the corners, temperatures, DAC codes and mismatch draws 
 | Transimpedance, differential, lowest from 1 kHz to 1 GHz | ≥ 48 dBΩ | 51.12 dBΩ | ff, 85 °C |
 | −3 dB bandwidth | ≥ 15 GHz | 19.83 GHz | ss, 85 °C |
 | −3 dB bandwidth, typical (stretch) | ≥ 20 GHz | 27.43 GHz | tt |
-| Input-referred noise, 1 MHz to 15 GHz, codes 0 and 63 | ≤ 3.5 µA | 3.24 µA | ff, 85 °C, code 63 |
+| Input-referred noise, 1 MHz to 15 GHz, codes 0 and 63 | ≤ 3.5 µA | 3.23 µA | ff, 85 °C, code 63 |
 | Input stage peaking | ≤ 1.5 dB | 0.52 dB | ss, 85 °C |
 | Replica peaking | ≤ 1.5 dB | 0.90 dB | ff, 85 °C |
 | Largest VCE of an active npn13G2, avdd 2.625 V | ≤ 1.5 V | 1.473 V | ff, 0 °C |
@@ -67,7 +68,7 @@ is the worst value over the corners, temperatures, DAC codes and mismatch draws 
 | Residual output offset after the search, 20 draws at 0 and 85 °C | ≤ 12 mV | 9.54 mV | ss, 0 °C, draw 6 |
 | Output offset before the search, 40 draws | reported | −54.2 to 15.9 mV | ss |
 | Comparator offset, sigma of 20 draws | ≤ 3 mV | 2.66 mV | tt |
-| Active power | ≤ 100 mW | 54.74 mW | tt |
+| Active power | ≤ 100 mW | 54.93 mW | tt |
 | Power-down current, both rails and `iref`, logic on transistors | ≤ 20 µA | 9.03 µA | ff, 85 °C |
 | Calibration logic bench and reset test, failures and unknown outputs | 0 | 0 | Icarus |
 | Model bandwidth against the extracted transistors | ≤ 8 % | 0.43 % | tt |
@@ -83,7 +84,7 @@ specification's.
 | Quantity | Limit | Worst | Where |
 |---|---|---|---|
 | Transimpedance at DAC codes 0 and 63 | ≥ 48 dBΩ | 49.83 dBΩ | ff, 85 °C, code 0 |
-| −3 dB bandwidth at DAC codes 0 and 63 | ≥ 15 GHz | 16.47 GHz | ss, 85 °C, code 0 |
+| −3 dB bandwidth at DAC codes 0 and 63 | ≥ 15 GHz | 16.46 GHz | ss, 85 °C, code 0 |
 | Input stage peaking at DAC codes 0 and 63 | ≤ 1.5 dB | 1.07 dB | ff, 0 °C, code 63 |
 | Lowest Re{Zin} from 1 to 150 GHz, codes 0, 32 and 63 | ≥ 2 Ω | 6.06 Ω | ff, 0 °C, code 63 |
 | Late ringing after a 20 µA step through 0 to 0.5 nH of bond | ≤ 5 % | 0.72 % | tt, 85 °C, 0.5 nH |
@@ -94,16 +95,16 @@ specification's.
 | Bias lines within 1 % after `en` | ≤ 53 ns | 20.41 ns | ss, 85 °C |
 | Comparator clock to logic at 1 mV | ≤ 3 ns | 2.38 ns | ss, 85 °C |
 | Comparator loop, cmp_clk to the code register | ≤ 3.33 ns | 3.10 ns | ss, 85 °C |
-| Wake with −30 and +30 µA of offset | ≤ 150 ns | 102.57 ns | tt, +30 µA |
-| Wake and bit errors at ss, 85 °C with −30 and +30 µA | ≤ 150 ns, 0 | 103.09 ns, 0 | ss, 85 °C, +30 µA |
-| DAC error 4 ns after a code change | ≤ 0.14 LSB | 1.13 LSB, missed | ss, 85 °C |
-| Output error at a strobe against a settled search | ≤ 1 mV | 7.34 mV, missed | ff, 0 °C |
+| Wake with −30 and +30 µA of offset | ≤ 150 ns | 102.56 ns | tt, +30 µA |
+| Wake and bit errors at ss, 85 °C with −30 and +30 µA | ≤ 150 ns, 0 | 103.08 ns, 0 | ss, 85 °C, +30 µA |
+| DAC error 4 ns after a code change | ≤ 0.14 LSB | 0.30 LSB, missed | ss, 85 °C |
+| Output error at a strobe against a settled search | ≤ 1 mV | 7.37 mV, missed | ff, 0 °C |
 | Largest DAC bit error around code 32, from the model's block runs | ≤ 0.5 LSB | 0.18 LSB | ff |
 
 The two misses stand in `signoff/pending` with their figures. Three planted faults are applied to a copy of the
 project by `signoff/tia.toml`, and two more, in the layout, by the stage configurations (table below).
 `tests/faults/dac_unit_doubled.patch` (bit 2's source unit drawn at bit 3's size) is caught by the model's DAC
-bit error (3.55 LSB at tt, hand run). `tests/faults/reversed_coupling.patch` (the secondary coil connected the wrong way round)
+bit error (3.55 LSB at tt, 3.56 at ss and 3.57 at ff in the CI run). `tests/faults/reversed_coupling.patch` (the secondary coil connected the wrong way round)
 is caught by the input stage peaking at the end codes, and `tests/faults/comparator_sense.patch` (the code
 register reading the comparator the wrong way round) by the logic bench.
 
@@ -112,7 +113,7 @@ register reading the comparator the wrong way round) by the logic bench.
 The `model` bench (model/) fits each stage's gain, poles and zeros to one ac run of the core with the extracted
 stages, takes the output noise from .noise, weighs each DAC bit around code 32 and draws the DAC and the
 comparator eight times with fixed seeds, all at the corner that it runs. The figures below come from
-`signoff sim signoff/tia.toml model` at each corner on revision c10d8c8 (hand runs, the same command as in CI).
+the model bench's own output (command.log) in the CI run of ba1b407.
 The eyes add the output noise from .noise to the model's pulse response, because ngspice's devices are silent in
 a transient.
 
@@ -125,11 +126,14 @@ a transient.
 | Eye height at 1e-12 | 72.4 mV | 77.3 mV | 61.6 mV |
 | Untrimmed offset, 8 draws, mean and sigma | 8.8 and 27.2 mV | −0.6 and 21.7 mV | 15.7 and 33.5 mV |
 | Comparator offset sigma, 8 draws | 2.60 mV | 2.31 mV | 2.98 mV |
-| Offset yield within 12 mV, 1,000 draws | 97.4 % | 97.5 % | 97.3 % |
-| Residual, 99.9th percentile | 29.6 mV | 26.6 mV | 27.6 mV |
+| Offset yield within 12 mV, 1,000 draws | 99.0 % | 99.6 % | 99.8 % |
+| Residual, 99.9th percentile | 17.4 mV | 13.6 mV | 14.2 mV |
 
-The yield misses come from bit 5's spread over the eight DAC draws (1.27 to 1.38 LSB sigma), which leaves an
-uneven step between codes 31 and 32 where many draws trim. It is listed in `signoff/pending`.
+The offset and the six DAC steps are drawn together, with the correlation of the eight block draws. The misses
+come from the gap at the carry from code 31 to 32, which bit 5's sink and its reference do not share with the
+lower bits. With no spread of the DAC's units at all the same model still leaves a 99.9th percentile of 9.7 mV at
+tt (hand run), from the comparator's offset and the half step. The yield is listed in `signoff/pending`, and its
+three attempts are in doc/failures.rst.
 
 ### The drawn stages
 
@@ -142,7 +146,7 @@ stage alone. All three end SIGNOFF PASS in the same CI run.
 | tia_gain | `signoff/tia_gain.toml` | gain 1.50 (≥ 1.35), bandwidth 58.2 GHz (≥ 35) | 4410 µm² | pair_inputs_crossed, caught by LVS |
 | tia_output | `signoff/tia_output.toml` | gain 1.00 (≥ 0.85), bandwidth 41.62 GHz at ss, 85 °C (stretch, 50 GHz, missed) | 6406 µm² | follower_emitter_open, caught by LVS |
 
-The transimpedance at the three corners and the noiseless eye at tt come from the CI run on c10d8c8, drawn by
+The transimpedance at the three corners and the noiseless eye at tt come from the CI run on ba1b407, drawn by
 `make plots` (doc/plots.py). The transimpedance row reads the lowest value from 1 kHz to 1 GHz, which takes
 in the dip of about 0.7 dB near 500 MHz.
 
@@ -151,20 +155,17 @@ in the dip of about 0.7 dB near 500 MHz.
 
 The eye has no noise, because ngspice's devices are silent in a transient.
 
-The wake from power-down to data at each corner comes from the CI run of 473fc4d. The system bench records the
-output and ready, and en rises at 4 ns. The noise bench writes no density curve, and the zin bench writes its
-Re{Zin} curve (zin.txt) only from this revision on, so `make plots` draws it and stops with an error on older
-runs.
+The wake from power-down to data at tt comes from the same CI run. The system bench records the output and ready,
+and en rises at 4 ns. The datasheet has the input noise density, Re{Zin}, the model's eye and its offsets before
+and after trim, drawn from the same run by the same script.
 
 ![wake at tt](doc/wake_tt.png)
-![wake at ss](doc/wake_ss.png)
-![wake at ff](doc/wake_ff.png)
 
 ### Recorded sweeps outside CI
 
 `make crossings` runs each block's shortest bench at four crossings of process, passives and supply (ss with wcs
-passives at 2.625 V, ff with bcs at 2.375 V, ss with bcs at 2.375 V and ff with wcs at 2.625 V). Its run on this
-revision is in doc/crossings.rst. Every row of the lane's benches is met there except vce at ff with wcs
+passives at 2.625 V, ff with bcs at 2.375 V, ss with bcs at 2.375 V and ff with wcs at 2.625 V). Its run, made before the DAC's
+sink reference was doubled and not repeated since, is in doc/crossings.rst. Every row of the lane's benches is met there except vce at ff with wcs
 passives, 0 °C (1.511 V against 1.5 V, the gain pair at code 63 with +200 µA at in), and the comparator bench
 found no operating point for 2 of its 20 mismatch draws at ss with wcs passives, 2.625 V. Both are listed in `signoff/pending`.
 `make wake-request` compares the code found at wake with the code found by `cal_req` over 15 mismatch draws at tt
@@ -194,10 +195,10 @@ The three stage configurations end SIGNOFF PASS.
 | `make wake-request` | the offset bench with five draws at tt and at ss, wake code against the code found by `cal_req`, outside CI |
 | `bash .ci/run` | what CI runs: Debian packages, `make test`, `make layout`, every sign-off configuration, and the pending list |
 
-The run of `.ci/run` that gave the figures above took 2527 s (42 min 7 s of wall time, 250 CPU minutes) on
-this 8-core machine, of which the spec check of `signoff/tia.toml` took 1865 s. That is longer than the
-30 minutes aimed at. The model bench and its planted fault are new in this run; how much of the added time they take was not measured. The offset bench's runs (40 draws and four strobe checks of 790 ns each) span most of it
-(1996 s in the earlier run).
+The run of `.ci/run` that gave the figures above took 2349 s (39 min 9 s of wall time) on this 8-core machine,
+of which the spec check of `signoff/tia.toml` took 1761 s and its three planted faults 529 s. That is longer than
+the 30 minutes aimed at. The offset bench's runs (40 draws and four strobe checks of 790 ns each) span most of
+the spec check (1996 s in an earlier run); how the time splits between benches in this run was not measured.
 
 ## Layout of the repository
 
@@ -220,7 +221,7 @@ this 8-core machine, of which the spec check of `signoff/tia.toml` took 1865 s. 
 ## Open items
 
 `signoff/pending` holds what is not met. Every row, cell and fault of the specification is built. Not met are
-the model's offset yield (97.4 % within 12 mV at tt, from the spread of the DAC's bit 5), the DAC's settling at the strobe (rows dac_strobe_error and strobe_error), the bias filters with their fast-charge
+the model's offset yield (99.0 % within 12 mV at tt, from the gap at the DAC's carry from 31 to 32), the DAC's settling at the strobe (rows dac_strobe_error and strobe_error), the bias filters with their fast-charge
 path, vcas tracking the input's level, a DAC unit that tracks the rppd spread, the design targets for noise (3.0
 µA), bandwidth (18 GHz) and Zt (49 dBΩ), the vce design target (1.4 V), the comparator's design target (2 mV
 sigma), the gain pair's VCE and the comparator's operating point at two crossings, and the block budgets of the
