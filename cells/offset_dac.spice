@@ -17,10 +17,10 @@ xmrefoff idac en_hv avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps
 * from 31 to 32, and their current how fast nref recovers when the sink switches. Four times the first
 * size stopped the offset bench at ff, 85 C in the wake; eight times loaded idac (design failures).
 xrcopy avdd scopy vss rppd w=4u l=14.5u $ eight units, 160 uA
-xmcopy nref idac scopy avdd sg13_hv_pmos w=6.4u l=0.5u ng=8 as=1.456p ad=1.216p ps=11.64u pd=9.44u
+xmcopy nref idac scopy avdd sg13_hv_pmos w=6.4u l=0.5u ng=8 as=1.456p ad=1.216p ps=11.64u pd=9.44u $ eight source units of 0.8u/0.5u at 20 uA, as the bank's
 xrnref snref vss vss rppd w=4u l=9.5u $ 0.1 V, sink headroom at 0.75 V
 xrvds nref dnref vss rppd w=2u l=22u $ VDS as the sink's at 0.9 V
-xmnref dnref nref snref vss sg13_hv_nmos w=4.4u l=0.5u ng=8 as=0.961p ad=0.836p ps=9.14u pd=7.44u
+xmnref dnref nref snref vss sg13_hv_nmos w=4.4u l=0.5u ng=8 as=1.001p ad=0.836p ps=9.14u pd=7.44u $ eight of the sink's 0.55u/0.5u units at its 20 uA each
 xmnrefoff nref en_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * switch drivers

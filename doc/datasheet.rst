@@ -211,12 +211,12 @@ Known limitations
 Open items
 ----------
 
-``signoff/pending`` lists every figure that is not met. The model's offset yield is 99.0 to 99.8 % within 12 mV,
-with a residual 99.9th percentile of 13.6 to 17.4 mV, from the gap at the DAC's carry from code 31 to 32, which
+``signoff/pending`` lists every figure that is not met. In the CI run of ba1b407 the model's offset yield is 99.0 to
+99.8 % within 12 mV, with a residual 99.9th percentile of 13.6 to 17.4 mV, from the gap at the DAC's carry from code 31 to 32, which
 bit 5's sink and its reference do not share with the lower bits. Against the specification's rows, the DAC's error at the
 comparator's strobe (dac_strobe_error, 0.30 LSB against 0.14 LSB at ss, 85 °C) and the output's error at a strobe
 (strobe_error, 7.37 mV against 1 mV at ff, 0 °C) are project rows that are not met. The design targets for noise,
-bandwidth, Zt and VCE, the block budgets of the DAC and of the input and output stages' own bandwidth, and two
+bandwidth, Zt and VCE, the plan's offset targets (9 mV residual, 4 mV half step), the block budgets of the DAC and of the input and output stages' own bandwidth, and two
 corner crossings (doc/crossings.rst) are listed there with their figures.
 
 Curves

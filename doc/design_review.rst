@@ -191,8 +191,8 @@ DR21 to DR24 came from a reading of the revisions. Figures named CI come from th
        unconverged; with the filtered bias it stopped the system bench; a three-cycle trial settled the DAC
        (0.0026 LSB) but left the lane's strobe error at 3.23 mV at ss, 85 °C and broke the 115 ns wake budget.
        None was kept. Later, the sink's reference at twice its first size (for the model's offset yield, DR22)
-       took the DAC's own error to 0.30 LSB at ss, 85 °C and met it at the other corners; the lane's strobe
-       error did not move.
+       took the DAC's own error to 0.30 LSB at ss, 85 °C and met it at the other corners (CI run of ba1b407);
+       the lane's strobe error did not move.
      - row strobe_error (offset.strobe_error_mv at ss and ff, 0 and 85 °C, against a settled search), row
        dac_strobe_error (dac_step bench); both in signoff/pending with their figures.
    * - DR20
@@ -215,7 +215,7 @@ DR21 to DR24 came from a reading of the revisions. Figures named CI come from th
        was not kept. The sink's reference is at twice its first size, which narrows the gap at the carry from
        31 to 32; the model draws the DAC's steps with the correlation of its block runs.
      - the locked offset row; the model bench's 1,000-draw yield (99.0 % within 12 mV at tt, residual 99.9th
-       percentile 17.4 mV, CI run), listed as model_offset_yield with its attempts in the design failures;
+       percentile 17.4 mV, CI run of ba1b407), listed as model_offset_yield with its attempts in the design failures;
        dr22_dac_unit_tracking in signoff/pending.
    * - DR23
      - Lp at Q1's collector must stay below about 14 pH to keep Re{Zin} positive, so the coils do nothing.

@@ -233,7 +233,9 @@ Model's offset yield short of 99.9 % within 12 mV
 
 The model's 1,000-draw trim left 97.4 % of draws within 12 mV at tt, with a residual 99.9th percentile of 29.6
 mV. Every miss ended at code 31: in those draws bit 5's step was about 4 LSB larger than the lower bits' sum, so
-the output could not reach the gap between codes 31 and 32. Three attempts, each a hand run of the model bench at
+the output could not reach the gap between codes 31 and 32. Cause: the model drew each bit on its own, and bit
+5's sink and its reference, which the lower bits do not share, were small for their mismatch. Fix: the first and
+third attempts below; the yield stays in signoff/pending. Three attempts, each a hand run of the model bench at
 tt, 27 °C (the DAC block and the offset bench as named):
 
 .. list-table::
@@ -256,7 +258,7 @@ tt, 27 °C (the DAC block and the offset bench as named):
        the strobe fell from 1.13 to 0.24 LSB at ss, 85 °C. The lane's strobe error stayed at 7.41 mV at ff,
        0 °C, 4.28 mV at ss, 0 °C and 3.96 mV at ss, 85 °C, and the offset bench with its strobe check stopped at
        ff, 85 °C with 'timestep too small' at the bias reference's qr 11.2 ns into the wake.
-     - Not kept, for the stopped run. Eight times the area (640 µA) gave the same yield and 0.38 LSB at the
+     - Not kept, for the stopped run, whose cause was not looked into. Eight times the area (640 µA) gave the same yield and 0.38 LSB at the
        strobe at ss, 85 °C, from the copy's gate load on idac.
    * - The sink's reference at twice its area and current, 160 µA.
      - 99.0 % and 17.4 mV at tt. The DAC's own error at the strobe is 0.30 LSB at ss, 85 °C (from 1.13), and

@@ -145,6 +145,7 @@ def test_percentiles_and_seed():
     {"comparator_sigma_mv": -1.0},
     {"offset_mean_mv": float("inf")},
     {"correlation": np.eye(6).tolist()},
+    {"correlation": "wide"},
     {"correlation": (np.eye(7) + np.triu(np.full((7, 7), 0.3), 1)).tolist()},
     {"correlation": (np.full((7, 7), -0.5) + 1.5 * np.eye(7)).tolist()},
     {"correlation": (2.0 * np.eye(7)).tolist()},
@@ -198,3 +199,30 @@ def test_correlation_keeps_its_sign(sign):
     offset, steps = offset_yield.joint_draws(values, np.random.default_rng(2), 500)
     assert np.allclose((steps[:, 5] - IDEAL["unit_steps_mv"][5]) / 10.0, sign * offset / 15.0)
     assert np.allclose(steps[:, :5], IDEAL["unit_steps_mv"][:5])
+
+
+def test_bench_parameters_keep_the_order_and_sign_of_the_draws():
+    from model.bench import yield_parameters
+    from model.dac import OffsetDac
+
+    # four draws: bit 5 rises with the offset, bit 0 falls with it, the other bits stay put
+    offsets_v = np.array([-0.02, -0.01, 0.01, 0.02])
+    base = np.array([7.0 * (1 << bit) for bit in range(6)]) * 1e-3
+    draws = []
+    for offset in offsets_v:
+        steps = base.copy()
+        steps[5] += 0.5 * offset
+        steps[0] -= 0.1 * offset
+        if offset == 0.01:
+            steps[1:5] += 1e-4  # unequal values so that no other column is constant
+        draws.append(OffsetDac(steps, -3.5e-3, 0.441, offset))
+    params = yield_parameters(draws, [1.0, -1.0, 2.0, -2.0])
+    correlation = np.array(params["correlation"])
+    assert correlation.shape == (7, 7)
+    assert correlation[0, 6] == pytest.approx(1.0) and correlation[6, 0] == pytest.approx(1.0)
+    assert correlation[0, 1] == pytest.approx(-1.0)
+    assert params["offset_mean_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert params["offset_sigma_mv"] == pytest.approx(np.std(offsets_v * 1e3, ddof=1))
+    assert params["unit_sigma_mv"][5] == pytest.approx(0.5 * params["offset_sigma_mv"])
+    assert params["half_step_mv"] == pytest.approx(3.5)
+    assert offset_yield.yield_figures(params, draws=50)["draws"] == 50

@@ -44,9 +44,12 @@ loads on the nodes that leave the drawn core.
 
 Every figure below comes from `signoff run signoff/tia.toml` in a run of `.ci/run` on a fresh clone of revision
 ba1b407 with an empty HOME, on 2026-12-22. Later commits changed only documents. Against the earlier run on
-c10d8c8, the DAC's sink reference is at twice its first size: the DAC's error at the strobe fell from 1.13 to
-0.30 LSB, the noise, the active power, the bandwidth at code 0, the wake with an offset and the output's strobe
-error moved in their last digits, and the model's offset yield rose; every other figure is the same. The tool writes its table to `build/signoff/tia/spec/table.md`. Each
+c10d8c8, the DAC's sink reference is at twice its first size. Of the figures in the tables below, the DAC's
+error at the strobe fell from 1.13 to 0.30 LSB, the noise, the active power, the bandwidth at code 0, the wakes
+with an offset and the output's strobe error moved in their last digits, and the model's offset yield rose; the
+others read the same as in that run. The commit after ba1b407 corrected the source area (as) of the sink
+reference's diode xmnref from 0.961 to 1.001 µm² and added comments and tests; the figures here and the CI time
+below come from the run on ba1b407. The tool writes its table to `build/signoff/tia/spec/table.md`. Each
 row simulates the extracted input, gain and output stages (capacitance only) with the rest of the lane on
 schematics, and the tool's status reads "met on the schematic" because those other cells have no layout. Worst
 is the worst value over the corners, temperatures, DAC codes and mismatch draws that the row runs.
@@ -132,7 +135,7 @@ a transient.
 The offset and the six DAC steps are drawn together, with the correlation of the eight block draws. The misses
 come from the gap at the carry from code 31 to 32, which bit 5's sink and its reference do not share with the
 lower bits. With no spread of the DAC's units at all the same model still leaves a 99.9th percentile of 9.7 mV at
-tt (hand run), from the comparator's offset and the half step. The yield is listed in `signoff/pending`, and its
+tt (a hand run of the yield on the tt block draws of this DAC), from the comparator's offset and the half step. The yield is listed in `signoff/pending`, and its
 three attempts are in doc/failures.rst.
 
 ### The drawn stages
@@ -221,8 +224,8 @@ the spec check (1996 s in an earlier run); how the time splits between benches i
 ## Open items
 
 `signoff/pending` holds what is not met. Every row, cell and fault of the specification is built. Not met are
-the model's offset yield (99.0 % within 12 mV at tt, from the gap at the DAC's carry from 31 to 32), the DAC's settling at the strobe (rows dac_strobe_error and strobe_error), the bias filters with their fast-charge
+the model's offset yield (99.0 % within 12 mV at tt in the CI run of ba1b407, from the gap at the DAC's carry from 31 to 32), the DAC's settling at the strobe (rows dac_strobe_error and strobe_error), the bias filters with their fast-charge
 path, vcas tracking the input's level, a DAC unit that tracks the rppd spread, the design targets for noise (3.0
 µA), bandwidth (18 GHz) and Zt (49 dBΩ), the vce design target (1.4 V), the comparator's design target (2 mV
-sigma), the gain pair's VCE and the comparator's operating point at two crossings, and the block budgets of the
+sigma), the plan's offset targets (9 mV residual, 4 mV half step), the gain pair's VCE and the comparator's operating point at two crossings, and the block budgets of the
 DAC and of the input and output stages' own bandwidth.
