@@ -15,10 +15,9 @@ $(COSIM): rtl/offset_cal.sv rtl/offset_cal_cosim.v
 	cp rtl/offset_cal.sv rtl/offset_cal_cosim.v $(BUILD)/cosim/
 	cd $(BUILD)/cosim && ngspice vlnggen offset_cal_cosim.v offset_cal.sv
 
+# rtl, its gate branch and the routed netlist, each on its own figures
 logic-bench:
-	mkdir -p $(BUILD)/logic
-	iverilog -g2012 -o $(BUILD)/logic/offset_cal_tb.vvp tests/logic/offset_cal_tb.sv rtl/offset_cal.sv
-	vvp -n $(BUILD)/logic/offset_cal_tb.vvp
+	bash tests/logic/run.sh
 
 test: setup cosim logic-bench
 	$(PYTHON) -m pytest -q tests

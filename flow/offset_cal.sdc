@@ -13,13 +13,23 @@ set_load 0.030 [get_ports cmp_clk]
 set outside [at_mean_arrival clk]
 
 # comparator loop
-# of the 3.10 ns loop at ss, 85 C, level_up and the comparator take 2.79 ns and
-# the kit buffers and the gate the rest, which the flow times itself. cmp_clk
-# must leave within the flop's 0.43 ns and the buffer's 0.12 ns, so its output
-# delay is 4 - 0.55 ns and cmp arrives 0.55 + 2.79 ns after the edge.
-set_output_delay {*}$outside -max 3.45 [get_ports cmp_clk]
+# the budget is the limit of the row comparator_loop in signoff/tia.toml
+# (comparator.path_ns at ss), from the buffer ahead of cmp_clk to the code
+# register's D. It leaves the rest of the 4 ns to the clock-to-output and setup
+# of sg13g2_dfrbp_1 in the slow liberty.
+set comparator_loop 3.33
+set clock_to_output 0.43
+set capture_setup 0.24
+set output_buffer 0.12
+# level_up and the comparator measured at ss, 85 C: 2.79 ns of the 3.10 ns loop,
+# the kit buffers and the gate on cmp taking the rest, which the flow times itself
+set comparator_delay 2.79
+
+# outside cmp_clk's port lie the budget less the buffer and the capturing
+# flop's setup, and cmp arrives a measured comparator after cmp_clk leaves
+set_output_delay {*}$outside -max [expr {$comparator_loop + $capture_setup - $output_buffer}] [get_ports cmp_clk]
 set_output_delay {*}$outside -min 0.0 [get_ports cmp_clk]
-set_input_delay {*}$outside -max 3.34 [get_ports cmp]
+set_input_delay {*}$outside -max [expr {$clock_to_output + $output_buffer + $comparator_delay}] [get_ports cmp]
 set_input_delay {*}$outside -min 0.0 [get_ports cmp]
 
 # rst_n, en and cal_req are asynchronous and synchronised inside, so their hold

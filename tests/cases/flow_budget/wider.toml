@@ -1,0 +1,11 @@
+[[spec]]
+name = "comparator_clock"
+figure = "comparator.delay_ns"
+max = 3
+
+[[spec]]
+name = "comparator_loop"
+figure = "comparator.path_ns"
+max = 3.45
+unit = "ns"
+corners = ["ss"]
