@@ -63,20 +63,31 @@ rqload qload 0 1k
 
 .control
 * transfer over every code, current into in positive
+* bits 0 to 5 weigh 1, 2, 3, 6, 11 and 20 units, so the 64 codes span 43 units
 dc vcode 0 63 1
 let amps = i(vin)
 let supply = -i(vdac)
-let lsb = (amps[63] - amps[0])/63
-let steps = amps[1,63] - amps[0,62]
-let dnl = steps/lsb - 1
-let dnl_lsb = vecmax(abs(dnl))
-let ideal = amps[0] + lsb*v(code)
+let codes = floor(v(code) + 0.5)
+let units = (codes - 2*floor(codes/2)) + 2*(floor(codes/2) - 2*floor(codes/4)) + 3*(floor(codes/4) - 2*floor(codes/8))
+let units = units + 6*(floor(codes/8) - 2*floor(codes/16)) + 11*(floor(codes/16) - 2*floor(codes/32)) + 20*floor(codes/32)
+let lsb = (amps[63] - amps[0])/43
+let ideal = amps[0] + lsb*units
 let inl_lsb = vecmax(abs(amps - ideal))/lsb
+
+* each bit alone against code 0
+let weight_error = vector(6)
+let weight_error[0] = (amps[1] - amps[0])/lsb - 1
+let weight_error[1] = (amps[2] - amps[0])/lsb - 2
+let weight_error[2] = (amps[4] - amps[0])/lsb - 3
+let weight_error[3] = (amps[8] - amps[0])/lsb - 6
+let weight_error[4] = (amps[16] - amps[0])/lsb - 11
+let weight_error[5] = (amps[32] - amps[0])/lsb - 20
+let weight_error_lsb = vecmax(abs(weight_error))
 let lsb_ua = lsb*1e6
 let zero_ua = amps[32]*1e6
 let current_ma = vecmax(supply)*1e3
-print dnl_lsb inl_lsb lsb_ua zero_ua current_ma
-print dnl
+print weight_error_lsb inl_lsb lsb_ua zero_ua current_ma
+print weight_error
 
 * capacitance at in at 1 and 10 GHz
 * The sinks' gate line is not an ac ground near 1 GHz, so their gate-drain capacitance shows there

@@ -78,7 +78,8 @@ rqload qload 0 1k
 * settled current of every code
 dc vcode 0 63 1
 let amps = i(vin)
-let lsb = (amps[63] - amps[0])/63
+* 43 units from code 0 to 63
+let lsb = (amps[63] - amps[0])/43
 set lsb = "$&lsb"
 let settled = amps[1]
 set settled_1 = "$&settled"

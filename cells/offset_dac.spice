@@ -78,7 +78,9 @@ xmi5n sel5_b sel5 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.
 
 * source bank
 * The units are gate-switched with their drains on out, because a series switch that passes
-* 320 uA at out = 1.05 V needs about 20u of sg13_hv_nmos and breaks the capacitance budget.
+* bit 4's 220 uA at out = 1.05 V needs about 14u of sg13_hv_nmos and breaks the capacitance budget.
+* Bits 0 to 5 weigh 1, 2, 3, 6, 11 and 20 units, so each of the first three trials leaves 4, 2 and
+* 1 units of range to undo a wrong decision.
 xrsrc0 avdd ssrc0 vss rppd w=0.5u l=14.5u
 xmsrc0 out gsrc0 ssrc0 avdd sg13_hv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ high VOV keeps out small
 xmon0 gsrc0 sel0 idac vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -89,24 +91,24 @@ xmsrc1 out gsrc1 ssrc1 avdd sg13_hv_pmos w=1.6u l=0.5u ng=2 as=0.544p ad=0.304p 
 xmon1 gsrc1 sel1 idac vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmoff1 gsrc1 sel1 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-xrsrc2 avdd ssrc2 vss rppd w=2u l=14.5u
-xmsrc2 out gsrc2 ssrc2 avdd sg13_hv_pmos w=3.2u l=0.5u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u
+xrsrc2 avdd ssrc2 vss rppd w=1.5u l=14.5u $ three units
+xmsrc2 out gsrc2 ssrc2 avdd sg13_hv_pmos w=2.4u l=0.5u ng=3 as=0.576p ad=0.576p ps=4.64u pd=4.64u
 xmon2 gsrc2 sel2 idac vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmoff2 gsrc2 sel2 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-xrsrc3 avdd ssrc3 vss rppd w=4u l=14.5u
-xmsrc3 out gsrc3 ssrc3 avdd sg13_hv_pmos w=6.4u l=0.5u ng=8 as=1.456p ad=1.216p ps=11.64u pd=9.44u
+xrsrc3 avdd ssrc3 vss rppd w=3u l=14.5u $ six units
+xmsrc3 out gsrc3 ssrc3 avdd sg13_hv_pmos w=4.8u l=0.5u ng=6 as=1.152p ad=0.912p ps=9.28u pd=7.08u
 xmon3 gsrc3 sel3 idac vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ gate charge in under 1 ns
 xmoff3 gsrc3 sel3 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-xrsrc4 avdd ssrc4 vss rppd w=8u l=14.5u
-xmsrc4 out gsrc4 ssrc4 avdd sg13_hv_pmos w=12.8u l=0.5u ng=16 as=2.672p ad=2.432p ps=21.08u pd=18.88u
-xmon4 gsrc4 sel4 idac vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrsrc4 avdd ssrc4 vss rppd w=5.5u l=14.5u $ eleven units
+xmsrc4 out gsrc4 ssrc4 avdd sg13_hv_pmos w=8.8u l=0.5u ng=11 as=1.792p ad=1.792p ps=14.08u pd=14.08u
+xmon4 gsrc4 sel4 idac vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ gate charge in under 1 ns
 xmoff4 gsrc4 sel4 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* 32 unit sink
-xrsink ssink vss vss rppd w=16u l=9.5u $ 156 Ohm, 0.1 V at 640 uA
-xmsink out gsink ssink vss sg13_hv_nmos w=17.6u l=0.5u ng=32 as=3.509p ad=3.344p ps=31.46u pd=29.76u $ saturated down to 0.75 V
+* 20 unit sink, on while bit 5 is low
+xrsink ssink vss vss rppd w=10u l=9.5u $ 250 Ohm, 0.1 V at 400 uA
+xmsink out gsink ssink vss sg13_hv_nmos w=11u l=0.5u ng=20 as=2.255p ad=2.09p ps=20.3u pd=18.6u $ saturated down to 0.75 V
 xmon5 gsink sel5 nref vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ low ron, its noise reaches the gate
 xmoff5 gsink sel5_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
