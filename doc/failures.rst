@@ -269,3 +269,31 @@ With no spread of the DAC's units at all, the same model leaves 100 % of 1,000 d
 percentile of 9.7 mV at tt (10.9 mV over 20,000 draws): the comparator's 2.6 mV sigma and the half step of 4.3
 mV take most of the 12 mV, so the rest of the DAC's spread, in the sink device and in each source, has about
 1 mV left. A smaller step or a quieter comparator would be needed as well as a larger sink.
+
+Logic with the sub-binary DAC
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A trial bit kept while the output is above zero is never made up. In the logic bench an offset of +0.9
+       units, read 1 unit low at trial 1, ends at code 32 with +0.9 units left.
+     - Every later trial only sets a lower bit, which adds current, so the redundancy of 4, 2 and 1 units after
+       trials 1 to 3 covers a trial bit dropped while the output was below zero, and no error of the other
+       sense.
+     - Not fixed. The logic bench keeps the case as an expected miss beside the recovered cases. Comparing the
+       first trials against a threshold lowered by half their redundancy would share it between both senses,
+       and needs a change in the DAC or the comparator's reference.
+   * - With the comparator given its whole budget in the flow's constraints (cmp at the row's 3.33 ns less the
+       0.31 ns of kit cells in the loop), the flow's setup slack was −0.123 ns.
+     - The flow times the kit cells with the slow Liberty at 1.08 V, 125 °C and a 5 % derate, which is slower
+       than the comparator bench's cells at ss, 85 °C.
+     - The input delay on cmp keeps the measured 2.79 ns of level_up and the comparator, and the budget sets
+       the output delay on cmp_clk (0.067 ns of setup slack).
+   * - Icarus 13 stopped on the DAC weights as an unpacked array localparam.
+     - Unpacked array parameters are not supported in Icarus 13.
+     - The weights are a variable array in the bench.
