@@ -286,8 +286,8 @@ Logic with the sub-binary DAC
        trials 1 to 3 covers a trial bit dropped while the output was below zero, and no error of the other
        sense.
      - Not fixed. The logic bench keeps the case as an expected miss beside the recovered cases. Comparing the
-       first trials against a threshold lowered by half their redundancy would share it between both senses,
-       and needs a change in the DAC or the comparator's reference.
+       first trials against a threshold lowered by about half their redundancy (lower bits set during those
+       trials, or a shifted comparator reference) would share it between both senses. That was not tried.
    * - With the comparator given its whole budget in the flow's constraints (cmp at the row's 3.33 ns less the
        0.31 ns of kit cells in the loop), the flow's setup slack was −0.123 ns.
      - The flow times the kit cells with the slow Liberty at 1.08 V, 125 °C and a 5 % derate, which is slower
