@@ -6,7 +6,7 @@ module offset_cal_tb;
   localparam int READY_EDGE = 26;
   localparam int TRIALS = 6;
 
-  // dac bit weights in units, bit 0 first; code 32 is zero current
+  // dac bit weights in units, bit 0 first, with code 32 at zero current
   localparam int MIDSCALE_UNITS = 20;
   int weights [6] = '{1, 2, 3, 6, 11, 20};
 
@@ -33,9 +33,11 @@ module offset_cal_tb;
   int error_trial = 0;
   real error_units = 0.0;
 
-  // comparator clock edges
+  // comparator clock edges, one every two cycles in a search
   int search_edges = 0;
   int stray_edges = 0;
+  int uneven_edges = 0;
+  realtime last_edge = 0.0;
 
   offset_cal dut (.*);
 
@@ -49,6 +51,9 @@ module offset_cal_tb;
   endfunction
 
   always @(posedge cmp_clk) begin
+    if (search_edges > 0 && ($realtime - last_edge > 2 * PERIOD + 0.01 || $realtime - last_edge < 2 * PERIOD - 0.01))
+      uneven_edges++;
+    last_edge = $realtime;
     search_edges++;
     if (ready !== 1'b0 || en !== 1'b1) stray_edges++;
     cmp <= #2 (offset + dac_units(code) - 0.5 * half + (search_edges == error_trial ? error_units : 0.0) > 0.0);
@@ -105,12 +110,14 @@ module offset_cal_tb;
     int edges = 0;
     int trial_edges;
     int stray_before;
+    int uneven_before;
     bit early = 1'b0;
     power_down();
     offset = value;
     error_trial = trial;
     error_units = error;
     stray_before = stray_edges;
+    uneven_before = uneven_edges;
     wake_at_edge(start);
     fork
       if (request_edge >= 0) pulse_cal_req_at(request_edge);
@@ -126,7 +133,7 @@ module offset_cal_tb;
     error_trial = 0;
     report(name, ready && !early && edges == READY_EDGE && code === 6'(expected)
            && within_half_step(residual) != miss && trial_edges == TRIALS && stray_edges == stray_before
-           && !half && !cmp_clk && !fc && pwr_en,
+           && uneven_edges == uneven_before && !half && !cmp_clk && !fc && pwr_en,
            $sformatf("offset %6.2f code %2d residual %5.2f ready at edge %0d, %0d comparator clocks, %0d stray",
                      value, code, residual, edges, trial_edges, stray_edges - stray_before));
   endtask
@@ -244,9 +251,9 @@ module offset_cal_tb;
       repeat (40) @(posedge clk);
       wake_case("offset -9.1 steps", -9.1, 44);
       repeat (80) @(posedge clk);
-      report("comparator clock idle", stray_edges == 0,
-             $sformatf("%0d rising edges with ready high or en low in the bench, %0d in the long waits",
-                       stray_edges, stray_edges - stray_before));
+      report("comparator clock idle and even", stray_edges == 0 && uneven_edges == 0,
+             $sformatf("%0d rising edges with ready high or en low, %0d of them in the long waits, %0d uneven",
+                       stray_edges, stray_edges - stray_before, uneven_edges));
     end
 
     power_down();
