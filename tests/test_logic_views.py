@@ -28,6 +28,7 @@ def test_every_view_prints_its_figures(tmp_path):
     ({"LOGIC_ROUTED": "missing.v"}, ("synthesis_", "routed_")),
     ({"LOGIC_CELLS": "nokit"}, ("synthesis_", "routed_")),
     ({"LOGIC_ROUTED": CASES / "garbled_routed.v"}, ("routed_",)),
+    ({"LOGIC_ROUTED": CASES / "stopping_routed.v"}, ("routed_",)),
 ])
 def test_a_view_that_cannot_run_fails_without_figures(tmp_path, paths, lost):
     paths = {key: value if isinstance(value, Path) else tmp_path / value for key, value in paths.items()}

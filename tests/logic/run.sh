@@ -32,7 +32,7 @@ run_view() {
   fi
   local output
   if ! output=$(vvp -n "$image" $plusarg 2>&1); then
-    echo "$output"
+    grep -v "^${prefix}\(failures\|unknown_outputs\) = " <<< "$output"
     echo "logic bench: the $view view stopped" >&2
     status=1
     return
