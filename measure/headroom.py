@@ -1,5 +1,3 @@
-"""Largest VCE and VBC of the conducting npn13G2 devices, from ngspice operating points written as ASCII raw files."""
-
 import argparse
 import glob
 import os
@@ -126,6 +124,24 @@ def read_operating_point(path):
     return {re.sub(r"^v\((.*)\)$", r"\1", name.lower()): value for name, value in zip(names, values)}
 
 
+# ngspice goes on after an operating point that failed, and a later write can then hold the previous point
+FAILED_POINT = re.compile(r"^(error\b.*|.*could not be simulated.*|.*transient op failed.*|.*no writable vector.*)$", re.I | re.M)
+SOLVED_POINT = re.compile(r"^No\. of Data Rows : 1\s*$", re.M)
+
+
+def check_log(path, count):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    failed = FAILED_POINT.search(text)
+    if failed:
+        raise MeasureError(f"{path}: an operating point did not converge: {failed[0].strip()}")
+    solved = len(SOLVED_POINT.findall(text))
+    if solved != count:
+        raise MeasureError(f"{path}: {solved} operating points solved, {count} expected")
+
+
 def worst(netlist, raws, reverse=(), conducting=0.6):
     """Worst (value, where) of VCE over every device, VBC over the devices in `reverse` and VBC over the others.
 
@@ -169,9 +185,10 @@ def worst(netlist, raws, reverse=(), conducting=0.6):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="largest vce and vbc of the conducting npn13G2 devices")
     parser.add_argument("--netlist", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.sp"))
     parser.add_argument("--raws", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "op_*.raw"))
+    parser.add_argument("--log", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log"))
     parser.add_argument("--count", type=int, required=True, help="operating points the deck writes")
     parser.add_argument("--reverse", nargs="+", default=[], metavar="DEVICE",
                         help="devices whose base-collector junction is held reverse biased, such as xdut.xin.xq1")
@@ -180,6 +197,7 @@ def main(argv=None):
         raws = sorted(glob.glob(args.raws))
         if len(raws) != args.count:
             raise MeasureError(f"{len(raws)} operating points in {args.raws}, {args.count} expected")
+        check_log(args.log, args.count)
         vce, named, other = worst(args.netlist, raws, [name.lower() for name in args.reverse])
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

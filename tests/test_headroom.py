@@ -9,8 +9,9 @@ CASES = Path(__file__).parent / "cases" / "headroom"
 RAWS = [CASES / "op_1.txt", CASES / "op_2.txt"]
 
 
-def run(*arguments):
-    return headroom.main(["--netlist", str(CASES / "net.spice"), "--raws", str(CASES / "op_*.txt"), "--count", "2", *arguments])
+def run(*arguments, log="run_solved.log"):
+    return headroom.main(["--netlist", str(CASES / "net.spice"), "--raws", str(CASES / "op_*.txt"), "--count", "2",
+                          "--log", str(CASES / log), *arguments])
 
 
 def test_devices_are_flattened_as_ngspice_names_them():
@@ -71,3 +72,18 @@ def test_missing_count_or_garbled_files_fail(tmp_path, capsys):
     assert headroom.main(["--netlist", str(tmp_path / "net.spice"), "--raws", str(tmp_path / "op_*.txt"), "--count", "1"]) == 1
     assert headroom.main(["--netlist", str(tmp_path / "absent.spice"), "--raws", str(CASES / "op_1.txt"), "--count", "1"]) == 1
     assert capsys.readouterr().err.count("error:") == 4
+
+
+def test_a_point_that_did_not_converge_fails(capsys):
+    assert run(log="run_failed.log") == 1
+    assert "did not converge" in capsys.readouterr().err
+
+
+def test_fewer_solved_points_than_raws_fails(capsys):
+    assert run(log="run_short.log") == 1
+    assert "1 operating points solved, 2 expected" in capsys.readouterr().err
+
+
+def test_a_missing_log_fails(capsys):
+    assert run(log="absent.log") == 1
+    assert "absent.log" in capsys.readouterr().err
