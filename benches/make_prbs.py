@@ -1,5 +1,3 @@
-"""Write the system bench's photocurrent: PRBS-7 at 25 Gb/s, 0 to 200 uA, 10 ps edges."""
-
 import argparse
 import sys
 from pathlib import Path
@@ -21,7 +19,7 @@ def points(bits, start, period, high, edge):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="write the system bench's photocurrent: PRBS-7 at 25 Gb/s, 0 to 200 uA, 10 ps edges")
     parser.add_argument("output")
     parser.add_argument("--bits", type=int, default=254)
     parser.add_argument("--start", type=float, default=130e-9)

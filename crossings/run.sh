@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# runs each block's shortest bench at the crossings of supply, temperature and passives
 set -u
 cd "$(dirname "$0")/.."
 out=build/crossings

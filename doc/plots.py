@@ -1,5 +1,3 @@
-"""Draw the datasheet's curves from the sign-off run's bench folders."""
-
 import argparse
 import re
 import sys
@@ -169,7 +167,7 @@ def run_corner(deck, temperature=True):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="draw the datasheet's curves from the sign-off run's bench folders")
     parser.add_argument("--runs", default="build/signoff/tia/spec")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)

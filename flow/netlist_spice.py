@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Write the routed calibration logic as a SPICE subcircuit on the kit's standard cells."""
-
 import argparse
 import re
 import sys
@@ -287,7 +285,7 @@ def convert(verilog_text, cells, source_name):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="write the routed calibration logic as a SPICE subcircuit on the kit's standard cells")
     parser.add_argument("verilog", help="routed verilog netlist")
     parser.add_argument("library", help="the kit's standard cell spice file")
     parser.add_argument("output", help="spice file to write")

@@ -1,5 +1,3 @@
-"""Bit errors, horizontal eye opening and wake time of the system bench's output."""
-
 import argparse
 import math
 import sys
@@ -106,7 +104,7 @@ def wake(time, output, ready, enable_at, until, band, logic_high):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="bit errors, horizontal eye opening and wake time of the system bench's output")
     parser.add_argument("wave", help="wrdata file: time and outp - outn, time and ready")
     parser.add_argument("--bits", type=int, required=True, help="PRBS-7 bits sent")
     parser.add_argument("--start", type=float, required=True, help="time of the first bit's leading edge at the source, s")

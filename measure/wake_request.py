@@ -1,5 +1,3 @@
-"""Wake code against the code found by cal_req, from the offset bench's run folders."""
-
 import argparse
 import re
 import sys
@@ -38,7 +36,7 @@ def table(folders):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="wake code against the code found by cal_req, from the offset bench's run folders")
     parser.add_argument("folders", nargs="+", help="signoff sim output folders of the offset bench")
     args = parser.parse_args(argv)
     rows, failures = table(args.folders)

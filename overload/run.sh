@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# sweeps the photocurrent of the system bench at tt, at ss cold and at ff hot, and records the eye at each amplitude
 set -u
 cd "$(dirname "$0")/.."
 out=build/overload
