@@ -37,7 +37,7 @@ Pins
      - input
      - avdd
      - photodiode current, positive into the pin gives positive outp − outn
-     - DC −630 to +830 µA
+     - DC −390 to +670 µA with the DAC's range and 200 µA of signal
    * - outp, outn
      - output
      - avdd
@@ -133,10 +133,20 @@ ready rises
 ===========================================  =============  =========================================
 
 Each trial changes the code on its first edge and clocks the comparator on its second, so the DAC and the
-amplifier have 4 ns to settle and the comparator 4 ns to decide. A ``cal_req`` pulse after ``ready`` repeats the
-search from code 32, and ``ready`` is low while it runs. During the search the DAC applies (D − 32) × 20 µA with
-a −10 µA half step, and once ``ready`` rises it applies (D − 31.5) × 20 µA, so the search ends within half a
-step of zero.
+amplifier have 4 ns to settle and the comparator 4 ns to decide.
+
+The DAC's bits weigh 1, 2, 3, 6, 11 and 20 units of 20 µA, so its current into ``in`` is (W − 20) × 20 µA, where
+W is the weighted sum of the code's bits (−400 µA at code 0, 0 at code 32 and +460 µA at code 63). During the
+search a 10 µA half step is subtracted, and it is released when ``ready`` rises, so the search ends within half a
+step of zero. The lower bits reach 3, 1 and 0 units beyond the weight of the bit above them, so a decision that
+drops the trial bit of trials 1, 2 or 3 while the output is up to 4, 2 or 1 units below zero is made up by the
+later trials. A decision that keeps a trial bit while the output is above zero is never made up.
+
+``cal_req`` is sampled on the rising edges of ``clk`` through two flops, so it must be high across at least one
+rising edge, which a pulse of one clock period (4 ns) guarantees and a shorter pulse between two edges does not.
+``ready`` falls on the second edge after the edge that samples ``cal_req`` (8 to 12 ns after ``cal_req`` rises at
+250 MHz) and rises again 48 ns later, once the six trials have run from code 32. A request before the wake
+search has ended is lost, and one during a later search starts that search again from code 32.
 
 Results
 -------
