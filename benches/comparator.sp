@@ -5,7 +5,8 @@ comparator trip point, clock-to-logic delay and decision loop
 
 * vcm is the lowest common mode of outp and outn in the lane (ss, 0 C), where
 * the input pair has the least overdrive
-.param vcm=1.25 tper=8n vlow=-15m vstep=0.15m nstep=200
+* the staircase spans 4.6 sigma of the offset on each side, in steps of 0.2 mV
+.param vcm=1.25 tper=8n vlow=-12m vstep=0.2m nstep=120
 .param tpreset={10n + (nstep + 1)*tper} tover={tpreset + 2*tper} tunder={tover + 2*tper} tstop={tunder + 2*tper}
 
 * supplies
