@@ -12,15 +12,15 @@ xmref idac idac sref avdd sg13_hv_pmos w=4u l=0.5u ng=5 as=0.88p ad=0.88p ps=7u 
 xmrefoff idac en_hv avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gate line off
 
 * sink reference
-* Eight units on each side, 160 uA. With the sink itself, the copy and the sink's diode are the only
-* devices that bit 5 does not share with bits 0 to 4, so their area sets much of the gap at the carry
-* from 31 to 32, and their current how fast nref recovers when the sink switches. Four times the first
-* size stopped the offset bench at ff, 85 C in the wake; eight times loaded idac (design failures).
-xrcopy avdd scopy vss rppd w=4u l=14.5u $ eight units, 160 uA
-xmcopy nref idac scopy avdd sg13_hv_pmos w=6.4u l=0.5u ng=8 as=1.456p ad=1.216p ps=11.64u pd=9.44u $ eight source units of 0.8u/0.5u at 20 uA, as the bank's
-xrnref snref vss vss rppd w=4u l=9.5u $ 0.1 V, sink headroom at 0.75 V
-xrvds nref dnref vss rppd w=2u l=22u $ VDS as the sink's at 0.9 V
-xmnref dnref nref snref vss sg13_hv_nmos w=4.4u l=0.5u ng=8 as=1.001p ad=0.836p ps=9.14u pd=7.44u $ eight of the sink's 0.55u/0.5u units at its 20 uA each
+* Seven units on each side, 140 uA. With the sink itself, the copy and the sink's diode are the only
+* devices that bit 5 does not share with bits 0 to 4, and their current sets how fast nref recovers
+* when the sink switches. Eight units held the DAC to 0.043 LSB at its strobe at ss, 85 C but drew
+* 0.706 mA at ff, 85 C; seven give 0.051 LSB and 0.687 mA (design failures).
+xrcopy avdd scopy vss rppd w=3.5u l=14.5u $ seven units, 140 uA
+xmcopy nref idac scopy avdd sg13_hv_pmos w=5.6u l=0.5u ng=7 as=1.184p ad=1.184p ps=9.36u pd=9.36u $ seven source units of 0.8u/0.5u at 20 uA, as the bank's
+xrnref snref vss vss rppd w=3.5u l=9.5u $ 0.1 V, sink headroom at 0.75 V
+xrvds nref dnref vss rppd w=1.75u l=22u $ VDS as the sink's at 0.9 V
+xmnref dnref nref snref vss sg13_hv_nmos w=3.85u l=0.5u ng=7 as=0.814p ad=0.814p ps=7.36u pd=7.36u $ seven of the sink's 0.55u/0.5u units at its 20 uA each
 xmnrefoff nref en_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * switch drivers

@@ -297,3 +297,21 @@ Logic with the sub-binary DAC
    * - Icarus 13 stopped on the DAC weights as an unpacked array localparam.
      - Unpacked array parameters are not supported in Icarus 13.
      - The weights are a variable array in the bench.
+
+DAC with sub-binary weights
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With bits of 1, 2, 3, 6, 11 and 20 units and the sink's reference kept at eight units (160 µA), the DAC
+       drew 0.706 mA at ff, 85 °C, code 63, against its 0.7 mA budget (dac bench, hand run).
+     - The sources at code 63 draw 23 units (460 µA) beside the two references, 100 µA for the sources and
+       160 µA for the sink.
+     - The sink's reference at seven units (140 µA): 0.687 mA at ff, 85 °C, and the DAC's error 4 ns after a
+       code change 0.051 LSB at ss, 85 °C (0.043 LSB at eight units), both hand runs of the dac and dac_step
+       benches.
