@@ -5,9 +5,8 @@ comparator trip point, clock-to-logic delay and decision loop
 
 * vcm is the lowest common mode of outp and outn in the lane (ss, 0 C), where
 * the input pair has the least overdrive
-* the staircase spans 4.6 sigma of the offset on each side, in steps of 0.2 mV
-.param vcm=1.25 tper=8n vlow=-12m vstep=0.2m nstep=120
-.param tpreset={10n + (nstep + 1)*tper} tover={tpreset + 2*tper} tunder={tover + 2*tper} tstop={tunder + 2*tper}
+.param vcm=1.25 tper=8n vlow=-15m tfirst=12n vfirst=6.4m decisions=7
+.param tsar={tfirst + decisions*tper} tpreset={tsar + 6n} tover={tpreset + 2*tper} tunder={tover + 2*tper} tstop={tunder + 2*tper}
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -19,23 +18,30 @@ rclk clksrc clkin 50
 xbclk clkd clkin dvdd 0 sg13g2_buf_1
 xlclk clkd clk_hv clk_hvb avdd dvdd 0 level_up
 
-* differential input: a staircase from vlow, one vstep per cycle placed 3 ns
-* before the clock edge, then two cycles at vlow to clear q, two cycles at 1 mV
-* above the trip point held in hold and two cycles at 1 mV below it. the delays
-* are taken 1 mV beyond the trip point, because a draw whose own offset exceeds
-* 1 mV never decides at exactly 1 mV.
-bstair stair 0 v={vlow + vstep*min(nstep, max(0, floor((time - 6n)/tper)
-+ + 0.5*(1 + tanh(20*((time - 6n)/tper - floor((time - 6n)/tper) - 0.5)))))}
-bdiff vd 0 v={v(stair)*0.5*(1 - tanh((time - tpreset)/50p))
-+ + vlow*0.25*(1 + tanh((time - tpreset)/50p))*(1 - tanh((time - tover)/50p))
-+ + (v(hold) - vstep/2 + 1m)*0.25*(1 + tanh((time - tover)/50p))*(1 - tanh((time - tunder)/50p))
-+ + (v(hold) - vstep/2 - 1m)*0.5*(1 + tanh((time - tunder)/50p))}
+* trip point by successive approximation, seven decisions from 6.4 mV down to
+* 0.1 mV. after each edge the next input, the present one less the step if q is
+* high and plus it if low, is sampled into next and copied into acc, so the input
+* moves 2 ns before the following edge.
+bdelta delta 0 v={vfirst*pow(2, -max(0, floor((time - tfirst)/tper)))}
+btarget target 0 v={v(acc) + (v(qx) > dvdd/2 ? -v(delta) : v(delta))}
+bsample sample 0 v={(time > tfirst && time < tsar && time - tfirst - tper*floor((time - tfirst)/tper) > 4.5n && time - tfirst - tper*floor((time - tfirst)/tper) < 5n) ? 1 : 0}
+bcopy copy 0 v={(time > tfirst && time < tsar && time - tfirst - tper*floor((time - tfirst)/tper) > 5.5n && time - tfirst - tper*floor((time - tfirst)/tper) < 6n) ? 1 : 0}
+stake target next sample 0 swsar
+bbuffer buffer 0 v={v(next)}
+sput buffer acc copy 0 swsar
+.model swsar sw vt=0.5 vh=0.1 ron=10 roff=1e15
+cnext next 0 1p
+cacc acc 0 1p
+rnext next 0 1e12
+racc acc 0 1e12
 
-* trip point, the step at which q first rises
-bctl ctl 0 v={(v(qx) < dvdd/2 && time < tpreset) ? 1 : 0}
-shold stair hold ctl 0 swhold
-.model swhold sw vt=0.5 vh=0.2 ron=100 roff=1e15
-chold hold 0 1p
+* then two cycles at vlow to clear q, two cycles 1 mV above the trip point and
+* two 1 mV below it. the delays are taken 1 mV beyond the trip point, because a
+* draw whose own offset exceeds 1 mV never decides at exactly 1 mV.
+bdiff vd 0 v={v(acc)*0.5*(1 - tanh((time - tpreset)/50p))
++ + vlow*0.25*(1 + tanh((time - tpreset)/50p))*(1 - tanh((time - tover)/50p))
++ + (v(acc) + 1m)*0.25*(1 + tanh((time - tover)/50p))*(1 - tanh((time - tunder)/50p))
++ + (v(acc) - 1m)*0.5*(1 + tanh((time - tunder)/50p))}
 
 * tia outputs, 50 Ohm into the limiting amplifier's 100 fF
 bsp sp 0 v={vcm + v(vd)/2}
@@ -62,8 +68,8 @@ xcode code 0 g5 dvdd dvdd 0 sg13g2_dfrbpq_1
 .option method=gear reltol=1e-4
 .tran 20p {tstop}
 
-.meas tran vtrip find v(hold) at={tpreset}
-.meas tran offset_mv param='(vtrip - vstep/2)*1000'
+.meas tran vtrip find v(acc) at={tsar + 1n}
+.meas tran offset_mv param='vtrip*1000'
 .meas tran tdelay trig v(clk_hv) val={vdd/2} rise=1 td={tover} targ v(qx) val={dvdd/2} rise=1 td={tover}
 .meas tran delay_ns param='tdelay*1e9'
 
