@@ -1,15 +1,3 @@
-"""Statistical PRBS-31 eye of the lane from its single-bit pulse response.
-
-The pulse is the differential output (V) for one 1-UI photocurrent pulse of
-200 uA, taken from the output at zero photocurrent, so data 0 and 1 are 0 and
-200 uA. Every combination of the neighbouring bits within the cursor span
-occurs in PRBS-31, so the intersymbol interference is the convolution of the
-cursors' equiprobable two-point distributions.
-
-Devices are silent in an ngspice transient. The noise is therefore the rms
-output noise from .noise and is added here as a Gaussian.
-"""
-
 import math
 
 import numpy as np
@@ -82,8 +70,24 @@ def cursors(time, pulse, moment, ui=40e-12, span=SPAN, precursors=PRECURSORS):
     return np.interp(moment + offsets, time, pulse, left=0.0, right=0.0)
 
 
+def outer_cursors(time, pulse, moment, ui=40e-12, span=SPAN, precursors=PRECURSORS):
+    """Samples one UI apart within the record but outside the span of cursors(), on both sides."""
+    before = moment - ui * np.arange(precursors + 1, int((moment - time[0]) / ui) + 1)
+    after = moment + ui * np.arange(span - precursors, int((time[-1] - moment) / ui) + 1)
+    return np.interp(np.concatenate([before, after]), time, pulse)
+
+
+def tail_statistics(values):
+    """Mean and variance of a sum of cursors, each 0 or its value with equal chance."""
+    values = np.asarray(values, dtype=float)
+    return float(np.sum(values) / 2), float(np.sum(values ** 2) / 4)
+
+
 def isi_distribution(values, main_index=PRECURSORS, levels=LEVELS):
     """Interference of every cursor but the main one, as (voltages, probabilities).
+
+    Every pattern of the bits within the span occurs in PRBS-31, so each cursor is 0 or its value with equal
+    chance, and the distribution is the convolution of those two-point distributions.
 
     The voltages lie on a grid of sum(|h|) / levels, so a single cursor lands
     exactly and the rounding of many cursors stays within half a step each.
@@ -114,11 +118,13 @@ def isi_distribution(values, main_index=PRECURSORS, levels=LEVELS):
     return voltages, probability[keep]
 
 
-def error_ratio(main, voltages, probabilities, thresholds, noise_rms_v):
-    """Bit error ratio for each threshold: half the chance that a one falls below it plus half that a zero lies above it."""
+def error_ratio(main, voltages, probabilities, thresholds, noise_rms_v, shift=0.0):
+    """Bit error ratio for each threshold: half the chance that a one falls below it plus half that a zero lies above it.
+
+    shift moves ones and zeros alike, for the mean of the cursors left out of the distribution."""
     thresholds = np.atleast_1d(np.asarray(thresholds, dtype=float))
-    ones = main + voltages
-    zeros = voltages
+    ones = main + voltages + shift
+    zeros = voltages + shift
     if noise_rms_v == 0.0:
         # a level exactly at the threshold counts as an error, so an eye of zero height is closed
         one_low = (ones[None, :] <= thresholds[:, None]) @ probabilities
@@ -129,26 +135,42 @@ def error_ratio(main, voltages, probabilities, thresholds, noise_rms_v):
     return 0.5 * (one_low + zero_high)
 
 
-def _levels_at(time, pulse, moment, ui):
+def check_beyond(beyond):
+    try:
+        mean, variance = (float(value) for value in beyond)
+    except (TypeError, ValueError):
+        raise ValueError(f"beyond must be a mean and a variance: {beyond!r}") from None
+    if not (math.isfinite(mean) and math.isfinite(variance)) or variance < 0.0:
+        raise ValueError(f"beyond must be a finite mean and a variance at or above zero: {beyond!r}")
+    return mean, variance
+
+
+def _levels_at(time, pulse, moment, ui, noise_rms_v, beyond=(0.0, 0.0)):
+    # the cursors past the span, and those past the record in beyond, are many and small, so their sum is taken
+    # as a gaussian of its own mean and variance
     values = cursors(time, pulse, moment, ui)
     voltages, probabilities = isi_distribution(values)
-    return values[PRECURSORS], voltages, probabilities
+    mean, variance = tail_statistics(outer_cursors(time, pulse, moment, ui))
+    sigma = math.sqrt(noise_rms_v ** 2 + variance + beyond[1])
+    return values[PRECURSORS], voltages, probabilities, mean + beyond[0], sigma
 
 
-def ber_grid(time, pulse, noise_rms_v, ui=40e-12, ber=1e-12, points_per_ui=POINTS_PER_UI, thresholds=THRESHOLDS):
+def ber_grid(time, pulse, noise_rms_v, ui=40e-12, ber=1e-12, points_per_ui=POINTS_PER_UI, thresholds=THRESHOLDS,
+             beyond=(0.0, 0.0)):
     """BER over phase and threshold. Returns phases (UI from the pulse peak), thresholds (V) and log10 BER, one row a phase."""
     time, pulse = check_inputs(time, pulse, noise_rms_v, ui, ber)
+    beyond = check_beyond(beyond)
     noise_rms_v = float(noise_rms_v)
     peak = peak_time(time, pulse)
     phases = np.arange(-points_per_ui, points_per_ui + 1) / points_per_ui
-    rows = [_levels_at(time, pulse, peak + phase * ui, ui) for phase in phases]
-    low = min(min(0.0, voltages[0]) for _, voltages, _ in rows)
-    high = max(max(0.0, main + voltages[-1]) for main, voltages, _ in rows)
+    rows = [_levels_at(time, pulse, peak + phase * ui, ui, noise_rms_v, beyond) for phase in phases]
+    low = min(min(0.0, voltages[0] + shift) for _, voltages, _, shift, _ in rows)
+    high = max(max(0.0, main + voltages[-1] + shift) for main, voltages, _, shift, _ in rows)
     if high <= low:
         high = low + 1e-6
     levels = np.linspace(low, high, thresholds)
-    log_ber = np.array([np.log10(np.maximum(error_ratio(main, voltages, probabilities, levels, noise_rms_v), FLOOR))
-                        for main, voltages, probabilities in rows])
+    log_ber = np.array([np.log10(np.maximum(error_ratio(main, voltages, probabilities, levels, sigma, shift), FLOOR))
+                        for main, voltages, probabilities, shift, sigma in rows])
     return phases, levels, log_ber
 
 
@@ -179,17 +201,17 @@ def horizontal_opening(phases, log_ber, ber):
     return float(count * step), float(phases[start] + 0.5 * (count - 1) * step)
 
 
-def vertical_opening(main, voltages, probabilities, noise_rms_v, ber, points=4001):
+def vertical_opening(main, voltages, probabilities, noise_rms_v, ber, points=4001, shift=0.0):
     """Span of thresholds (V) with BER at or below ber, found on a fine grid and refined between its points."""
-    low = float(voltages[0])
-    high = float(main + voltages[-1])
+    low = float(voltages[0]) + shift
+    high = float(main + voltages[-1]) + shift
     if noise_rms_v > 0.0:
         low -= 8.0 * noise_rms_v
         high += 8.0 * noise_rms_v
     if high <= low:
         return 0.0
     levels = np.linspace(low, high, points)
-    log_ber = np.log10(np.maximum(error_ratio(main, voltages, probabilities, levels, noise_rms_v), FLOOR))
+    log_ber = np.log10(np.maximum(error_ratio(main, voltages, probabilities, levels, noise_rms_v, shift), FLOOR))
     target = math.log10(ber)
     count, start = _longest_run(log_ber <= target)
     if count == 0:
@@ -208,26 +230,27 @@ def vertical_opening(main, voltages, probabilities, noise_rms_v, ber, points=400
     return float(top - bottom)
 
 
-def eye_figures(time, pulse, noise_rms_v, ui=40e-12, ber=1e-12):
-    """Eye of the PRBS-31 statistical eye at 25 Gb/s.
+def eye_figures(time, pulse, noise_rms_v, ui=40e-12, ber=1e-12, beyond=(0.0, 0.0)):
+    """PRBS-31 statistical eye at 25 Gb/s.
 
-    noise_rms_v is the output noise from .noise, since devices are silent in an
-    ngspice transient. Returns eye_ui_1e12 (horizontal opening at ber and the
-    best threshold, UI), eye_height_mv_1e12 (vertical opening at ber at the eye
-    centre, mV) and eye_ui_noiseless.
+    noise_rms_v is the output noise from .noise, since devices are silent in an ngspice transient. beyond holds
+    the mean and variance of the sum of the pulse's cursors past the end of its record, in V and V squared.
+    The noiseless eye leaves out noise_rms_v alone.
     """
     time, pulse = check_inputs(time, pulse, noise_rms_v, ui, ber)
+    beyond = check_beyond(beyond)
     noise_rms_v = float(noise_rms_v)
-    phases, _, log_ber = ber_grid(time, pulse, noise_rms_v, ui, ber)
+    phases, _, log_ber = ber_grid(time, pulse, noise_rms_v, ui, ber, beyond=beyond)
     width, centre = horizontal_opening(phases, log_ber, ber)
-    _, _, clean = ber_grid(time, pulse, 0.0, ui, ber)
+    _, _, clean = ber_grid(time, pulse, 0.0, ui, ber, beyond=beyond)
     clean_width, clean_centre = horizontal_opening(phases, clean, ber)
 
     # the centre falls back to the noiseless eye, then to the peak
     if centre is None:
         centre = clean_centre if clean_centre is not None else 0.0
-    main, voltages, probabilities = _levels_at(time, pulse, peak_time(time, pulse) + centre * ui, ui)
-    height = vertical_opening(main, voltages, probabilities, noise_rms_v, ber)
+    main, voltages, probabilities, shift, sigma = _levels_at(time, pulse, peak_time(time, pulse) + centre * ui, ui,
+                                                             noise_rms_v, beyond)
+    height = vertical_opening(main, voltages, probabilities, sigma, ber, shift=shift)
     return {
         "eye_ui_1e12": width,
         "eye_height_mv_1e12": 1e3 * height,
@@ -236,14 +259,14 @@ def eye_figures(time, pulse, noise_rms_v, ui=40e-12, ber=1e-12):
     }
 
 
-def plot_eye(path, time, pulse, noise_rms_v, ui=40e-12, title="PRBS-31 statistical eye"):
+def plot_eye(path, time, pulse, noise_rms_v, ui=40e-12, title="PRBS-31 statistical eye", beyond=(0.0, 0.0)):
     """Write a PNG of the BER contours at 1e-3, 1e-6, 1e-9 and 1e-12."""
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    phases, levels, log_ber = ber_grid(time, pulse, noise_rms_v, ui)
+    phases, levels, log_ber = ber_grid(time, pulse, noise_rms_v, ui, beyond=beyond)
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
     contour = axes.contour(phases, 1e3 * levels, log_ber.T, levels=sorted(math.log10(value) for value in CONTOURS),
                            cmap="viridis")

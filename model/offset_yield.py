@@ -1,37 +1,31 @@
-"""Offset yield of the wake-up trim over random draws of offset, DAC units and comparator.
-
-The search is that of the offset_cal logic. The code starts at 32 with the
-half-LSB unit on, each of six trials sets the next lower bit, and a comparator
-decision of 1 (output too positive) drops the trial bit. The half-LSB unit is
-released after the last trial, which centres the residual on zero. Raising the
-code raises the output.
-
-The untrimmed offset and the six steps are drawn together: their means and sigmas, and the
-correlation between them, are those of the bench's mismatch draws. The binary-weighted
-sources share one reference, so their steps move together, and drawing them one by one
-would open gaps at the carries that no die has.
-"""
-
 import math
 
 import numpy as np
 
-BITS = 6
-MIDSCALE = 32
+from model.dac import BITS, MIDSCALE, WEIGHTS
+
 LIMIT_MV = 12.0
+TRIALS = BITS
 KEYS = ("offset_mean_mv", "offset_sigma_mv", "unit_steps_mv", "unit_sigma_mv", "correlation", "half_step_mv",
-        "comparator_sigma_mv")
+        "comparator_sigma_mv", "decision_noise_mv", "down_error_mv", "up_error_mv")
+SHAPES = {"unit_steps_mv": (BITS,), "unit_sigma_mv": (BITS,), "correlation": (BITS + 1, BITS + 1),
+          "down_error_mv": (TRIALS,), "up_error_mv": (TRIALS,)}
 # the correlation's rows and columns: the untrimmed offset, then bits 0 to 5
 JOINT = BITS + 1
+# each is left out in turn to show what it costs
+CONTRIBUTORS = ("settling", "comparator_noise", "comparator_offset", "dac_spread")
 
 
 def trim_search(too_positive, draws=1):
-    """Six-step search. too_positive(code) takes an array of codes (half unit on) and returns the comparator decisions."""
+    """The logic's six-trial search. too_positive(code, trial, previous) takes the codes of a trial (half unit on),
+    its index from 0 and the decisions of the trial before (None at the first), and returns the decisions."""
     code = np.full(draws, MIDSCALE, dtype=int)
-    for bit in range(BITS - 1, -1, -1):
-        trial = code | (1 << bit) if bit < BITS - 1 else code
-        decision = np.asarray(too_positive(trial), dtype=bool)
-        code = np.where(decision, trial & ~(1 << bit), trial)
+    previous = None
+    for trial, bit in enumerate(range(BITS - 1, -1, -1)):
+        candidate = code | (1 << bit)
+        decision = np.asarray(too_positive(candidate, trial, previous), dtype=bool)
+        code = np.where(decision, candidate & ~(1 << bit), candidate)
+        previous = decision
     return code
 
 
@@ -41,6 +35,14 @@ def output_mv(code, half, offset, steps):
     bits = (code[:, None] >> np.arange(BITS)) & 1
     midscale = (MIDSCALE >> np.arange(BITS)) & 1
     return offset + np.sum(steps * (bits - midscale), axis=1) - half
+
+
+def settling_mv(trial, previous, down, up):
+    """The lane's error at a strobe, by the direction of the step into it. Both searches reach the first strobe the
+    same way, from the wake, so the larger of their two errors is taken there."""
+    if previous is None:
+        return down[0] if abs(down[0]) >= abs(up[0]) else up[0]
+    return np.where(previous, down[trial], up[trial])
 
 
 def check_params(params):
@@ -55,12 +57,12 @@ def check_params(params):
             value = np.asarray(params[key], dtype=float)
         except (TypeError, ValueError):
             raise ValueError(f"{key} is not numeric: {params[key]!r}") from None
-        shape = (BITS,) if key.startswith("unit_") else (JOINT, JOINT) if key == "correlation" else ()
+        shape = SHAPES.get(key, ())
         if value.shape != shape:
             raise ValueError(f"{key} must have shape {shape}, found {value.shape}")
         if not np.all(np.isfinite(value)):
             raise ValueError(f"{key} is not finite")
-        if key.endswith("sigma_mv") and np.any(value < 0):
+        if (key.endswith("sigma_mv") or key == "decision_noise_mv") and np.any(value < 0):
             raise ValueError(f"{key} is negative")
         values[key] = value
     correlation = values["correlation"]
@@ -76,39 +78,65 @@ def identity_correlation():
     return np.eye(JOINT).tolist()
 
 
-def joint_draws(values, rng, draws):
-    """Untrimmed offsets (one per draw) and steps (one row per draw) with the given means, sigmas and correlation."""
+def joint_draws(values, normal):
+    """Untrimmed offsets (one per draw) and steps (one row per draw) with the given means, sigmas and correlation,
+    from independent standard normal numbers, one row per draw."""
     eigenvalues, vectors = np.linalg.eigh(values["correlation"])
     root = vectors * np.sqrt(np.clip(eigenvalues, 0.0, None))
-    normal = rng.standard_normal((draws, JOINT)) @ root.T
-    offset = values["offset_mean_mv"] + values["offset_sigma_mv"] * normal[:, 0]
-    steps = values["unit_steps_mv"] + values["unit_sigma_mv"] * normal[:, 1:]
+    correlated = normal @ root.T
+    offset = values["offset_mean_mv"] + values["offset_sigma_mv"] * correlated[:, 0]
+    steps = values["unit_steps_mv"] + values["unit_sigma_mv"] * correlated[:, 1:]
     return offset, steps
 
 
+def trim(values, normal, comparator, noise, leave_out=None):
+    """Residual offsets after the search, with one contributor left out if named."""
+    if leave_out == "dac_spread":
+        values = dict(values, unit_sigma_mv=np.zeros(BITS))
+    offset, steps = joint_draws(values, normal)
+    comparator = comparator * (leave_out != "comparator_offset") * values["comparator_sigma_mv"]
+    noise = noise * (leave_out != "comparator_noise") * values["decision_noise_mv"]
+    down = values["down_error_mv"] * (leave_out != "settling")
+    up = values["up_error_mv"] * (leave_out != "settling")
+    half = float(values["half_step_mv"])
+
+    # the comparator sees the output with the half unit on, not yet settled, plus its own offset and noise
+    def too_positive(code, trial, previous):
+        seen = output_mv(code, half, offset, steps) + settling_mv(trial, previous, down, up)
+        return seen + comparator + noise[:, trial] > 0.0
+
+    code = trim_search(too_positive, len(offset))
+    return offset, output_mv(code, 0.0, offset, steps), code
+
+
 def yield_figures(params, draws=1000, seed=1):
-    """Trim each draw and return the yield within 12 mV, the 99.9th percentiles and the arrays behind them."""
+    """Trim each draw and return the yield within 12 mV, the 99.9th percentiles, what each contributor costs in
+    the percentile, and the arrays behind them."""
     values = check_params(params)
     if isinstance(draws, bool) or not isinstance(draws, (int, np.integer)) or draws < 1:
         raise ValueError(f"draws must be a positive whole number: {draws!r}")
+
+    # every contributor is drawn in the same order whichever is left out, so that they share their parts
     rng = np.random.default_rng(seed)
-    offset, steps = joint_draws(values, rng, draws)
-    comparator = rng.normal(0.0, values["comparator_sigma_mv"], draws)
-    half = float(values["half_step_mv"])
+    normal = rng.standard_normal((draws, JOINT))
+    comparator = rng.standard_normal(draws)
+    noise = rng.standard_normal((draws, TRIALS))
 
-    # the comparator sees the output with the half unit on, plus its own offset
-    code = trim_search(lambda trial: output_mv(trial, half, offset, steps) + comparator > 0.0, draws)
-    residual = output_mv(code, 0.0, offset, steps)
-
-    return {
-        "yield_pct": float(100.0 * np.mean(np.abs(residual) <= LIMIT_MV)),
-        "residual_p999_mv": float(np.percentile(np.abs(residual), 99.9)),
+    offset, residual, code = trim(values, normal, comparator, noise)
+    percentile = float(np.percentile(np.abs(residual), 99.9))
+    figures = {
+        "offset_yield_pct": float(100.0 * np.mean(np.abs(residual) <= LIMIT_MV)),
+        "residual_p999_mv": percentile,
         "untrimmed_p999_mv": float(np.percentile(np.abs(offset), 99.9)),
         "draws": draws,
         "untrimmed_mv": offset,
         "residual_mv": residual,
         "code": code,
     }
+    for name in CONTRIBUTORS:
+        _, without, _ = trim(values, normal, comparator, noise, leave_out=name)
+        figures[f"{name}_cost_mv"] = percentile - float(np.percentile(np.abs(without), 99.9))
+    return figures
 
 
 def plot_offsets(path, figures, title="Output offset over draws"):
@@ -129,7 +157,8 @@ def plot_offsets(path, figures, title="Output offset over draws"):
         axes.axvline(limit, color="black", linewidth=0.8, linestyle="--")
     axes.set_xlabel("differential output offset (mV)")
     axes.set_ylabel("draws")
-    axes.set_title(f"{title}, yield {figures['yield_pct']:.1f} % of {figures['draws']}", fontsize=9)
+    share = 100.0 * np.mean(np.abs(after) <= LIMIT_MV)
+    axes.set_title(f"{title}, {share:.1f} % of {after.size} within {LIMIT_MV:g} mV", fontsize=9)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(path)
@@ -137,5 +166,5 @@ def plot_offsets(path, figures, title="Output offset over draws"):
 
 
 def unit_sigmas(sigma_per_root_weight_mv):
-    """Sigma of each binary-weighted unit, LSB first, for a mismatch that grows with the root of its weight."""
-    return [sigma_per_root_weight_mv * math.sqrt(1 << bit) for bit in range(BITS)]
+    """Sigma of each bit's step, bit 0 first, for a mismatch that grows with the root of its weight."""
+    return [sigma_per_root_weight_mv * math.sqrt(weight) for weight in WEIGHTS]

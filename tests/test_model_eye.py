@@ -93,7 +93,8 @@ def test_noise_gives_q_at_the_centre():
     sigma = 0.005
     time, pulse = rectangle(1.0)
     moment = eye.peak_time(time, pulse) + 0.5 * UI
-    main, voltages, probabilities = eye._levels_at(time, pulse, moment, UI)
+    main, voltages, probabilities, shift, total = eye._levels_at(time, pulse, moment, UI, sigma)
+    assert shift == 0.0 and total == sigma
     ratio = eye.error_ratio(main, voltages, probabilities, AMPLITUDE / 2, sigma)[0]
     assert ratio == pytest.approx(q(AMPLITUDE / 2 / sigma), rel=1e-5)
     off_centre = eye.error_ratio(main, voltages, probabilities, AMPLITUDE / 4, sigma)[0]
@@ -117,6 +118,35 @@ def test_noise_narrows_a_sloped_eye():
     assert quiet["eye_ui_noiseless"] == pytest.approx(1.0, abs=1.5 / eye.POINTS_PER_UI)
     assert noisy["eye_ui_1e12"] < quiet["eye_ui_1e12"] - 0.1
     assert noisy["eye_ui_noiseless"] == quiet["eye_ui_noiseless"]
+
+
+def test_cursors_past_the_span_are_summed():
+    # forty post-cursors of 0.5 mV beyond the span add 10 mV to both levels and a sigma of 1.58 mV
+    time, pulse = shaped_pulse([AMPLITUDE] + [0.0] * 30 + [0.0005] * 40, length=80 * UI)
+    figures = eye.eye_figures(time, pulse, 0.0)
+    sigma = math.sqrt(40 * 0.0005 ** 2 / 4)
+    assert figures["eye_height_mv_1e12"] == pytest.approx(1e3 * threshold_span(AMPLITUDE, 0.0, sigma, 1e-12), rel=2e-3)
+    twice = eye.eye_figures(*shaped_pulse([AMPLITUDE] + [0.0] * 30 + [0.001] * 40, length=80 * UI), 0.0)
+    assert twice["eye_height_mv_1e12"] == pytest.approx(
+        1e3 * threshold_span(AMPLITUDE, 0.0, 2 * sigma, 1e-12), rel=2e-3)
+
+
+def test_tail_statistics():
+    assert eye.tail_statistics([0.002, -0.004]) == pytest.approx((-0.001, (0.002 ** 2 + 0.004 ** 2) / 4))
+
+
+def test_cursors_past_the_record_add_their_variance_alone():
+    sigma = 0.004
+    shifted = eye.eye_figures(*rectangle(1.0), 0.0, beyond=(0.01, sigma ** 2))
+    plain = eye.eye_figures(*rectangle(1.0), sigma)
+    assert shifted["eye_height_mv_1e12"] == pytest.approx(plain["eye_height_mv_1e12"], rel=1e-3)
+    assert shifted["eye_height_mv_1e12"] == pytest.approx(1e3 * threshold_span(AMPLITUDE, 0.0, sigma, 1e-12), rel=2e-3)
+
+
+@pytest.mark.parametrize("beyond", [(0.0, -1e-6), (float("nan"), 0.0), (0.0,), "wide", (0.0, float("inf"))])
+def test_bad_tail_raises(beyond):
+    with pytest.raises(ValueError):
+        eye.eye_figures(*rectangle(1.0), 0.001, beyond=beyond)
 
 
 def test_closed_eye_reads_zero():

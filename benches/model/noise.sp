@@ -23,7 +23,7 @@ xcmp_load cmp_in cmp dvdd 0 sg13g2_buf_1
 .option rshunt=1e12
 
 .control
-noise v(outp,outn) ipd dec 40 1e6 15e9
+noise v(outp,outn) ipd dec 40 1e6 100e9
 setplot noise1
 wrdata noise.txt onoise_spectrum inoise_spectrum
 .endc
