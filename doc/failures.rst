@@ -269,3 +269,14 @@ With no spread of the DAC's units at all, the same model leaves 100 % of 1,000 d
 percentile of 9.7 mV at tt (10.9 mV over 20,000 draws): the comparator's 2.6 mV sigma and the half step of 4.3
 mV take most of the 12 mV, so the rest of the DAC's spread, in the sink device and in each source, has about
 1 mV left. A smaller step or a quieter comparator would be needed as well as a larger sink.
+
+Model's input stage fit outside its tolerance
+---------------------------------------------
+
+The model fitted each stage as a ratio of polynomials by Sanathanan-Koerner iteration, trying ten orders in turn.
+The input stage's response from 10 MHz to 100 GHz holds a slow doublet (its gain rises 3.6 % from 10 MHz to
+1 GHz) beside its main poles near 26 GHz, and the polynomial basis over four decades was too ill-conditioned to
+place both. The best order missed the 1 % tolerance (3.57 % at tt on the fit from the whole core, 2.8 % on the
+stage's own bench), and the bench went on without a word. Fix: each stage is fitted by vector fitting (partial
+fractions whose poles are relocated at each pass), which meets 1 % with 7 poles at tt (0.78 %) and 9 at ss
+(0.44 %), and a fit outside its tolerance now stops the bench with its error.

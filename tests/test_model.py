@@ -418,8 +418,11 @@ def test_fit_error_figures_read_the_fits(synthetic):
     measured, _, _, _ = synthetic
     rippled = dict(measured)
     frequency, (response,) = measured["gain"]
-    rippled["gain"] = frequency, [response * (1 + 0.004 * np.sin(4 * np.pi * np.log10(frequency)))]
+    response = response * (1 + 0.004 * np.sin(4 * np.pi * np.log10(frequency)))
+    rippled["gain"] = frequency, [response]
     figures, _, _ = bench.build(rippled)
+    _, error = fit_stage(frequency, response, "gain")
+    assert figures["gain_fit_error_pct"] == pytest.approx(100 * error)
     assert 0.2 < figures["gain_fit_error_pct"] <= 1.0
     assert figures["input_fit_error_pct"] < 1e-3
 
