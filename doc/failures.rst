@@ -270,288 +270,6 @@ percentile of 9.7 mV at tt (10.9 mV over 20,000 draws): the comparator's 2.6 mV 
 mV take most of the 12 mV, so the rest of the DAC's spread, in the sink device and in each source, has about
 1 mV left. A smaller step or a quieter comparator would be needed as well as a larger sink.
 
-
-Each failure met while the lane was designed and drawn, with its cause and its fix. Figures are from ngspice runs at
-the typical corner unless a corner is named.
-
-Input stage and bias
---------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - Failure
-     - Cause
-     - Fix
-   * - Input loop peaked by 3 to 4 dB without coils, the replica too.
-     - Loop gain near 20 against the pole at col.
-     - 11 fF cap_cmim across Rf + Rls (2.75 fF in the replica) and a bleed of only 0.4 mA.
-   * - Sharp resonance at 90 to 120 GHz, up to +11 dB at ss, 0 °C.
-     - The coupled coils with the device capacitances.
-     - 500 Ω rppd across Ls, from q2c to col.
-   * - VCE up to 1.75 V in the bias reference and sinks, 1.62 V in the bleed reference.
-     - Collectors near avdd or at 2 VBE.
-     - Series collector rppd of 3 to 6 kΩ.
-   * - A fast-charge switch on vcas kicked it by 85 to 360 mV at release.
-     - On-resistance error, then charge injection from a 100 µm switch.
-     - Removed. Every bias settles within 13.5 ns at every corner without it, so fc_hv serves only the ref filter.
-   * - Transimpedance to col of 212 Ω at ff.
-     - rppd at −10 %.
-     - Rf raised to 115 Ω, Rf + Rls = 265 Ω.
-
-Gain, output and DAC
---------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - Failure
-     - Cause
-     - Fix
-   * - Gain pair stuck near a gain of 1.
-     - About 36 Ω of internal emitter resistance in an npn13G2 with Nx = 1.
-     - Nx = 2 pair with 42 Ω of degeneration.
-   * - Sinks short of their current.
-     - 10 mA of sinks pull about 12 µA of base current from the 100 µA reference.
-     - Emitter resistors scaled in width from the 2 kΩ unit, and a follower that buffers vbn in bias.
-   * - Output followers at 35 GHz.
-     - Base resistance of Nx = 2 followers and 40 fF of sink collector on each output.
-     - Nx = 4 followers and 100 Ω between each output and its sink.
-   * - Output sink VCE of 1.62 V at ff, 85 °C with the pair fully switched.
-     - The sink collector sat one VBE below a high output.
-     - The same 100 Ω drops 0.3 V.
-   * - Output common mode outside 1.2 to 1.6 V at both ends.
-     - A fixed load drop while avdd and VBE move.
-     - RL of 120 Ω with the spread centred.
-   * - Gain-stage header dropped too much at ss, 0 °C.
-     - sg13_hv_pmos conducts about 1/(8 kΩ·µm) there.
-     - 1800 µm wide, L = 0.4 µm.
-   * - Series switches in the DAC put about 0.65 fF/µm on in.
-     - A 320 µA NMOS switch at 1.05 V needs about 20 µm.
-     - Gate-switched units with their drains on in, gates driven to the rails or the reference line.
-   * - DAC sink 5 % low.
-     - The reference diode ran at a higher VDS than the sink.
-     - 5.7 kΩ between the diode's gate and drain.
-   * - DAC noise at code 0 of 0.98 µA.
-     - Thermal noise of a 1 µm gate switch on the sink's gate.
-     - 10 µm switch.
-   * - idac at 0.36 V at ss, 0 °C, saturating the bias block's sink.
-     - 0.3 V of PMOS degeneration in the DAC reference.
-     - 0.15 V of degeneration, so idac sits at 0.59 V at ss.
-
-Comparator, level shifter and logic
------------------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - Failure
-     - Cause
-     - Fix
-   * - level_up falling edges of 340 ps.
-     - A slow internal node drove the output inverter.
-     - Two-stage output buffers.
-   * - level_up state undefined with dvdd absent.
-     - Nothing pulled the latch either way.
-     - A weak always-on pull-up and a small keeper.
-   * - Comparator offset sigma of 3.7 mV.
-     - The latch passes a quarter of its mismatch to the input, and the kit's length mismatch does not shrink with
-       width.
-     - Input pair 48 µm / 2 µm and latch NMOS 6 µm / 1 µm, giving 2.57 mV over 20 draws.
-   * - A larger latch pushed the delay at ss, 85 °C to 3.38 ns.
-     - Latch capacitance.
-     - Partly reverted, with a stronger clock buffer, down shift and latch pull-down: 2.88 ns.
-   * - The never-clocked output latch drew 150 µA at ff.
-     - ngspice's DC solution left it balanced between states, and a .nodeset inside a subcircuit is ignored.
-     - A small circuit clears q to 0 after about 100 ns of clock low.
-   * - Icarus never reset the flops in the logic bench.
-     - Variable initialisers make no edge.
-     - The bench asserts reset with an edge.
-   * - ngspice vlnggen with only .sv files wrote a library named .so.
-     - vlnggen names the library after a .v file only.
-     - The d_cosim wrapper is a .v file.
-
-Benches
--------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - Failure
-     - Cause
-     - Fix
-   * - One system run took 18 minutes at tt.
-     - reltol = 1e-4 for every run multiplied the time points by more than 20.
-     - method = gear with the default reltol and a 10 ps step limit: 40 s, with power, wake, data delay and eye
-       within 0.2 % of the slower run.
-   * - Without a step limit a transient stopped with 'timestep too small' at 9.4 ns on the iref branch.
-     - Gear's step grew across the wake.
-     - A step limit of 10 ps in the system bench and 20 ps in the offset bench.
-
-Input stage, bias and trim after the review of the first cut
-------------------------------------------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - Failure
-     - Cause
-     - Fix
-   * - Re{Zin} of −29 Ω near 55 GHz at tt, and a bonded photodiode made the lane ring.
-     - Lp between Q1's collector and Q2's emitter made Q1's load inductive, and Q1's Cμ turned it into a negative
-       input conductance.
-     - Q1's collector drives Q2's emitter directly; Lp sits in the load and Ls at Q2's collector, with k = 0.8
-       kept.
-   * - Zt at ff, 85 °C, code 0 fell about 0.7 dB with the kit's minimum lengths.
-     - Longer headers, bleed and degeneration devices at the same widths.
-     - Rf + Rls raised from 265 to 300 Ω, headers widened for their drop.
-   * - Zt at 1 kHz 0.6 dB below its 100 MHz value, ref 8.2 mV below the replica at ss.
-     - The gain pair's base current flowed through the ref filter resistor.
-     - A PMOS source follower drives ref from the filtered level, behind a matching PMOS diode.
-   * - Peaking at col above the limit on the extracted input stage at ff, 0 °C, code 63.
-     - Drawn capacitance on col and q2e.
-     - Cf raised to 9 fF.
-   * - The ac operating point did not converge at some corners; self-heating npn13G2 devices reported NaN.
-     - ngspice's gmin and source stepping on floating internal nodes of the self-heated devices.
-     - The small-signal benches shunt every node with 1 TΩ (option rshunt) for the operating point.
-   * - Filtered bias lines: the system bench at tt with −30 µA ended its trim at −16.4 mV.
-     - A 5 ns thermal tail on the self-heated diode stack that set the tracking vcas corrupted the first trials.
-     - Filters and tracking stack taken out again; listed as open in signoff/pending.
-   * - Source-switched DAC: the ac operating point did not converge at tt, 27 °C, and with the gate-switched DAC
-       and the filtered bias the system bench stopped at tt with 'timestep too small' at Q1.
-     - Not found within three attempts.
-     - The first-cut gate-switched DAC kept; its strobe error stays open in signoff/pending.
-   * - A trial of three cycles, so that the comparator strobes 8 ns after each code change, took the DAC's own
-       error at the strobe from 1.13 to 0.0026 LSB at ss, 85 °C, but the lane's strobe error there only from
-       3.78 to 3.23 mV, and the wake from 101.5 to 125.5 ns at tt (hand runs of dac_step, offset and system).
-     - The lane's error is largest at the second trial, 2.5 % of its 128 mV step 8 ns on, so most of it settles
-       far slower than the DAC.
-     - Not kept, because it misses the plan's 115 ns wake budget for little gain. The strobe rows stay open.
-   * - A 1/rppd DAC unit current widened the step's spread over corners from 6.29–7.44 mV to 6.10–8.14 mV.
-     - The unit's own VBE and the reference's temperature behaviour outweighed the rppd tracking.
-     - Not kept; listed as open.
-   * - The offset bench's draw 10 at ss, 0 °C stopped with 'timestep too small' at Q1 13 ns into the run.
-     - en_hvb from level_up drove 2200 µm of header gate and took about 15 ns to fall, so the input rail opened
-       about 10 ns before the bias lines; Q1 sat in hard saturation with its base at 1.0 V.
-     - The bias header and the gain rail are driven from en_hv by their own inverters: every bias line is
-       within 1 % by 20.4 ns after en at ss, 85 °C (hand run of the bias bench at every corner).
-   * - A 100 Ω and 10 pF filter on vbn, behind the reference's loop, lowered the noise at ff, 85 °C, code 63 from
-       3.17 to 2.89 µA, but the bias lines then settled in 38.3 ns at ss, 0 °C (20.4 ns without), and the bias
-       bench at ss, 85 °C stopped with 'timestep too small' at the reference's qr.
-     - Not found in the one attempt made: vbn itself came up at 31.6 ns, so the 10 pF slowed the reference's
-       start.
-     - Not kept; the filters with their fast-charge path stay open in signoff/pending (dr17_bias_filters).
-   * - The decision reached the flop 4.29 ns after the clock edge at ss, 85 °C.
-     - level_up's slow rising edge and a clock buffer inside the comparator.
-     - level_up's outputs are inverters on the falling core nodes, no clock buffer in the comparator, cmp
-       through one gate: 3.17 ns against 3.33 ns.
-   * - The logic's flow missed setup by 0.28 ns on the path from cmp to the code register at the slow corner.
-     - Synthesis put cmp through and4, a21oi and nor2 (0.58 ns) where the comparator loop's budget allows one gate.
-     - Each code bit's gate is an sg13g2_a21oi_1 instantiated in the logic: +0.046 ns of setup slack.
-   * - measure/headroom.py gave a VCE figure while skipping an instance of an undefined subcircuit.
-     - Unknown subcircuits were passed over.
-     - It fails on them (tests/test_headroom.py).
-   * - The reversed-coupling fault stopped applying to the core.
-     - Its patch still named the coils' old nodes and values.
-     - Patch rewritten against the core; it is caught by input_stability_end_codes (1.81 dB at tt, 85 °C,
-       code 63, hand run).
-
-Drawn stages
-------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - Failure
-     - Cause
-     - Fix
-   * - A coil value written with spaces inside braces was read as several tokens.
-     - Netlist readers that split an instance line on spaces.
-     - Coil values written without spaces.
-   * - Signal routes that carry bias current above the kit's current density.
-     - Routes drawn at signal widths.
-     - Widths from layout/rails.py's current-density table, towers and TopMetal1 straps on the heavy nets,
-       checked by tests/test_rails.py.
-
-Model's DAC units weighed from code 0
--------------------------------------
-
-The model first weighed each DAC bit as the output's rise from code 0 to the code of that bit alone. The lane's
-gain is not the same across the DAC's full scale (7.5 mV per step near code 0, about 8.6 mV near code 32), so
-bit 5 read 2.7 LSB heavy. With the half unit's sign also wrong (below), the model's trim missed 12 mV in 30 % of
-its draws at tt. The bits are now weighed around
-code 32, where the search runs (codes 31, 32 and 32 plus each lower bit), and the nominal bit error is 0.10 to
-0.18 LSB. The half unit's sign had been passed the wrong way round to the search's model, which centred the trim half a
-step low (23 % of draws missed 12 mV with the new weighing). It is now passed as the drop that the half unit
-makes, and 2.6 % miss.
-
-Model's values split by ngspice's notes
----------------------------------------
-
-A mismatch draw at tt needed gmin stepping at code 40, and ngspice wrote its note to stderr in the middle of the
-printed value, which the bench shared with stdout in one log. The bench could not read the value and stopped.
-It now writes stderr to a file of its own and looks for failures in both.
-
-Model's offset yield short of 99.9 % within 12 mV
--------------------------------------------------
-
-The model's 1,000-draw trim left 97.4 % of draws within 12 mV at tt, with a residual 99.9th percentile of 29.6
-mV. Every miss ended at code 31: in those draws bit 5's step was about 4 LSB larger than the lower bits' sum, so
-the output could not reach the gap between codes 31 and 32. Cause: the model drew each bit on its own, and bit
-5's sink and its reference, which the lower bits do not share, were small for their mismatch. Fix: the first and
-third attempts below; the yield stays in signoff/pending. Three attempts, each a hand run of the model bench at
-tt, 27 °C (the DAC block and the offset bench as named):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - Attempt
-     - Figures
-     - Kept or not
-   * - The model drew each DAC bit on its own, from its own sigma. Over the bench's eight mismatch draws the
-       steps of bits 0 to 4 move together (correlation 0.84 to 0.97, one shared reference), and bit 5 less so
-       (0.32 to 0.71 with the others). The offset and the six steps are now drawn together, with the
-       correlation of those eight draws.
-     - 98.9 % within 12 mV, 99.9th percentile 18.5 mV. The gap at the carry over the eight draws has a sigma of
-       about 8.6 mV (one LSB).
-     - Kept: the model now draws what the block runs show.
-   * - The sink's reference (the PMOS copy and the NMOS diode that bit 5 alone uses) at four times its area and
-       current, 320 µA.
-     - 99.6 % and 14.4 mV at tt (99.9 % and 10.2 mV at ss, 99.8 % and 13.0 mV at ff). The DAC's own error at
-       the strobe fell from 1.13 to 0.24 LSB at ss, 85 °C. The lane's strobe error stayed at 7.41 mV at ff,
-       0 °C, 4.28 mV at ss, 0 °C and 3.96 mV at ss, 85 °C, and the offset bench with its strobe check stopped at
-       ff, 85 °C with 'timestep too small' at the bias reference's qr 11.2 ns into the wake.
-     - Not kept, for the stopped run, whose cause was not looked into. Eight times the area (640 µA) gave the same yield and 0.38 LSB at the
-       strobe at ss, 85 °C, from the copy's gate load on idac.
-   * - The sink's reference at twice its area and current, 160 µA.
-     - 99.0 % and 17.4 mV at tt. The DAC's own error at the strobe is 0.30 LSB at ss, 85 °C (from 1.13), and
-       the offset bench with its strobe check runs at ff, 85 °C (0.34 mV).
-     - Kept. The yield stays listed in signoff/pending.
-
-With no spread of the DAC's units at all, the same model leaves 100 % of 1,000 draws within 12 mV and a 99.9th
-percentile of 9.7 mV at tt (10.9 mV over 20,000 draws): the comparator's 2.6 mV sigma and the half step of 4.3
-mV take most of the 12 mV, so the rest of the DAC's spread, in the sink device and in each source, has about
-1 mV left. A smaller step or a quieter comparator would be needed as well as a larger sink.
-
-<<<<<<< HEAD
-Model's input stage fit outside its tolerance
----------------------------------------------
-
-The model fitted each stage as a ratio of polynomials by Sanathanan-Koerner iteration, trying ten orders in turn.
-The input stage's response from 10 MHz to 100 GHz holds a slow doublet (its gain rises 3.6 % from 10 MHz to
-1 GHz) beside its main poles near 26 GHz, and the polynomial basis over four decades was too ill-conditioned to
-place both. The best order missed the 1 % tolerance (3.57 % at tt on the fit from the whole core, 2.8 % on the
-stage's own bench), and the bench went on without a word. Fix: each stage is fitted by vector fitting (partial
-fractions whose poles are relocated at each pass), which meets 1 % with 7 poles at tt (0.78 %) and 9 at ss
-(0.44 %), and a fit outside its tolerance now stops the bench with its error.
-=======
 Logic with the sub-binary DAC
 -----------------------------
 
@@ -580,3 +298,13 @@ Logic with the sub-binary DAC
      - Unpacked array parameters are not supported in Icarus 13.
      - The weights are a variable array in the bench.
 
+Model's input stage fit outside its tolerance
+---------------------------------------------
+
+The model fitted each stage as a ratio of polynomials by Sanathanan-Koerner iteration, trying ten orders in turn.
+The input stage's response from 10 MHz to 100 GHz holds a slow doublet (its gain rises 3.6 % from 10 MHz to
+1 GHz) beside its main poles near 26 GHz, and the polynomial basis over four decades was too ill-conditioned to
+place both. The best order missed the 1 % tolerance (3.57 % at tt on the fit from the whole core, 2.8 % on the
+stage's own bench), and the bench went on without a word. Fix: each stage is fitted by vector fitting (partial
+fractions whose poles are relocated at each pass), which meets 1 % with 7 poles at tt (0.78 %) and 9 at ss
+(0.44 %), and a fit outside its tolerance now stops the bench with its error.
