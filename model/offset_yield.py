@@ -109,33 +109,37 @@ def trim(values, normal, comparator, noise, leave_out=None):
     return offset, output_mv(code, 0.0, offset, steps), code
 
 
-def yield_figures(params, draws=1000, seed=1):
-    """Trim each draw and return the yield within 12 mV, the 99.9th percentiles, what each contributor costs in
-    the percentile, and the arrays behind them."""
-    values = check_params(params)
-    if isinstance(draws, bool) or not isinstance(draws, (int, np.integer)) or draws < 1:
-        raise ValueError(f"draws must be a positive whole number: {draws!r}")
-
+def _drawn(draws, seed):
     # every contributor is drawn in the same order whichever is left out, so that they share their parts
     rng = np.random.default_rng(seed)
-    normal = rng.standard_normal((draws, JOINT))
-    comparator = rng.standard_normal(draws)
-    noise = rng.standard_normal((draws, TRIALS))
+    return rng.standard_normal((draws, JOINT)), rng.standard_normal(draws), rng.standard_normal((draws, TRIALS))
 
-    offset, residual, code = trim(values, normal, comparator, noise)
-    percentile = float(np.percentile(np.abs(residual), 99.9))
+
+def yield_figures(params, draws=1000, seed=1, cost_draws=20000):
+    """Trim each draw and return the yield within 12 mV, the 99.9th percentiles and the arrays behind them, and
+    what each contributor costs: the rise of the residual's 99.9th percentile that it makes, over cost_draws
+    draws, since the percentile of 1,000 draws moves by about a millivolt from one seed to the next."""
+    values = check_params(params)
+    for count in (draws, cost_draws):
+        if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 1:
+            raise ValueError(f"draws must be a positive whole number: {count!r}")
+
+    offset, residual, code = trim(values, *_drawn(draws, seed))
     figures = {
         "offset_yield_pct": float(100.0 * np.mean(np.abs(residual) <= LIMIT_MV)),
-        "residual_p999_mv": percentile,
+        "residual_p999_mv": float(np.percentile(np.abs(residual), 99.9)),
         "untrimmed_p999_mv": float(np.percentile(np.abs(offset), 99.9)),
         "draws": draws,
         "untrimmed_mv": offset,
         "residual_mv": residual,
         "code": code,
     }
+
+    many = _drawn(cost_draws, seed)
+    whole = float(np.percentile(np.abs(trim(values, *many)[1]), 99.9))
     for name in CONTRIBUTORS:
-        _, without, _ = trim(values, normal, comparator, noise, leave_out=name)
-        figures[f"{name}_cost_mv"] = percentile - float(np.percentile(np.abs(without), 99.9))
+        without = trim(values, *many, leave_out=name)[1]
+        figures[f"{name}_cost_mv"] = whole - float(np.percentile(np.abs(without), 99.9))
     return figures
 
 

@@ -218,8 +218,9 @@ def test_contributors_cost_what_leaving_them_out_saves():
         "comparator_offset": dict(params, comparator_sigma_mv=0.0),
         "dac_spread": dict(params, unit_sigma_mv=[0.0] * 6),
     }
+    whole = offset_yield.yield_figures(params, draws=20000, seed=4)["residual_p999_mv"]
     for name, reduced in without.items():
-        expected = figures["residual_p999_mv"] - offset_yield.yield_figures(reduced, draws=1000, seed=4)["residual_p999_mv"]
+        expected = whole - offset_yield.yield_figures(reduced, draws=20000, seed=4)["residual_p999_mv"]
         assert figures[f"{name}_cost_mv"] == pytest.approx(expected), name
     assert figures["settling_cost_mv"] > 1.0
 
@@ -262,6 +263,8 @@ def test_missing_key_and_bad_draws_raise():
     for draws in (0, -5, 2.5, "10"):
         with pytest.raises(ValueError):
             offset_yield.yield_figures(IDEAL, draws=draws)
+        with pytest.raises(ValueError):
+            offset_yield.yield_figures(IDEAL, cost_draws=draws)
 
 
 def test_plot_writes_a_png(tmp_path):
