@@ -9,7 +9,7 @@ import numpy as np
 
 from model import eye, offset_yield
 from model.comparator import decision_noise_v
-from model.dac import CODES, WEIGHING, OffsetDac
+from model.dac import CODES, WEIGHING, WEIGHTS, OffsetDac
 from model.lane import EYE_NOISE_STOP_HZ, Lane
 from model.stages import fit_stage
 
@@ -183,6 +183,17 @@ def read_step(text):
     return {"down_error_mv": down, "up_error_mv": up, "strobe_error_mv": read_printed(text, "strobe_error_mv")}
 
 
+def draw_fault(offsets, nominal):
+    """Why a mismatch draw cannot be used, or None. A bit whose step is off its weight by half or more is taken for
+    a level shifter or latch that the operating point left in the wrong state, as a step nearly missing or
+    doubled, which mismatch alone does not make."""
+    steps = OffsetDac.from_offsets(offsets).unit_steps / nominal.lsb
+    for bit, (step, weight) in enumerate(zip(steps, WEIGHTS)):
+        if abs(step - weight) >= weight / 2:
+            return f"bit {bit} steps {step:.2f} LSB against its weight of {weight:g}, a state that mismatch does not make"
+    return None
+
+
 def simulate(root, settings, folder):
     """Run every deck at the corner and return what they measure."""
     parts(root)
@@ -207,6 +218,7 @@ def simulate(root, settings, folder):
 
     # the dac deck sweeps the weighing codes, then the two ends
     measured["dac"] = read_offsets(run(root / DECKS / "dac.sp", values={"$SWEEP_END": str(len(CODES) - 1)}))
+    nominal = OffsetDac.from_offsets(measured["dac"])
     measured["dac_draws"], measured["dac_failed"] = [], []
     for seed in range(1, DAC_SEEDS + 1):
         if len(measured["dac_draws"]) == DAC_DRAWS:
@@ -214,9 +226,15 @@ def simulate(root, settings, folder):
         try:
             text = run(root / DECKS / "dac.sp", mismatch_header(settings, folder, seed), f"dac_draw{seed}",
                        values={"$SWEEP_END": str(len(WEIGHING) - 1)})
-            measured["dac_draws"].append(read_offsets(text, WEIGHING))
+            offsets = read_offsets(text, WEIGHING)
         except SimulationFailed as error:
             measured["dac_failed"].append((seed, str(error)))
+            continue
+        fault = draw_fault(offsets, nominal)
+        if fault:
+            measured["dac_failed"].append((seed, fault))
+        else:
+            measured["dac_draws"].append(offsets)
 
     measured["trips_mv"] = []
     for seed in range(1, COMPARATOR_DRAWS + 1):

@@ -276,6 +276,17 @@ def test_garbled_or_short_step_log_fails(case):
         bench.read_step((CASES / case).read_text())
 
 
+def test_a_draw_with_a_bit_missing_or_doubled_is_left_out():
+    nominal = OffsetDac.from_offsets(weighted_offsets())
+    assert bench.draw_fault(weighted_offsets(steps=WEIGHTS * 1.1), nominal) is None
+    missing = WEIGHTS.copy()
+    missing[1] = 0.2
+    assert "bit 1" in bench.draw_fault(weighted_offsets(steps=missing), nominal)
+    doubled = WEIGHTS.copy()
+    doubled[4] = 22.0
+    assert "bit 4" in bench.draw_fault(weighted_offsets(steps=doubled), nominal)
+
+
 def project(tmp_path, leave_out=None):
     for deck in [bench.LANE_DECK, bench.STEP_DECK] + [Path(f"benches/{stage}_stage.sp") for stage in bench.STAGES]:
         if deck != leave_out:
