@@ -169,9 +169,10 @@ def read_printed(text, name):
     return value
 
 
-def read_offsets(text, codes=CODES):
+def read_offsets(text, codes=CODES, half=True):
     offsets = {code: read_printed(text, f"offset_{code}") for code in codes}
-    offsets["half"] = read_printed(text, "offset_half")
+    if half:
+        offsets["half"] = read_printed(text, "offset_half")
     return offsets
 
 
@@ -226,7 +227,7 @@ def simulate(root, settings, folder):
         try:
             text = run(root / DECKS / "dac.sp", mismatch_header(settings, folder, seed), f"dac_draw{seed}",
                        values={"$SWEEP_END": str(len(WEIGHING) - 1)})
-            offsets = read_offsets(text, WEIGHING)
+            offsets = read_offsets(text, WEIGHING, half=False)
         except SimulationFailed as error:
             measured["dac_failed"].append((seed, str(error)))
             continue
@@ -255,7 +256,7 @@ def simulate(root, settings, folder):
     return measured
 
 
-def yield_parameters(draws, trips, decision_noise_mv, step):
+def yield_parameters(draws, trips, decision_noise_mv, step, half_step_mv):
     """Offset-yield inputs from the mismatch draws. The untrimmed offset is the output at code 32."""
     untrimmed = np.array([dac.offset_at_32 for dac in draws]) * 1e3
     steps = np.array([dac.unit_steps for dac in draws]) * 1e3
@@ -267,8 +268,7 @@ def yield_parameters(draws, trips, decision_noise_mv, step):
         "unit_sigma_mv": [float(value) for value in np.std(steps, axis=0, ddof=1)],
         # the offset and the steps move together over the draws, mostly through the shared reference
         "correlation": np.corrcoef(joint, rowvar=False).tolist(),
-        # the search's model takes the half unit as the amount by which it lowers the output
-        "half_step_mv": -float(np.mean([dac.half_step for dac in draws]) * 1e3),
+        "half_step_mv": float(half_step_mv),
         "comparator_sigma_mv": float(np.std(trips, ddof=1)),
         "decision_noise_mv": float(decision_noise_mv),
         "down_error_mv": list(step["down_error_mv"]),
@@ -320,7 +320,8 @@ def build(measured):
     step = measured["step"]
     figures["strobe_error_mv"] = max(abs(value) for value in step["down_error_mv"] + step["up_error_mv"])
 
-    params = yield_parameters(draws, measured["trips_mv"], decision * 1e3, step)
+    # the search's model takes the half unit as the amount by which it lowers the output
+    params = yield_parameters(draws, measured["trips_mv"], decision * 1e3, step, -dac.half_step * 1e3)
     figures["untrimmed_mean_mv"] = params["offset_mean_mv"]
     figures["untrimmed_sigma_mv"] = params["offset_sigma_mv"]
     figures["unit_sigma_lsb"] = max(params["unit_sigma_mv"]) / (dac.lsb * 1e3)

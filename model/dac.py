@@ -17,25 +17,26 @@ class OffsetDac:
         self.unit_steps = np.asarray(unit_steps, dtype=float)
         if self.unit_steps.shape != (BITS,) or not np.all(np.isfinite(self.unit_steps)):
             raise ValueError(f"the DAC needs {BITS} finite bit steps, bit 0 first")
-        self.half_step = float(half_step)
+        self.half_step = None if half_step is None else float(half_step)
         self.full_scale = None if full_scale is None else float(full_scale)
         self.offset_at_32 = offset_at_32
 
     @classmethod
     def from_offsets(cls, offsets):
-        """Build from output offsets at the WEIGHING codes, at code 32 with the half unit on ("half") and, if
-        given, at the ENDS for the full scale.
+        """Build from output offsets at the WEIGHING codes and, if given, at code 32 with the half unit on
+        ("half") and at the ENDS for the full scale.
 
         The bits are weighed around code 32, since the lane's gain is not the same across the DAC's full scale.
         Bit 5's step is the rise from 31 to 32 plus the steps of the lower bits."""
-        needed = list(WEIGHING) + ["half"]
+        needed = list(WEIGHING)
         missing = [code for code in needed if code not in offsets]
         if missing:
             raise ValueError(f"no output offset for code {missing[0]}")
         lower = [offsets[MIDSCALE + (1 << bit)] - offsets[MIDSCALE] for bit in range(BITS - 1)]
         steps = lower + [offsets[MIDSCALE] - offsets[31] + sum(lower)]
         full_scale = offsets[63] - offsets[0] if all(code in offsets for code in ENDS) else None
-        return cls(steps, offsets["half"] - offsets[MIDSCALE], full_scale, offsets[MIDSCALE])
+        half = offsets["half"] - offsets[MIDSCALE] if "half" in offsets else None
+        return cls(steps, half, full_scale, offsets[MIDSCALE])
 
     @property
     def lsb(self):

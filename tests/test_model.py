@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from model import bench
-from model.dac import CODES, WEIGHTS, OffsetDac
+from model.dac import CODES, WEIGHING, WEIGHTS, OffsetDac
 from model.lane import Lane
 from model.stages import Stage, bandwidth_hz, cascade, fit_error, fit_rational, fit_stage
 
@@ -359,7 +359,8 @@ def draw_offsets(index):
     rng = np.random.default_rng(index)
     unit = 8e-3 * (1 + 0.02 * rng.standard_normal())
     steps = WEIGHTS + 0.05 * rng.standard_normal(6)
-    return weighted_offsets(unit=unit, steps=steps, half=-0.5, offset=5e-3 + 20e-3 * rng.standard_normal())
+    offsets = weighted_offsets(unit=unit, steps=steps, offset=5e-3 + 20e-3 * rng.standard_normal())
+    return {code: offsets[code] for code in WEIGHING}
 
 
 @pytest.fixture(scope="module")
@@ -400,7 +401,7 @@ def expected_yield(measured, decision_noise_mv):
         "unit_sigma_mv": np.std([1e3 * dac.unit_steps for dac in draws], axis=0, ddof=1),
         "correlation": np.corrcoef([[1e3 * dac.offset_at_32] + list(1e3 * dac.unit_steps) for dac in draws],
                                    rowvar=False),
-        "half_step_mv": -1e3 * np.mean([dac.half_step for dac in draws]),
+        "half_step_mv": -1e3 * OffsetDac.from_offsets(measured["dac"]).half_step,
         "comparator_sigma_mv": np.std(TRIPS_MV, ddof=1),
         "decision_noise_mv": decision_noise_mv,
         "down_error_mv": DOWN_MV,

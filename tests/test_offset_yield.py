@@ -317,7 +317,7 @@ def test_bench_parameters_keep_the_order_and_sign_of_the_draws():
             steps[1:5] += 1e-4  # unequal values so that no other column is constant
         draws.append(OffsetDac(steps, -3.5e-3, 0.441, offset))
     step = {"down_error_mv": [1.0, 2.0, 3.0, 4.0, 5.0, 6.0], "up_error_mv": [-1.0, -2.0, -3.0, -4.0, -5.0, -6.0]}
-    params = yield_parameters(draws, [1.0, -1.0, 2.0, -2.0], 0.25, step)
+    params = yield_parameters(draws, [1.0, -1.0, 2.0, -2.0], 0.25, step, 3.5)
     correlation = np.array(params["correlation"])
     assert correlation.shape == (7, 7)
     assert correlation[0, 6] == pytest.approx(1.0) and correlation[6, 0] == pytest.approx(1.0)

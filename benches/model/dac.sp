@@ -53,7 +53,7 @@ xcmp_load cmp_in cmp dvdd 0 sg13g2_buf_1
 .option rshunt=1e12
 
 .control
-* the mismatch draws stop before the two ends, which weigh no bit
+* the mismatch draws stop before the two ends and the half step, whose spread the model does not use
 save outp outn
 dc vindex 0 $SWEEP_END 1
 let offset = v(outp) - v(outn)
@@ -69,12 +69,12 @@ if length(offset) > 7
   let offset_63 = offset[7]
   let offset_0 = offset[8]
   print offset_63 offset_0
-end
 
-* half step at code 32, its logic pin driven high
-alter vhalf dc=$SIGNOFF_DVDD
-op
-let offset_half = v(outp) - v(outn)
-print offset_half
+  * half step at code 32, its logic pin driven high
+  alter vhalf dc=$SIGNOFF_DVDD
+  op
+  let offset_half = v(outp) - v(outn)
+  print offset_half
+end
 .endc
 .end
