@@ -297,7 +297,8 @@ def build(measured):
     figures["eye_noise_mv"] = eye_noise * 1e3
 
     time, pulse = lane.pulse_response(PULSE_UI, PULSE_AMPLITUDE)
-    beyond = lane.pulse_tail(time[-1] + PULSE_UI, PULSE_UI, PULSE_AMPLITUDE)
+    # the first cursor past the record lies within one UI of its end, whatever the phase
+    beyond = lane.pulse_tail(time[-1] + time[1] - time[0], PULSE_UI, PULSE_AMPLITUDE)
     shape = eye.eye_figures(time, pulse, eye_noise, PULSE_UI, beyond=beyond)
     figures.update({name: shape[name] for name in ("eye_ui_1e12", "eye_height_mv_1e12", "eye_ui_noiseless")})
 
