@@ -242,7 +242,7 @@ def simulate(root, settings, folder):
         text = run(root / DECKS / "comparator.sp", mismatch_header(settings, folder, seed), f"comparator_draw{seed}")
         trip = read_printed(text, "comparator_offset_mv")
         if not -COMPARATOR_SPAN_MV < trip < COMPARATOR_SPAN_MV:
-            raise SimulationFailed(f"comparator draw {seed} trips at {trip:.2f} mV, outside the deck's staircase")
+            raise SimulationFailed(f"comparator draw {seed} trips at {trip:.2f} mV, outside what the deck's search can reach")
         measured["trips_mv"].append(trip)
 
     text = run(root / DECKS / "comparator_noise.sp")

@@ -1,9 +1,9 @@
 model: comparator trip point, one mismatch draw
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* a shorter staircase than the comparator bench's, 1 mV per cycle over +-12 mV,
-* so that eight draws fit in the model's run at every corner
-.param vcm=1.25 tper=8n vlow=-12m vstep=1m nstep=24
+* a successive approximation of the trip point over seven decisions, 6.4 mV down to 0.1 mV, from the
+* second clock edge; the input moves 2 ns before each edge and the decision is read after the clock falls
+.param vcm=1.25 tper=8n tfirst=12n vfirst=6.4m decisions=7
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -15,17 +15,24 @@ rclk clksrc clkin 50
 xbclk clkd clkin dvdd 0 sg13g2_buf_1
 xlclk clkd clk_hv clk_hvb avdd dvdd 0 level_up
 
-* staircase 3 ns before each clock edge, held at the step where q first rises
-bstair stair 0 v={vlow + vstep*min(nstep, max(0, floor((time - 6n)/tper)
-+ + 0.5*(1 + tanh(20*((time - 6n)/tper - floor((time - 6n)/tper) - 0.5)))))}
-bctl ctl 0 v={v(qx) < dvdd/2 ? 1 : 0}
-shold stair hold ctl 0 swhold
-.model swhold sw vt=0.5 vh=0.2 ron=100 roff=1e15
-chold hold 0 1p
+* the next input, the present one less the step if q is high, else plus it, is sampled into next
+* 4.5 ns after each edge and copied into acc through a buffer 1 ns later
+bdelta delta 0 v={vfirst*pow(2, -max(0, floor((time - tfirst)/tper)))}
+btarget target 0 v={v(acc) + (v(qx) > dvdd/2 ? -v(delta) : v(delta))}
+bsample sample 0 v={(time > tfirst && time < tfirst + decisions*tper && time - tfirst - tper*floor((time - tfirst)/tper) > 4.5n && time - tfirst - tper*floor((time - tfirst)/tper) < 5n) ? 1 : 0}
+bcopy copy 0 v={(time > tfirst && time < tfirst + decisions*tper && time - tfirst - tper*floor((time - tfirst)/tper) > 5.5n && time - tfirst - tper*floor((time - tfirst)/tper) < 6n) ? 1 : 0}
+stake target next sample 0 swsar
+bbuffer buffer 0 v={v(next)}
+sput buffer acc copy 0 swsar
+.model swsar sw vt=0.5 vh=0.1 ron=10 roff=1e15
+cnext next 0 1p
+cacc acc 0 1p
+rnext next 0 1e12
+racc acc 0 1e12
 
 * tia outputs, 50 Ohm into the limiting amplifier's 100 fF
-bsp sp 0 v={vcm + v(stair)/2}
-bsn sn 0 v={vcm - v(stair)/2}
+bsp sp 0 v={vcm + v(acc)/2}
+bsn sn 0 v={vcm - v(acc)/2}
 rsp sp inp 50
 rsn sn inn 50
 cinp inp 0 100f
@@ -35,9 +42,8 @@ xcmp inp inn clk_hv q avdd dvdd 0 comparator
 xbq qx q dvdd 0 sg13g2_buf_8
 
 .option method=gear reltol=1e-4
-.tran 20p 210n
+.tran 20p {tfirst + decisions*tper + 2n}
 
-* the held step is the first at which q rises, so the trip lies half a step below it
-.meas tran vtrip find v(hold) at=210n
-.meas tran comparator_offset_mv param='(vtrip - vstep/2)*1000'
+.meas tran vtrip find v(acc) at={tfirst + decisions*tper + 1n}
+.meas tran comparator_offset_mv param='vtrip*1000'
 .end
