@@ -191,7 +191,8 @@ def draw_fault(offsets, nominal):
     steps = OffsetDac.from_offsets(offsets).unit_steps / nominal.lsb
     for bit, (step, weight) in enumerate(zip(steps, WEIGHTS)):
         if abs(step - weight) >= weight / 2:
-            return f"bit {bit} steps {step:.2f} LSB against its weight of {weight:g}, a state that mismatch does not make"
+            return (f"bit {bit} steps {step:.2f} LSB against its weight of {weight:g}, a state that mismatch does "
+                    f"not make")
     return None
 
 
@@ -242,7 +243,8 @@ def simulate(root, settings, folder):
         text = run(root / DECKS / "comparator.sp", mismatch_header(settings, folder, seed), f"comparator_draw{seed}")
         trip = read_printed(text, "comparator_offset_mv")
         if not -COMPARATOR_SPAN_MV < trip < COMPARATOR_SPAN_MV:
-            raise SimulationFailed(f"comparator draw {seed} trips at {trip:.2f} mV, outside what the deck's search can reach")
+            raise SimulationFailed(f"comparator draw {seed} trips at {trip:.2f} mV, outside what the deck's search "
+                                   f"can reach")
         measured["trips_mv"].append(trip)
 
     text = run(root / DECKS / "comparator_noise.sp")
