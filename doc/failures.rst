@@ -306,5 +306,6 @@ The input stage's response from 10 MHz to 100 GHz holds a slow doublet (its gain
 1 GHz) beside its main poles near 26 GHz, and the polynomial basis over four decades was too ill-conditioned to
 place both. The best order missed the 1 % tolerance (3.57 % at tt on the fit from the whole core, 2.8 % on the
 stage's own bench), and the bench went on without a word. Fix: each stage is fitted by vector fitting (partial
-fractions whose poles are relocated at each pass), which meets 1 % with 7 poles at tt (0.78 %) and 9 at ss
-(0.44 %), and a fit outside its tolerance now stops the bench with its error.
+fractions whose poles are relocated at each pass). The fewest poles that come within half the tolerance are
+kept, 9 at tt and ss (0.21 and 0.44 %) and 10 at ff (0.02 %), and a fit outside its tolerance now stops the
+bench with its error.

@@ -196,7 +196,8 @@ def fit_error(stage, frequency, response):
 
 
 def fit_stage(frequency, response, name, orders=ORDERS, tolerance=TOLERANCE):
-    """The fit of fewest poles within tolerance. A response that no order fits raises ValueError."""
+    """The fit of fewest poles within half the tolerance, for margin, else the best within the tolerance. A response
+    that no order fits within the tolerance raises ValueError."""
     frequency, response = _checked(frequency, response)
     best = None
     for poles in orders:
@@ -207,8 +208,10 @@ def fit_stage(frequency, response, name, orders=ORDERS, tolerance=TOLERANCE):
         error = fit_error(stage, frequency, response)
         if best is None or error < best[1]:
             best = stage, error
-        if error <= tolerance:
+        if error <= tolerance / 2:
             return stage, error
+    if best is not None and best[1] <= tolerance:
+        return best
     found = "no fit" if best is None else f"{100 * best[1]:.2f} % at best"
     raise ValueError(f"the {name} stage's fit misses its {100 * tolerance:g} % tolerance ({found}, "
                      f"{orders[0]} to {orders[-1]} poles)")
