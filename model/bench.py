@@ -312,7 +312,8 @@ def build(measured):
 
     draws = [OffsetDac.from_offsets(offsets) for offsets in measured["dac_draws"]]
     if len(draws) < DAC_DRAWS:
-        raise ValueError(f"only {len(draws)} of the DAC's draws found an operating point, {DAC_DRAWS} are needed")
+        failed = "; ".join(f"seed {seed}: {reason}" for seed, reason in measured["dac_failed"])
+        raise ValueError(f"only {len(draws)} of the DAC's draws can be used, {DAC_DRAWS} are needed ({failed})")
     figures["dac_draws"] = len(draws)
     figures["dac_draws_failed"] = len(measured["dac_failed"])
 

@@ -509,7 +509,7 @@ def test_yield_figures(synthetic):
 def test_too_few_dac_draws_stop_the_bench(synthetic):
     measured, _, _, _ = synthetic
     short = dict(measured, dac_draws=measured["dac_draws"][:19])
-    with pytest.raises(ValueError, match="19"):
+    with pytest.raises(ValueError, match="only 19 .* seed 9: no operating point"):
         bench.build(short)
 
 
