@@ -309,3 +309,16 @@ stage's own bench), and the bench went on without a word. Fix: each stage is fit
 fractions whose poles are relocated at each pass). The fewest poles that come within half the tolerance are
 kept, 9 at tt and ss (0.21 and 0.44 %) and 10 at ff (0.02 %), and a fit outside its tolerance now stops the
 bench with its error.
+
+Model's offset yield with the lane's settling
+---------------------------------------------
+
+With the sub-binary weights, 20 mismatch draws of the DAC and the comparator's noise, the model's 1,000-draw
+yield within 12 mV was 100 % at every corner while the lane's settling was left out (99.9th percentile 10.6, 9.5
+and 10.6 mV at tt, ss and ff). With the step bench's error at each strobe added by the direction of the step into
+it (up to 4.60, 3.42 and 5.29 mV at the second and third strobes), the yield is 99.7 % at tt, 100 % at ss and
+98.7 % at ff (13.1, 10.4 and 14.7 mV). Cause: the output after a step still lags by 2 to 5 mV at the next strobe,
+in the direction of the step, so a search that stepped down sees the output high and tends to step down again.
+Over 20,000 draws the settling costs 1.5 to 2.2 mV of the percentile, the comparator's offset 3.5 to 4.5 mV, and
+its noise and the DAC's spread less than 0.4 mV each. Not fixed in the model: the lane's settling after a step
+(the strobe error row) is what must change, and the yield stays listed in signoff/pending.
