@@ -319,6 +319,7 @@ and 10.6 mV at tt, ss and ff). With the step bench's error at each strobe added 
 it (up to 4.60, 3.42 and 5.29 mV at the second and third strobes), the yield is 99.7 % at tt, 100 % at ss and
 98.7 % at ff (13.1, 10.4 and 14.7 mV). Cause: the output after a step still lags by 2 to 5 mV at the next strobe,
 in the direction of the step, so a search that stepped down sees the output high and tends to step down again.
-Over 20,000 draws the settling costs 1.5 to 2.2 mV of the percentile, the comparator's offset 3.5 to 4.5 mV, and
-its noise and the DAC's spread less than 0.4 mV each. Not fixed in the model: the lane's settling after a step
+Over 20,000 draws the settling costs 1.5 to 2.2 mV of the percentile and the comparator's offset 3.5 to 4.5 mV,
+while the comparator's noise and the DAC's spread each move it by less than 0.6 mV, within the percentile's own
+scatter. Not fixed in the model: the lane's settling after a step
 (the strobe error row) is what must change, and the yield stays listed in signoff/pending.
