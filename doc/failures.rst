@@ -294,9 +294,6 @@ Logic with the sub-binary DAC
        than the comparator bench's cells at ss, 85 °C.
      - The input delay on cmp keeps the measured 2.79 ns of level_up and the comparator, and the budget sets
        the output delay on cmp_clk (0.067 ns of setup slack).
-   * - Icarus 13 stopped on the DAC weights as an unpacked array localparam.
-     - Unpacked array parameters are not supported in Icarus 13.
-     - The weights are a variable array in the bench.
 
 DAC with sub-binary weights
 ---------------------------
@@ -315,3 +312,29 @@ DAC with sub-binary weights
      - The sink's reference at seven units (140 µA): 0.687 mA at ff, 85 °C, and the DAC's error 4 ns after a
        code change 0.051 LSB at ss, 85 °C (0.043 LSB at eight units), both hand runs of the dac and dac_step
        benches.
+
+Model's input stage fit outside its tolerance
+---------------------------------------------
+
+The model fitted each stage as a ratio of polynomials by Sanathanan-Koerner iteration, trying ten orders in turn.
+The input stage's response from 10 MHz to 100 GHz holds a slow doublet (its gain rises 3.6 % from 10 MHz to
+1 GHz) beside its main poles near 26 GHz, and the polynomial basis over four decades was too ill-conditioned to
+place both. The best order missed the 1 % tolerance (3.57 % at tt on the fit from the whole core, 2.8 % on the
+stage's own bench), and the bench went on without a word. Fix: each stage is fitted by vector fitting (partial
+fractions whose poles are relocated at each pass). The fewest poles that come within half the tolerance are
+kept, 9 at tt and ss (0.21 and 0.44 %) and 10 at ff (0.02 %), and a fit outside its tolerance now stops the
+bench with its error.
+
+Model's offset yield with the lane's settling
+---------------------------------------------
+
+With the sub-binary weights, 20 mismatch draws of the DAC and the comparator's noise, the model's 1,000-draw
+yield within 12 mV was 100 % at every corner while the lane's settling was left out (99.9th percentile 10.6, 9.5
+and 10.6 mV at tt, ss and ff). With the step bench's error at each strobe added by the direction of the step into
+it (up to 4.60, 3.42 and 5.29 mV at the second and third strobes), the yield is 99.7 % at tt, 100 % at ss and
+98.7 % at ff (13.1, 10.4 and 14.7 mV). Cause: the output after a step still lags by 2 to 5 mV at the next strobe,
+in the direction of the step, so a search that stepped down sees the output high and tends to step down again.
+Over 20,000 draws the settling costs 1.5 to 2.2 mV of the percentile and the comparator's offset 3.5 to 4.5 mV,
+while the comparator's noise and the DAC's spread each move it by less than 0.6 mV, within the percentile's own
+scatter. Not fixed in the model: the lane's settling after a step
+(the strobe error row) is what must change, and the yield stays listed in signoff/pending.
