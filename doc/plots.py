@@ -135,10 +135,10 @@ def noise_density(runs, output, code=63, temperature=85):
     figure.savefig(output, dpi=100)
 
 
-def model_curves(runs, corner):
-    folders = sorted((runs / "model").glob(f"{corner}*"))
+def model_curves(runs, corner, bench="model"):
+    folders = sorted((runs / bench).glob(f"{corner}*"))
     if not folders or not (folders[0] / "model_curves.npz").exists():
-        raise SystemExit(f"no model_curves.npz under {runs / 'model'} at {corner}")
+        raise SystemExit(f"no model_curves.npz under {runs / bench} at {corner}")
     curves = np.load(folders[0] / "model_curves.npz")
     return folders[0], {name: curves[name] for name in curves.files}
 
@@ -150,7 +150,7 @@ def model_eye(runs, output, corner="tt"):
 
 
 def model_offsets(runs, output, corner="tt"):
-    _, curves = model_curves(runs, corner)
+    _, curves = model_curves(runs, corner, "model_trim")
     residual = curves["residual_mv"]
     figures = {"untrimmed_mv": curves["untrimmed_mv"], "residual_mv": residual, "draws": residual.size,
                "yield_pct": 100.0 * np.mean(np.abs(residual) <= 12.0)}

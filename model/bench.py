@@ -29,14 +29,16 @@ COMPARATOR_SPAN_MV = 11.5
 PULSE_UI = 40e-12
 PULSE_AMPLITUDE = 200e-6
 YIELD_DRAWS = 1000
-FIGURES = (
+LANE_FIGURES = (
     "bw_ghz", "lane_bw_ghz", "bw_error_pct", "input_fit_error_pct", "gain_fit_error_pct", "output_fit_error_pct",
     "zt_dbohm", "noise_ua", "output_noise_mv", "eye_noise_mv", "eye_ui_1e12", "eye_height_mv_1e12",
-    "eye_ui_noiseless", "lsb_mv", "half_step_lsb", "unit_error_lsb", "largest_gap_lsb", "dac_draws",
-    "dac_draws_failed", "untrimmed_mean_mv", "untrimmed_sigma_mv", "unit_sigma_lsb", "comparator_sigma_mv",
-    "comparator_noise_mv", "decision_noise_mv", "strobe_error_mv", "offset_yield_pct", "residual_p999_mv",
-    "untrimmed_p999_mv", "settling_cost_mv", "comparator_noise_cost_mv", "comparator_offset_cost_mv",
-    "dac_spread_cost_mv",
+    "eye_ui_noiseless", "lsb_mv", "half_step_lsb", "unit_error_lsb", "largest_gap_lsb",
+)
+TRIM_FIGURES = (
+    "dac_draws", "dac_draws_failed", "untrimmed_mean_mv", "untrimmed_sigma_mv", "unit_sigma_lsb",
+    "comparator_sigma_mv", "comparator_noise_mv", "decision_noise_mv", "strobe_error_mv", "offset_yield_pct",
+    "residual_p999_mv", "untrimmed_p999_mv", "settling_cost_mv", "comparator_noise_cost_mv",
+    "comparator_offset_cost_mv", "dac_spread_cost_mv",
 )
 
 
@@ -52,13 +54,19 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def parts(root):
-    """Every deck that the bench runs, in the order it runs them; a missing one stops the bench before it starts."""
-    decks = [root / LANE_DECK]
-    for stage in STAGES:
-        decks += [root / f"benches/{stage}_stage.sp", root / DECKS / f"{stage}_stage.sp"]
-    decks += [root / DECKS / f"{name}.sp" for name in ("noise", "dac", "comparator", "comparator_noise")]
-    decks.append(root / STEP_DECK)
+def parts(root, part):
+    """Every deck that a part of the bench runs, in the order it runs them; a missing one stops the bench before it
+    starts. The lane part fits the stages and weighs the DAC, the trim part draws the search's yield."""
+    if part == "lane":
+        decks = [root / LANE_DECK]
+        for stage in STAGES:
+            decks += [root / f"benches/{stage}_stage.sp", root / DECKS / f"{stage}_stage.sp"]
+        decks += [root / DECKS / "noise.sp", root / DECKS / "dac.sp"]
+    elif part == "trim":
+        decks = [root / DECKS / f"{name}.sp" for name in ("noise", "dac", "comparator", "comparator_noise")]
+        decks.append(root / STEP_DECK)
+    else:
+        raise SimulationFailed(f"no part {part!r} of the model bench; lane or trim")
     missing = [str(deck.relative_to(root)) for deck in decks if not deck.is_file()]
     if missing:
         raise SimulationFailed(f"the model's deck {missing[0]} is missing")
@@ -196,9 +204,9 @@ def draw_fault(offsets, nominal):
     return None
 
 
-def simulate(root, settings, folder):
-    """Run every deck at the corner and return what they measure."""
-    parts(root)
+def simulate(root, settings, folder, part):
+    """Run the part's decks at the corner and return what they measure."""
+    parts(root, part)
     core = write_core(folder, root)
     cells = netlist_cells(settings)
 
@@ -206,13 +214,15 @@ def simulate(root, settings, folder):
         deck = write_deck(source, folder, root, settings, core, cells, header, label, control, values)
         return run_deck(deck, folder)
 
-    measured = {"lane_bw_hz": 1e9 * read_printed(run(root / LANE_DECK, label="lane_ac"), "bw_ghz")}
+    measured = {}
+    if part == "lane":
+        measured["lane_bw_hz"] = 1e9 * read_printed(run(root / LANE_DECK, label="lane_ac"), "bw_ghz")
 
-    # each stage on its own bench, its next stage as load
-    for stage in STAGES:
-        name = f"{stage}_stage"
-        run(root / f"benches/{name}.sp", label=f"{name}_fit", control=root / DECKS / f"{name}.sp")
-        measured[stage] = read_table(folder / f"{name}.txt", 1, True)
+        # each stage on its own bench, its next stage as load
+        for stage in STAGES:
+            name = f"{stage}_stage"
+            run(root / f"benches/{name}.sp", label=f"{name}_fit", control=root / DECKS / f"{name}.sp")
+            measured[stage] = read_table(folder / f"{name}.txt", 1, True)
 
     run(root / DECKS / "noise.sp")
     frequency, (output_noise, _) = read_table(folder / "noise.txt", 2, False)
@@ -220,6 +230,9 @@ def simulate(root, settings, folder):
 
     # the dac deck sweeps the weighing codes, then the two ends
     measured["dac"] = read_offsets(run(root / DECKS / "dac.sp", values={"$SWEEP_END": str(len(CODES) - 1)}))
+    if part == "lane":
+        return measured
+
     nominal = OffsetDac.from_offsets(measured["dac"])
     measured["dac_draws"], measured["dac_failed"] = [], []
     for seed in range(1, DAC_SEEDS + 1):
@@ -278,8 +291,9 @@ def yield_parameters(draws, trips, decision_noise_mv, step, half_step_mv):
     }
 
 
-def build(measured):
-    """Figures and curves from what the decks measured. A fit outside its tolerance raises ValueError."""
+def build_lane(measured):
+    """Lane figures and curves: the cascade of the stage fits against the lane, the eye and the DAC's weights. A fit
+    outside its tolerance raises ValueError."""
     figures, fits = {}, []
     for stage in STAGES:
         frequency, (response,) = measured[stage]
@@ -310,6 +324,18 @@ def build(measured):
     figures["unit_error_lsb"] = dac.largest_unit_error_lsb()
     figures["largest_gap_lsb"] = dac.largest_gap_lsb()
 
+    curves = {"time": time, "pulse": pulse, "noise_rms_v": eye_noise, "beyond": np.array(beyond)}
+    notes = [f"{fit.name} stage: {len(fit.poles)} poles, gain {fit.gain:.4g}, "
+             f"fit error {figures[f'{fit.name}_fit_error_pct']:.3g} %" for fit in fits]
+    return figures, curves, notes
+
+
+def build_trim(measured):
+    """Trim figures and curves: the offset yield of the search over the DAC's and the comparator's draws, with the
+    lane's settling at each strobe."""
+    figures = {}
+    noise_frequency, output_noise = measured["noise"]
+    dac = OffsetDac.from_offsets(measured["dac"])
     draws = [OffsetDac.from_offsets(offsets) for offsets in measured["dac_draws"]]
     if len(draws) < DAC_DRAWS:
         failed = "; ".join(f"seed {seed}: {reason}" for seed, reason in measured["dac_failed"])
@@ -337,11 +363,8 @@ def build(measured):
     for name in offset_yield.CONTRIBUTORS:
         figures[f"{name}_cost_mv"] = results[f"{name}_cost_mv"]
 
-    curves = {"time": time, "pulse": pulse, "noise_rms_v": eye_noise, "beyond": np.array(beyond),
-              "untrimmed_mv": results["untrimmed_mv"], "residual_mv": results["residual_mv"]}
-    notes = [f"{fit.name} stage: {len(fit.poles)} poles, gain {fit.gain:.4g}, "
-             f"fit error {figures[f'{fit.name}_fit_error_pct']:.3g} %" for fit in fits]
-    notes.append(f"step bench: largest error at a strobe {step['strobe_error_mv']:.3g} mV as it prints it")
+    curves = {"untrimmed_mv": results["untrimmed_mv"], "residual_mv": results["residual_mv"]}
+    notes = [f"step bench: largest error at a strobe {step['strobe_error_mv']:.3g} mV as it prints it"]
     notes += [f"DAC draw with seed {seed} left out: {reason}" for seed, reason in measured["dac_failed"]]
     notes.append(f"comparator noise {own * 1e3:.3g} mV rms, {decision * 1e3:.3g} mV with the lane's own noise at its "
                  f"input: an estimate from .noise over an integration of {integration * 1e12:.0f} ps, since ngspice's "
@@ -349,23 +372,31 @@ def build(measured):
     return figures, curves, notes
 
 
-def checked(figures):
-    missing = [name for name in FIGURES if name not in figures]
+PARTS = {"lane": (build_lane, LANE_FIGURES), "trim": (build_trim, TRIM_FIGURES)}
+
+
+def checked(figures, names):
+    missing = [name for name in names if name not in figures]
     if missing:
         raise ValueError(f"the model gives no figure {missing[0]}")
-    for name in FIGURES:
+    for name in names:
         if not np.isfinite(figures[name]):
             raise ValueError(f"{name} is not a finite number")
     return figures
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     try:
+        if len(argv) != 1 or argv[0] not in PARTS:
+            raise SimulationFailed("give the part of the model bench to run: lane or trim")
+        part = argv[0]
+        build, names = PARTS[part]
         settings = environment()
         folder = Path(settings["SIGNOFF_DIR"])
-        measured = simulate(Path.cwd(), settings, folder)
+        measured = simulate(Path.cwd(), settings, folder, part)
         figures, curves, notes = build(measured)
-        checked(figures)
+        checked(figures, names)
     except (SimulationFailed, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -377,7 +408,7 @@ def main():
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"model bench CPU: {used.ru_utime + used.ru_stime:.0f} s in ngspice, "
           f"{own.ru_utime + own.ru_stime:.0f} s in the model", file=sys.stderr)
-    for name in FIGURES:
+    for name in names:
         print(f"{name} = {figures[name]:.6g}")
     return 0
 

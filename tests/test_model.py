@@ -300,20 +300,33 @@ def project(tmp_path, leave_out=None):
 
 
 def test_every_deck_is_there(tmp_path):
-    assert len(bench.parts(project(tmp_path))) == 12
+    root = project(tmp_path)
+    assert len(bench.parts(root, "lane")) == 9
+    assert len(bench.parts(root, "trim")) == 5
 
 
-@pytest.mark.parametrize("leave_out", [bench.STEP_DECK, bench.LANE_DECK, Path("benches/gain_stage.sp"),
-                                       bench.DECKS / "output_stage.sp", bench.DECKS / "comparator_noise.sp"])
-def test_missing_deck_stops_the_bench(tmp_path, leave_out, monkeypatch, capsys):
+def test_an_unknown_part_stops_the_bench(tmp_path, capsys):
+    with pytest.raises(bench.SimulationFailed, match="no part 'eye'"):
+        bench.parts(project(tmp_path), "eye")
+    assert bench.main([]) == 1
+    assert bench.main(["lane", "trim"]) == 1
+    assert "lane or trim" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("part, leave_out", [("trim", bench.STEP_DECK), ("lane", bench.LANE_DECK),
+                                             ("lane", Path("benches/gain_stage.sp")),
+                                             ("lane", bench.DECKS / "output_stage.sp"),
+                                             ("trim", bench.DECKS / "comparator_noise.sp"),
+                                             ("lane", bench.DECKS / "dac.sp"), ("trim", bench.DECKS / "dac.sp")])
+def test_missing_deck_stops_the_bench(tmp_path, part, leave_out, monkeypatch, capsys):
     root = project(tmp_path, leave_out)
     with pytest.raises(bench.SimulationFailed, match=leave_out.name):
-        bench.parts(root)
+        bench.parts(root, part)
     monkeypatch.chdir(root)
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DVDD"):
         monkeypatch.setenv(name, str(tmp_path / name))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert bench.main() == 1
+    assert bench.main([part]) == 1
     assert leave_out.name in capsys.readouterr().err
 
 
@@ -380,7 +393,11 @@ def synthetic():
     measured["comparator"] = (noise_frequency, np.full(noise_frequency.size, COMPARATOR_NOISE),
                               np.full(noise_frequency.size, 2.0 + 0j), INTEGRATION_S)
     measured["step"] = {"down_error_mv": DOWN_MV, "up_error_mv": UP_MV, "strobe_error_mv": 3.0}
-    figures, curves, notes = bench.build(measured)
+    figures, curves, notes = bench.build_lane(measured)
+    trim_figures, trim_curves, trim_notes = bench.build_trim(measured)
+    figures.update(trim_figures)
+    curves.update(trim_curves)
+    notes += trim_notes
     return measured, figures, curves, notes
 
 
@@ -412,7 +429,7 @@ def expected_yield(measured, decision_noise_mv):
 
 def test_every_figure_is_given(synthetic):
     _, figures, _, _ = synthetic
-    assert bench.checked(figures) is figures
+    assert bench.checked(figures, bench.LANE_FIGURES + bench.TRIM_FIGURES) is figures
 
 
 def test_bandwidth_figures(synthetic):
@@ -432,7 +449,7 @@ def test_fit_error_figures_read_the_fits(synthetic):
     frequency, (response,) = measured["gain"]
     response = response * (1 + 0.004 * np.sin(4 * np.pi * np.log10(frequency)))
     rippled["gain"] = frequency, [response]
-    figures, _, _ = bench.build(rippled)
+    figures, _, _ = bench.build_lane(rippled)
     _, error = fit_stage(frequency, response, "gain")
     assert figures["gain_fit_error_pct"] == pytest.approx(100 * error)
     assert 0.2 < figures["gain_fit_error_pct"] <= 1.0
@@ -510,7 +527,7 @@ def test_too_few_dac_draws_stop_the_bench(synthetic):
     measured, _, _, _ = synthetic
     short = dict(measured, dac_draws=measured["dac_draws"][:19])
     with pytest.raises(ValueError, match="only 19 .* seed 9: no operating point"):
-        bench.build(short)
+        bench.build_trim(short)
 
 
 def test_a_stage_outside_its_tolerance_stops_the_bench(synthetic):
@@ -518,7 +535,7 @@ def test_a_stage_outside_its_tolerance_stops_the_bench(synthetic):
     frequency, (response,) = measured["input"]
     rippled = dict(measured, input=(frequency, [response * (1 + 0.05 * np.sin(8 * np.pi * np.log10(frequency)))]))
     with pytest.raises(ValueError, match="input stage's fit misses"):
-        bench.build(rippled)
+        bench.build_lane(rippled)
 
 
 def test_missing_or_unfinite_figure_fails(synthetic):
@@ -526,9 +543,11 @@ def test_missing_or_unfinite_figure_fails(synthetic):
     short = dict(figures)
     del short["eye_height_mv_1e12"]
     with pytest.raises(ValueError, match="eye_height_mv_1e12"):
-        bench.checked(short)
+        bench.checked(short, bench.LANE_FIGURES)
     with pytest.raises(ValueError, match="bw_error_pct"):
-        bench.checked(dict(figures, bw_error_pct=float("nan")))
+        bench.checked(dict(figures, bw_error_pct=float("nan")), bench.LANE_FIGURES)
+    with pytest.raises(ValueError, match="offset_yield_pct"):
+        bench.checked(dict(figures, offset_yield_pct=float("inf")), bench.TRIM_FIGURES)
 
 
 def test_notes_say_the_comparator_noise_is_an_estimate(synthetic):
