@@ -22,6 +22,7 @@ module offset_cal_tb;
   string view = "";
   int passed = 0;
   int failed = 0;
+  int listed = 0;
   int unknown = 0;
   bit check_unknown = 1'b0;
 
@@ -68,10 +69,12 @@ module offset_cal_tb;
   always @(clk or pwr_en or fc or cmp_clk or half or code or ready)
     if (check_unknown && (^{pwr_en, fc, cmp_clk, half, code, ready}) === 1'bx) unknown++;
 
-  task automatic report(input string name, input bit ok, input string detail);
+  // a listed case is one the design is known to miss; it is printed and counted apart
+  task automatic report(input string name, input bit ok, input string detail, input bit known = 1'b0);
     if (ok) passed++;
+    else if (known) listed++;
     else failed++;
-    $display("%s  %-48s %s", ok ? "pass" : "FAIL", name, detail);
+    $display("%s  %-48s %s", ok ? "pass" : known ? "miss" : "FAIL", name, detail);
   endtask
 
   task automatic power_down();
@@ -105,7 +108,8 @@ module offset_cal_tb;
   // runs a wake search and checks the code, the residual, the ready edge and the comparator clock.
   // A case with miss set expects the residual outside half a step.
   task automatic wake_case(input string name, input real value, input int expected, input bit miss = 1'b0,
-                           input int request_edge = -1, input int trial = 0, input real error = 0.0);
+                           input int request_edge = -1, input int trial = 0, input real error = 0.0,
+                           input bit known = 1'b0);
     realtime start;
     int edges = 0;
     int trial_edges;
@@ -135,7 +139,7 @@ module offset_cal_tb;
            && within_half_step(residual) != miss && trial_edges == TRIALS && stray_edges == stray_before
            && uneven_edges == uneven_before && !half && !cmp_clk && !fc && pwr_en,
            $sformatf("offset %6.2f code %2d residual %5.2f ready at edge %0d, %0d comparator clocks, %0d stray",
-                     value, code, residual, edges, trial_edges, stray_edges - stray_before));
+                     value, code, residual, edges, trial_edges, stray_edges - stray_before), known);
   endtask
 
   task automatic en_pulse_case(input real width);
@@ -183,11 +187,14 @@ module offset_cal_tb;
     wake_case("trial 2 reads 0.9 low as high, bit 5 dropped", 8.6, 14, 1'b0, -1, 2, 2.0);
     wake_case("trial 3 reads 0.9 low as high", -17.4, 55, 1'b0, -1, 3, 1.0);
 
-    // beyond the redundancy the search misses. A trial bit kept while the
-    // output was above zero is never made up, since later trials only add current.
+    // beyond the redundancy the search misses
     wake_case("trial 1 reads 4.9 low as high, misses", -4.4, 31, 1'b1, -1, 1, 5.0);
     wake_case("trial 2 reads 2.9 low as high, misses", -13.4, 47, 1'b1, -1, 2, 3.0);
-    wake_case("trial 1 reads 0.4 high as low, misses", 0.9, 32, 1'b1, -1, 1, -1.0);
+
+    // a trial bit kept while the output was above zero is never made up, since
+    // later trials only add current. the case asks for the code a correct
+    // decision reaches and stays in as a listed miss.
+    wake_case("trial 1 reads 0.4 high as low", 0.9, 26, 1'b0, -1, 1, -1.0, 1'b1);
 
     // cal_req during the wake is ignored
     wake_case("cal_req at edge 3", -5.6, 40, 1'b0, 3);
@@ -261,6 +268,7 @@ module offset_cal_tb;
 
     $display("%sfailures = %0d", view, failed);
     $display("%sunknown_outputs = %0d", view, unknown);
+    $display("%slisted_misses = %0d", view, listed);
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end
