@@ -21,7 +21,7 @@ def test_every_view_prints_its_figures(tmp_path):
     status, figures, stderr = run_views(tmp_path)
     assert status == 0, stderr
     assert set(figures) == {f"{view}{name}" for view in ("", "synthesis_", "routed_")
-                            for name in ("failures", "unknown_outputs")}
+                            for name in ("failures", "unknown_outputs", "listed_misses")}
 
 
 @pytest.mark.parametrize("paths, lost", [
