@@ -4,7 +4,8 @@ ductlight-tia is the transimpedance amplifier of one 25 Gb/s NRZ burst-mode opti
 It takes the current of a 100 fF photodiode at `in` and drives a differential voltage into the limiting amplifier's
 100 fF per side. Between bursts the lane powers down. At every wake its bias lines settle within about 20 ns,
 and it runs a 6-step search that trims its output offset with a 6-bit current DAC at the input, so the output is
-calibrated and settled about 102 ns after `en` rises. The analog circuit runs from avdd (2.5 V ± 5 %) and the
+calibrated and settled about 102 ns after `en` rises. The DAC's bits weigh 1, 2, 3, 6, 11 and 20 units of 20 µA,
+so the lower bits overlap the upper ones and a trial bit dropped by mistake in the first trials is made up later. The analog circuit runs from avdd (2.5 V ± 5 %) and the
 calibration logic from dvdd (1.2 V ± 5 %), over 0 to 85 °C.
 
 The input stage is a cascoded shunt-feedback common-emitter npn13G2 amplifier with an emitter follower and a
@@ -25,7 +26,7 @@ differential output.
                      +--- Rf <-- G <----|----- Rls <------+
                      |   level-shift sink at G, sink at F
       offset_dac ----+                  |
-   (D - 32) x 20 uA, -10 uA half step   +--> degenerated pair <-- ref <-- PMOS follower <-- filtered replica
+   (W - 20) x 20 uA, -10 uA half step   +--> degenerated pair <-- ref <-- PMOS follower <-- filtered replica
    while searching                             | op, on
             ^                                  +--> output followers --> outp, outn (100 fF each)
             |                                                              |
@@ -188,13 +189,13 @@ The three stage configurations end SIGNOFF PASS.
 
 | Command | What it does |
 |---|---|
-| `make test` | installs the Python packages, builds the logic for d_cosim, runs the logic bench and the tests |
+| `make test` | installs the Python packages, builds the logic for d_cosim, runs the logic bench on the RTL, its gate branch and the routed netlist, and the tests |
 | `make signoff` | the same set-up and the layout, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws tia_input, tia_gain and tia_output into `build/gds/` |
 | `make plots` | redraws the curves above from the last sign-off run, or from the spec folder given by `--runs` |
-| `make flow` | runs the calibration logic through the kit's stock OpenROAD flow into `build/flow/`, prints its violations and slack, and fails when the routed netlist no longer matches `cells/offset_cal_logic.spice` |
+| `make flow` | runs the calibration logic through the kit's stock OpenROAD flow into `build/flow/`, prints its violations, slack and slew, capacitance and fanout violations, and fails when the routed netlist no longer matches `flow/offset_cal_routed.v` and `cells/offset_cal_logic.spice` |
 | `make crossings` | each block's shortest bench at the supply, temperature and passive crossings, outside CI |
-| `make overload` | the system bench at 0.2 to 6 mA pp of photocurrent at tt, outside CI (doc/overload.rst) |
+| `make overload` | the system bench at 0.2 to 6 mA pp of photocurrent at tt, at ss, 0 °C and at ff, 85 °C, outside CI (doc/overload.rst) |
 | `make wake-request` | the offset bench with five draws at tt and at ss, wake code against the code found by `cal_req`, outside CI |
 | `bash .ci/run` | what CI runs: Debian packages, `make test`, `make layout`, every sign-off configuration, and the pending list |
 
@@ -210,15 +211,15 @@ the spec check (1996 s in an earlier run); how the time splits between benches i
 | `cells/` | one SPICE subcircuit per block, `tia_core.spice`, which connects them, and `offset_cal_logic.spice`, the routed logic on the kit's cells (made by `flow/netlist_spice.py`) |
 | `rtl/` | `offset_cal.sv`, the calibration logic, and its d_cosim wrapper |
 | `layout/` | the drawing script of the three stages, the route widths for their currents, the picture |
-| `benches/` | ngspice decks of the lane (ac, zin, stability, noise, headroom, system, offset, powerdown, bias), of blocks (comparator, dac, dac_step) and of the drawn stages |
+| `benches/` | ngspice decks of the lane (ac, zin, stability, noise, headroom, system, offset, step, powerdown, bias), of blocks (comparator, dac, dac_step) and of the drawn stages |
 | `benches/include/` | the lane with its logic in d_cosim (`lane.spice`) or on the kit's cells (`lane_cells.spice`, powerdown bench), the reference source, static logic levels, the PRBS-7 photocurrent (made by `benches/make_prbs.py`) |
 | `measure/` | the eye, bit-error and wake measurement, and the junction measurement over every npn13G2 |
 | `signoff/` | `tia.toml`, the locked limits `tia.limits.toml`, the three stage configurations, and `pending` |
-| `flow/` | the logic's OpenROAD flow: its settings, constraints and script, and the generator of the logic's SPICE netlist |
-| `model/` | the behavioural model of gain, poles, noise and DAC steps, its PRBS-31 eye and offset yield, and the `model` bench's command |
+| `flow/` | the logic's OpenROAD flow: its settings, constraints, script and figures, the routed netlist that it keeps (`offset_cal_routed.v`, written by the flow), and the generator of the logic's SPICE netlist |
+| `model/` | the behavioural model of gain, poles, noise and DAC steps, its PRBS-31 eye and offset yield, and the command of the `model` and `model_trim` benches |
 | `overload/` | the configuration and script of `make overload`, outside `signoff/` |
 | `crossings/` | the configuration and script of `make crossings`, kept outside `signoff/` so that CI does not run it |
-| `tests/` | the tests and their cases, the logic bench, and the planted faults |
+| `tests/` | the tests and their cases, the logic bench and the script that runs it on each view, and the planted faults |
 | `doc/` | the design review, the design failures, the design notes, the recorded sweeps, the plots |
 
 ## Open items
