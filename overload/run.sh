@@ -28,7 +28,7 @@ wait
 for corner in $corners; do
   name=${corner%%:*}
   for scale in $scales; do
-    line=$(grep -h "^overload $name .*scale=$scale[ :]" "$out/${name}_scale_$scale.log")
+    line=$(grep -hE "^overload $name scale=$scale(\.0)? " "$out/${name}_scale_$scale.log")
     if [ -z "$line" ]; then
       echo "$name scale $scale: no figures in its log" >> "$out/failed.txt"
       continue
