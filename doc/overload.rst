@@ -27,5 +27,5 @@ junction is forward biased on the ones (DR33). They are failures of the sweep an
 
 By linear interpolation the eye falls below 0.65 UI at about 2.1 mA pp at ss, 0 °C and at about 3.2 mA pp at
 ff, 85 °C. At tt it falls between 2.4 mA pp (0.80 UI) and 4 mA pp (0.185 UI), where the run between them stopped;
-the sweep of revision 5dc3a44, with the binary DAC, read 0.45 UI at 3 mA pp and put the crossing near 2.7 mA pp.
+the sweep of revision 5dc3a44, with the binary DAC, read 0.45 UI at 3 mA pp and put the crossing near 2.5 mA pp.
 The lane's range grows with the burst-mode gain control, which is not built yet.
