@@ -186,9 +186,11 @@ Offset yield within 12 mV, 1,000 draws         99.0      99.0            99.8   
 Input overload
 --------------
 
-The horizontal eye of the transistor-level lane (extracted stages) falls below 0.65 UI at about 2.5 mA pp of
-photocurrent, between 2 mA pp (0.825 UI) and 3 mA pp (0.45 UI), with no bit error up to 4 mA pp. The figures
-come from the recorded sweep ``make overload`` at tt, 27 °C (doc/overload.rst), with noiseless transients.
+The horizontal eye of the transistor-level lane (extracted stages) falls below 0.65 UI at about 2.1 mA pp of
+photocurrent at ss, 0 °C (0.70 UI at 2 mA pp) and at about 3.2 mA pp at ff, 85 °C (0.70 UI at 3 mA pp). At tt it
+is 0.80 UI at 2.4 mA pp and 0.185 UI at 4 mA pp, and the run at 3 mA pp between them stopped. No run below 4 mA pp
+had a bit error. The figures come from the recorded sweep ``make overload`` on revision 147c7ca
+(doc/overload.rst), with noiseless transients. An integrator should budget 2 mA pp as the largest burst.
 
 Sensitivity
 -----------

@@ -193,8 +193,8 @@ DR21 to DR24 came from a reading of the revisions. Figures named CI come from th
        None was kept. Later, the sink's reference at twice its first size (for the model's offset yield, DR22)
        took the DAC's own error to 0.30 LSB at ss, 85 °C and met it at the other corners (CI run of ba1b407);
        the lane's strobe error did not move.
-     - row strobe_error (offset.strobe_error_mv at ss and ff, 0 and 85 °C, against a settled search), row
-       dac_strobe_error (dac_step bench); both in signoff/pending with their figures.
+     - row dac_strobe_error (dac_step bench), met since the sub-binary DAC of DR27 (0.051 LSB at ss, 85 °C,
+       hand run); row strobe_error, now on the step bench's twelve trials (DR26) and in signoff/pending.
    * - DR20
      - The offset bench passes whether or not cal_req ran a search.
      - a row that cannot fail
@@ -214,9 +214,8 @@ DR21 to DR24 came from a reading of the revisions. Figures named CI come from th
      - Partly fixed: the Zt target is 49 dBΩ. A 1/rppd unit current widened the step's spread in block runs and
        was not kept. The sink's reference is at twice its first size, which narrows the gap at the carry from
        31 to 32; the model draws the DAC's steps with the correlation of its block runs.
-     - the locked offset row; the model bench's 1,000-draw yield (99.0 % within 12 mV at tt, residual 99.9th
-       percentile 17.4 mV, CI run of ba1b407), listed as model_offset_yield with its attempts in the design failures;
-       dr22_dac_unit_tracking in signoff/pending.
+     - the locked offset row; row model_offset_yield (DR27), in signoff/pending with its attempts in the design
+       failures; dr22_dac_unit_tracking in signoff/pending.
    * - DR23
      - Lp at Q1's collector must stay below about 14 pH to keep Re{Zin} positive, so the coils do nothing.
      - the technique becomes token
@@ -243,3 +242,139 @@ DR21 to DR24 came from a reading of the revisions. Figures named CI come from th
      - minor, for the datasheet
      - The datasheet's known limitations say that the limiting amplifier sets its own threshold.
      - none, a statement of use.
+
+Review of the drawn core
+------------------------
+
+DR25 to DR34 came from a review of the drawn core with short simulations of its benches, and DR35 to DR39 from a
+reading of the revisions that followed it. Figures named CI come from the sign-off run recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR25
+     - tia_input is placed from its schematic and routed by a maze router: about 62 Ω of 0.3 µm track and
+       single cuts between Q1's base and Rf, single cuts rated at 0.4 mA carrying the DC range at in, ports
+       that a top level cannot reach.
+     - loses bandwidth after extraction
+     - Open. The input stage is drawn by hand, like the gain and output stages, in the work that follows this
+       one.
+     - a test of in's wire and via resistance (at most 5 Ω) and of the current per cut from the drawn GDS, and
+       signoff/tia_input.toml; both come with the drawing.
+   * - DR26
+     - ff, 0 °C: a step from code 32 to 16 leaves the output 7.94 mV from its settled value 4 ns later,
+       from the self-heating of the gain pair and of Q1.
+     - loses offset margin
+     - Open. The sub-binary DAC (DR27) takes the step from code 32 to 16 from 16 to 9 units, which left 4.75 mV
+       at 4 ns at ff, 0 °C (hand run). A gain pair at half its current density behind series collector
+       resistors, with vcas set by two VBEs and a drop, gave 2.13 mV on a schematic variant and is not drawn
+       yet, so strobe_error and step_error stay in signoff/pending.
+     - bench step (row step_error, every corner, 0 and 85 °C) and row strobe_error on the step bench's twelve
+       trials (ss and ff, 0 and 85 °C). {DR26_CI}
+   * - DR27
+     - The DAC's carry from code 31 to 32 leaves 1 % of the model's draws above 12 mV.
+     - loses offset yield
+     - Fixed in the DAC: the bits weigh 1, 2, 3, 6, 11 and 20 units, so the lower bits reach 4, 2 and 1 units
+       beyond the top three bits and the carry has no gap. The search is unchanged.
+     - row model_offset_yield (at least 99.9 % of 1,000 draws within 12 mV, every corner), with the step
+       bench's settling error at each trial, the comparator's noise from .noise and 20 DAC draws; the logic
+       bench's cases with wrong early decisions; the locked offset row. {DR27_CI}
+   * - DR28
+     - The model's stages were fitted to one ac run of the whole core, so model_bandwidth compared a fit with
+       the curve it came from.
+     - a row that cannot fail
+     - Fixed: each stage is fitted from its own stage bench with its next stage as load, the fits are
+       cascaded and compared with the lane's ac bandwidth, and each fit's own error is printed and held to
+       its tolerance.
+     - row model_bandwidth; the planted fault wire_load_tenfold (col's wire load at ten times its estimate in
+       tia_core), caught by it. {DR28_CI}
+   * - DR29
+     - The routed logic never ran a calibration, and a slip in the gate branch passed the logic bench.
+     - a fault that nothing catches
+     - Fixed: the logic bench runs on the RTL, on its SYNTHESIS branch with the kit's Verilog cell models and on
+       the routed netlist, which make flow keeps current.
+     - rows logic_bench_synthesis, logic_reset_synthesis, logic_bench_routed and logic_reset_routed; the
+       planted fault gate_branch_keep, caught by logic_bench_synthesis.
+   * - DR30
+     - A comparator clock left running after the search passed the logic bench.
+     - a fault that nothing catches
+     - Fixed: the bench counts cmp_clk's rising edges, six in each search, two cycles apart, and none while
+       ready is high or en is low.
+     - the locked logic_bench row; the planted fault clock_running, caught by it.
+   * - DR31
+     - The model's eye took its noise to 15 GHz while its pulse passed the whole bandwidth, and no model test
+       caught a factor of 2 in a printed figure.
+     - overstates the eye
+     - Fixed: the eye integrates the lane's .noise to 100 GHz, and the pulse's tail past its window is summed.
+     - tests/test_model_eye.py (white noise through one pole against S·π·fp/2) and a test for each printed
+       figure; the model bench fails when a part or a figure is missing.
+   * - DR32
+     - 10 mV on avdd reads as 6 to 16 µA at the input at tt, up to 23.7 µA at ff, 0 °C, 100 MHz.
+     - loses sensitivity
+     - Open. avdd's decoupling and ref returned to the rail that col follows come with the drawing of the input
+       stage.
+     - a supply bench with rows at every corner, which comes with that work.
+   * - DR33
+     - The overload is 2.1 mA pp at ss, 0 °C, and the datasheet gave tt only.
+     - for the datasheet
+     - Recorded at tt, ss, 0 °C and ff, 85 °C, and the datasheet gives all three. The lane's range grows with the
+       burst-mode gain control, which follows the input stage's drawing.
+     - make overload (doc/overload.rst): below 0.65 UI at about 2.1 mA pp at ss, 0 °C and 3.2 mA pp at ff, 85 °C,
+       between 2.4 and 4 mA pp at tt, with two runs that stopped.
+   * - DR34
+     - The datasheet's longest wake and its power left out rows that run the function, cal_req's width was not
+       stated, and the README said that later commits changed only documents.
+     - misleads an integrator
+     - Fixed: the datasheet's maxima come from every row that runs the function (the wakes with an offset, the
+       power at every corner), it states cal_req's width and latency, and the README names the run of its
+       revision.
+     - reading the datasheet against the sign-off table of the run it names.
+   * - DR35
+     - In low gain the photocurrent still leaves through the sinks at F and G, so Q3 turns off above about
+       3.1 mA at ss, 0 °C.
+     - blocks the low-gain mode
+     - Open, for the burst-mode gain control: the sinks grow with the gain switch.
+     - the follower, junction and current-per-cut figures in low gain at 5.6 mA, and the burst rows, with that
+       work.
+   * - DR36
+     - A trim made in high gain leaves about 37 mV in low gain for the −54 mV draw.
+     - blocks the low-gain mode
+     - Open, for the burst-mode gain control: the DAC's unit scales with the gain by a matched resistor ratio.
+     - the offset bench read after the switch to low gain, with that work.
+   * - DR37
+     - The self-heating null of a device fed through a load is at VCE = IC·RC, which the gain pair cannot reach
+       within outp's range.
+     - shapes DR26's fix
+     - Open with DR26. A 200 Ω collector load, nearer the null, gave 2.08 mV at 4 ns at ff, 0 °C, and the
+       pair at half its current density behind series collector resistors 2.13 mV, both on schematic variants
+       (hand runs).
+     - the step bench at ff and ss, 0 °C; row strobe_error.
+   * - DR38
+     - A seventh trial and an extra bit would leave the specification's six-step search.
+     - breaks a requirement
+     - Followed: sub-binary weights within six bits and six trials (DR27). The redundancy undoes a trial bit
+       dropped while the output was below zero, and not one kept while it was above.
+     - the logic bench, whose wrongly kept case is an expected miss; row model_offset_yield; the offset row.
+   * - DR39
+     - Crosstalk up to the rms noise closes a quiet lane's eye at 50 µA pp.
+     - for the second lane
+     - Open, for the second lane: the quiet lane runs at 70 µA pp, and the model's eye takes the measured
+       crosstalk with the noise to 100 GHz.
+     - the two-lane bench, with that work.
+   * - Also seen
+     - The replica's resistors are quarter-width strips far from their mains and no array has dummies; Cf's
+       bottom plate is on in.
+     - loses offset margin after layout
+     - Open, with the input stage's drawing.
+     - the drawing's LVS and the offset row on its extraction.
+   * - Also seen
+     - The headroom bench wrote operating points without checking that they converged.
+     - a figure that can be stale
+     - Fixed: measure/headroom.py fails unless the deck's log shows every point solved and no failed one.
+     - tests/test_headroom.py.
