@@ -35,8 +35,9 @@ xload_ready ready_in ready dvdd 0 sg13g2_buf_1
 
 .control
 save v(outp) v(outn) v(ready) v(dvdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-* 50 ps steps between the edges, where the output only settles
-tran 1p 191n 0 50p
+* 50 ps steps stopped one ss, 85 C draw with 'timestep too small' at the bias
+* reference's qr as it starts, 12.6 ns into the wake
+tran 1p 191n 0 20p
 let outd_mv = (v(outp) - v(outn))*1e3
 let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5))/v(dvdd)
 

@@ -338,3 +338,13 @@ Over 20,000 draws the settling costs 1.5 to 2.2 mV of the percentile and the com
 while the comparator's noise and the DAC's spread each move it by less than 0.6 mV, within the percentile's own
 scatter. Not fixed in the model: the lane's settling after a step
 (the strobe error row) is what must change, and the yield stays listed in signoff/pending.
+
+Offset bench's time step
+------------------------
+
+The offset bench was run with a largest time step of 50 ps in place of 20 ps, which read the same residual to
+0.001 mV on a tt draw in two thirds of the time. In the CI run of c56109c, draw 19 at ss, 85 °C stopped with
+'timestep too small' on the bias reference's qr 12.6 ns into the wake, as the reference starts, and the same draw
+ran through at 20 ps and at 40 ps (hand runs). Cause: the self-heated npn13G2 at the reference's start, which
+the larger step reaches with too little margin. Fix: the bench keeps its 20 ps step, and saves its time by
+sending cal_req 7 ns after the wake search's ready and ending 20 ns after the search it starts.
