@@ -347,4 +347,4 @@ The offset bench was run with a largest time step of 50 ps in place of 20 ps, wh
 'timestep too small' on the bias reference's qr 12.6 ns into the wake, as the reference starts, and the same draw
 ran through at 20 ps and at 40 ps (hand runs). Cause: the self-heated npn13G2 at the reference's start, which
 the larger step reaches with too little margin. Fix: the bench keeps its 20 ps step, and saves its time by
-sending cal_req 7 ns after the wake search's ready and ending 20 ns after the search it starts.
+sending cal_req 7 ns after the wake search's ready and ending about 20 ns after the search that cal_req starts.
