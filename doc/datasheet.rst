@@ -151,37 +151,42 @@ search has ended is lost, and one during a later search starts that search again
 Results
 -------
 
-Figures come from ``signoff run signoff/tia.toml`` in the CI run of revision ba1b407 (2026-12-22). The model's
-rows come from the ``model`` bench's own output (its command.log) in the same run, and
-their eyes add the output noise from .noise, because ngspice's devices are silent in a transient. "Extracted" means that the input, gain and output stages are their extracted
-layout (capacitance only) and the rest of the lane is on schematics with estimated wire loads. Typical is tt at
-0 and 85 °C. Minimum and maximum are over tt, ss and ff at both temperatures and over the DAC codes and
-mismatch draws that the row runs.
+Figures come from ``signoff run signoff/tia.toml`` in the CI run of revision {REV} (2026-12-23). The model's rows
+come from the ``model`` and ``model_trim`` benches' own output (their command.log) in the same run, and their
+eyes add the output noise from .noise, because ngspice's devices are silent in a transient. "Extracted" means that
+the input, gain and output stages are their extracted layout (capacitance only) and the rest of the lane is on
+schematics with estimated wire loads. Typical is tt at 0 and 85 °C. Minimum and maximum are over tt, ss and ff at
+both temperatures and over the DAC codes and mismatch draws that the row runs. A maximum that the function sets
+is taken over every row that runs the function: the wake over the wakes at every corner and with −30 and +30 µA of
+a part's own offset, and the active power over the system benches at every corner.
 
 =============================================  ========  ==============  ==========  ===========  ===================
 Quantity                                       Min       Typ             Max         Unit         Source
 =============================================  ========  ==============  ==========  ===========  ===================
 Transimpedance, lowest from 1 kHz to 1 GHz     51.12     51.93 to 52.35  52.84       dBΩ          extracted
-Transimpedance at DAC codes 0 and 63           49.83                     52.34       dBΩ          extracted
-−3 dB bandwidth                                19.83     25.47 to 28.38  39.14       GHz          extracted
-−3 dB bandwidth at DAC codes 0 and 63          16.46                     40.58       GHz          extracted
-Input-referred noise, 1 MHz to 15 GHz,         2.34      2.48 to 2.95    3.23        µA rms       extracted, .noise
+Transimpedance at DAC codes 0 and 63           50.63     51.44 to 52.06  52.66       dBΩ          extracted
+−3 dB bandwidth                                20.09     25.81 to 28.74  39.59       GHz          extracted
+−3 dB bandwidth at DAC codes 0 and 63          18.21     23.50 to 30.15  41.10       GHz          extracted
+Input-referred noise, 1 MHz to 15 GHz,         2.25      2.36 to 2.85    3.11        µA rms       extracted, .noise
 codes 0 and 63
-Input stage peaking                            0.39      0.39 to 0.42    0.52        dB           extracted
-Lowest Re{Zin}, 1 to 150 GHz                   6.06      6.70 to 7.61    8.49        Ω            extracted
-Largest VCE of an active npn13G2 at 2.625 V    1.386     1.386 to 1.44   1.473       V            extracted
-Enable to calibrated, settled output           101.43    101.5           101.53      ns           extracted
-Residual output offset, 40 draws               0.14                      9.54        mV           extracted
-Output offset before the search, 40 draws      −54.2                     15.9        mV           extracted
+Input stage peaking                            0.45      0.45 to 0.48    0.58        dB           extracted
+Lowest Re{Zin}, 1 to 150 GHz                   6.33      7.02 to 7.88    8.86        Ω            extracted
+Largest VCE of an active npn13G2 at 2.625 V    1.343     1.343 to 1.38   1.472       V            extracted
+Enable to calibrated, settled output           101.46    101.46          103.09      ns           extracted
+Residual output offset, 40 draws                                         {RESIDUAL}     mV           extracted
+Output offset before the search, 40 draws      {UNTRIMMED_MIN}                     {UNTRIMMED_MAX}       mV           extracted
 Comparator offset, sigma of 20 draws                     2.66                        mV           schematic
-Active power                                             54.93                       mW           extracted
+Active power                                   43.4      54.88           68.4        mW           extracted
 Power-down current, both rails and iref                                  9.03        µA           extracted, ff 85 °C
-Horizontal eye, PRBS-7, noiseless              0.97      0.98            0.985       UI           extracted
+Horizontal eye, PRBS-7, noiseless              0.975     0.98            0.99        UI           extracted
 Bit errors, PRBS-7 at every corner             0         0               0                        extracted
-Model −3 dB bandwidth                          21.46     27.54           34.40       GHz          model
-PRBS-31 eye at 1e-12, model with noise         0.94      0.94            0.94        UI           model
-Offset yield within 12 mV, 1,000 draws         99.0      99.0            99.8        %            model
+Model −3 dB bandwidth                          22.00     28.06           35.08       GHz          model
+PRBS-31 eye at 1e-12, model with noise         0.89      0.89            0.89        UI           model
+Offset yield within 12 mV, 1,000 draws         98.8      99.7            99.8        %            model
 =============================================  ========  ==============  ==========  ===========  ===================
+
+The longest wake, 103.09 ns, is at ss, 85 °C with +30 µA of offset, and the largest active power, 68.4 mW, is at
+ff, 85 °C. An integrator should budget both.
 
 Input overload
 --------------
@@ -197,7 +202,7 @@ Sensitivity
 
 At a bit error ratio of 1e-12 the decision needs a signal of Q = 7.03 times the noise on each side of the
 threshold, so the optical modulation amplitude that the noise alone allows is 2 × 7.03 × i\ :sub:`n`. With the
-input-referred noise above this is 32.8 µA pp at the quietest corner, 35 to 42 µA pp at tt and 45.4 µA pp at ff,
+input-referred noise above this is 31.6 µA pp at the quietest corner, 33.2 to 40.1 µA pp at tt and 43.7 µA pp at ff,
 85 °C, code 63. The noise comes from .noise at the operating point, because ngspice's devices are silent in a
 transient and ngspice has no periodic noise analysis. The figure leaves out the limiting amplifier's noise,
 its threshold and the eye's closure by intersymbol interference.
@@ -223,13 +228,13 @@ Known limitations
 Open items
 ----------
 
-``signoff/pending`` lists every figure that is not met. In the CI run of ba1b407 the model's offset yield is 99.0 to
-99.8 % within 12 mV, with a residual 99.9th percentile of 13.6 to 17.4 mV, from the gap at the DAC's carry from code 31 to 32, which
-bit 5's sink and its reference do not share with the lower bits. Against the specification's rows, the DAC's error at the
-comparator's strobe (dac_strobe_error, 0.30 LSB against 0.14 LSB at ss, 85 °C) and the output's error at a strobe
-(strobe_error, 7.37 mV against 1 mV at ff, 0 °C) are project rows that are not met. The design targets for noise,
-bandwidth, Zt and VCE, the plan's offset targets (9 mV residual, 4 mV half step), the block budgets of the DAC and of the input and output stages' own bandwidth, and two
-corner crossings (doc/crossings.rst) are listed there with their figures.
+``signoff/pending`` lists every figure that is not met. In the CI run of {REV} the lane's output is still 2.0 to
+4.8 mV from its settled value 4 ns after a trim step (step_error, 1 mV) and up to 6.1 mV at the strobes of a search
+(strobe_error, 1 mV at ss and ff), from the self-heating of the gain pair and of Q1. The model's search carries
+that error, and 98.8 to 99.8 % of its 1,000 parts end within 12 mV (model_offset_yield, 99.9 %). The locked offset
+row over the lane's own 40 draws is met. The design targets for noise, bandwidth, Zt, VCE and the comparator, the
+plan's half step, the DAC's bit weight error, the input and output stages' own bandwidth, and two corner crossings
+(doc/crossings.rst) are listed there with their figures.
 
 Curves
 ------
@@ -251,7 +256,7 @@ The curves are drawn by ``make plots`` (doc/plots.py) from the sign-off run name
 .. figure:: model_eye_tt.png
 
    PRBS-31 statistical eye of the model at tt with bit error ratio contours. Devices are silent in an ngspice
-   transient, so the noise is the model's output noise from .noise.
+   transient, so the noise is the model's output noise from .noise, integrated to 100 GHz.
 
 .. figure:: wake_tt.png
 

@@ -276,7 +276,7 @@ reading of the revisions that followed it. Figures named CI come from the sign-o
        resistors, with vcas set by two VBEs and a drop, gave 2.13 mV on a schematic variant and is not drawn
        yet, so strobe_error and step_error stay in signoff/pending.
      - bench step (row step_error, every corner, 0 and 85 °C) and row strobe_error on the step bench's twelve
-       trials (ss and ff, 0 and 85 °C). {DR26_CI}
+       trials (ss and ff, 0 and 85 °C). CI: 4.75 mV at 4 ns and 6.11 mV at a strobe, both at ff, 0 °C.
    * - DR27
      - The DAC's carry from code 31 to 32 leaves 1 % of the model's draws above 12 mV.
      - loses offset yield
@@ -284,7 +284,8 @@ reading of the revisions that followed it. Figures named CI come from the sign-o
        beyond the top three bits and the carry has no gap. The search is unchanged.
      - row model_offset_yield (at least 99.9 % of 1,000 draws within 12 mV, every corner), with the step
        bench's settling error at each trial, the comparator's noise from .noise and 20 DAC draws; the logic
-       bench's cases with wrong early decisions; the locked offset row. {DR27_CI}
+       bench's cases with wrong early decisions; the locked offset row. CI: 99.7, 99.8 and 98.8 % at tt, ss and
+       ff with the lane's settling, in signoff/pending.
    * - DR28
      - The model's stages were fitted to one ac run of the whole core, so model_bandwidth compared a fit with
        the curve it came from.
@@ -293,7 +294,7 @@ reading of the revisions that followed it. Figures named CI come from the sign-o
        cascaded and compared with the lane's ac bandwidth, and each fit's own error is printed and held to
        its tolerance.
      - row model_bandwidth; the planted fault wire_load_tenfold (col's wire load at ten times its estimate in
-       tia_core), caught by it. {DR28_CI}
+       tia_core), caught by it. CI: 0.90 to 0.97 % over the corners, each stage's fit within 0.45 %.
    * - DR29
      - The routed logic never ran a calibration, and a slip in the gate branch passed the logic bench.
      - a fault that nothing catches

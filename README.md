@@ -43,42 +43,46 @@ loads on the nodes that leave the drawn core.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tia.toml` in a run of `.ci/run` on a fresh clone of revision
-ba1b407 with an empty HOME, on 2026-12-22. Later commits changed only documents. Against the earlier run on
-c10d8c8, the DAC's sink reference is at twice its first size. Of the figures in the tables below, the DAC's
-error at the strobe fell from 1.13 to 0.30 LSB, the noise, the active power, the bandwidth at code 0, the wakes
-with an offset and the output's strobe error moved in their last digits, and the model's offset yield rose; the
-others read the same as in that run. The commit after ba1b407 corrected the source area (as) of the sink
-reference's diode xmnref from 0.961 to 1.001 µm² and added comments and tests; the figures here and the CI time
-below come from the run on ba1b407. The tool writes its table to `build/signoff/tia/spec/table.md`. Each
-row simulates the extracted input, gain and output stages (capacitance only) with the rest of the lane on
-schematics, and the tool's status reads "met on the schematic" because those other cells have no layout. Worst
-is the worst value over the corners, temperatures, DAC codes and mismatch draws that the row runs.
+Every figure below comes from `signoff run signoff/tia.toml` in the run of `.ci/run` on a fresh clone of revision
+{REV} with an empty HOME, on 2026-12-23, beside the project's shared folder. The commits after {REV} change only
+documents. The tool writes its table to `build/signoff/tia/spec/table.md`. Each row simulates the extracted input,
+gain and output stages (capacitance only) with the rest of the lane on schematics, and the tool's status reads
+"met on the schematic" because those other cells have no layout. Worst is the worst value over the corners,
+temperatures, DAC codes and mismatch draws that the row runs.
+
+Against the last recorded run (ba1b407), the DAC's bits weigh 1, 2, 3, 6, 11 and 20 units, which takes its range
+at code 0 from −640 to −400 µA. In the run above the bandwidth at ss, 85 °C, code 0 rose from 16.46 to 18.21 GHz
+and the DAC's error 4 ns after a code change fell from 0.30 to 0.051 LSB. The DAC's capacitance at in at code 32
+fell from 15.6 to 11.2 fF and its largest current to 0.69 mA at ff, 85 °C (dac bench, hand runs, since no row
+runs that bench in CI).
 
 ### The specification's rows
 
 | Quantity | Limit | Worst | Where |
 |---|---|---|---|
 | Transimpedance, differential, lowest from 1 kHz to 1 GHz | ≥ 48 dBΩ | 51.12 dBΩ | ff, 85 °C |
-| −3 dB bandwidth | ≥ 15 GHz | 19.83 GHz | ss, 85 °C |
-| −3 dB bandwidth, typical (stretch) | ≥ 20 GHz | 27.43 GHz | tt |
-| Input-referred noise, 1 MHz to 15 GHz, codes 0 and 63 | ≤ 3.5 µA | 3.23 µA | ff, 85 °C, code 63 |
-| Input stage peaking | ≤ 1.5 dB | 0.52 dB | ss, 85 °C |
+| −3 dB bandwidth | ≥ 15 GHz | 20.09 GHz | ss, 85 °C |
+| −3 dB bandwidth, typical (stretch) | ≥ 20 GHz | 27.80 GHz | tt |
+| Input-referred noise, 1 MHz to 15 GHz, codes 0 and 63 | ≤ 3.5 µA | 3.11 µA | ff, 85 °C, code 63 |
+| Input stage peaking | ≤ 1.5 dB | 0.58 dB | ss, 85 °C |
 | Replica peaking | ≤ 1.5 dB | 0.90 dB | ff, 85 °C |
-| Largest VCE of an active npn13G2, avdd 2.625 V | ≤ 1.5 V | 1.473 V | ff, 0 °C |
-| Enable to calibrated, settled output | ≤ 150 ns | 101.53 ns | ss |
+| Largest VCE of an active npn13G2, avdd 2.625 V | ≤ 1.5 V | 1.472 V | ff, 0 °C |
+| Enable to calibrated, settled output | ≤ 150 ns | 102.42 ns | ff |
 | Bit errors, PRBS-7 at 25 Gb/s, 200 µA pp, every corner | 0 | 0 | every corner |
-| Horizontal eye opening, noiseless (stretch) | ≥ 0.65 UI | 0.97 UI | ff |
-| Residual output offset after the search, 20 draws at 0 and 85 °C | ≤ 12 mV | 9.54 mV | ss, 0 °C, draw 6 |
-| Output offset before the search, 40 draws | reported | −54.2 to 15.9 mV | ss |
+| Horizontal eye opening, noiseless (stretch) | ≥ 0.65 UI | 0.975 UI | ff |
+| Residual output offset after the search, 20 draws at 0 and 85 °C | ≤ 12 mV | {RESIDUAL} | {RESIDUAL_AT} |
+| Output offset before the search, 40 draws | reported | {UNTRIMMED} | ss |
 | Comparator offset, sigma of 20 draws | ≤ 3 mV | 2.66 mV | tt |
-| Active power | ≤ 100 mW | 54.93 mW | tt |
+| Active power | ≤ 100 mW | 54.88 mW | tt |
 | Power-down current, both rails and `iref`, logic on transistors | ≤ 20 µA | 9.03 µA | ff, 85 °C |
 | Calibration logic bench and reset test, failures and unknown outputs | 0 | 0 | Icarus |
-| Model bandwidth against the extracted transistors | ≤ 8 % | 0.43 % | tt |
+| Model bandwidth, cascaded stage fits against the lane | ≤ 8 % | 0.97 % | ss |
 | Logic flow: routing, antenna and unrouted-net violations | 0 | 0 | slow and fast Liberty |
 | Logic flow: setup slack, 5 % derate, with the comparator loop in the constraints | ≥ 0 ns | +0.067 ns | slow and fast Liberty |
 | Logic flow: hold slack, 5 % derate | ≥ 0 ns | +0.097 ns | slow and fast Liberty |
+
+The active power row is at tt. The same run's system benches draw 43.4 mW at ss, 0 °C and 68.4 mW at ff, 85 °C,
+and the wakes with −30 and +30 µA of a part's own offset take up to 102.54 ns at tt and 103.09 ns at ss, 85 °C.
 
 ### The project's own rows
 
@@ -87,57 +91,74 @@ specification's.
 
 | Quantity | Limit | Worst | Where |
 |---|---|---|---|
-| Transimpedance at DAC codes 0 and 63 | ≥ 48 dBΩ | 49.83 dBΩ | ff, 85 °C, code 0 |
-| −3 dB bandwidth at DAC codes 0 and 63 | ≥ 15 GHz | 16.46 GHz | ss, 85 °C, code 0 |
-| Input stage peaking at DAC codes 0 and 63 | ≤ 1.5 dB | 1.07 dB | ff, 0 °C, code 63 |
-| Lowest Re{Zin} from 1 to 150 GHz, codes 0, 32 and 63 | ≥ 2 Ω | 6.06 Ω | ff, 0 °C, code 63 |
+| Transimpedance at DAC codes 0 and 63 | ≥ 48 dBΩ | 50.63 dBΩ | ff, 85 °C, code 0 |
+| −3 dB bandwidth at DAC codes 0 and 63 | ≥ 15 GHz | 18.21 GHz | ss, 85 °C, code 0 |
+| Input stage peaking at DAC codes 0 and 63 | ≤ 1.5 dB | 1.03 dB | ff, 0 °C, code 63 |
+| Lowest Re{Zin} from 1 to 150 GHz, codes 0, 32 and 63 | ≥ 2 Ω | 6.33 Ω | ff, 0 °C, code 63 |
 | Late ringing after a 20 µA step through 0 to 0.5 nH of bond | ≤ 5 % | 0.72 % | tt, 85 °C, 0.5 nH |
-| Bandwidth gained by the coils over no coils | ≥ 10 % | 10.38 % | ss, 85 °C |
-| Input follower current over the DC range at `in` | ≥ 1 mA | 2.31 mA | ss, 0 °C |
-| VBC of Q1 and its replica, 2.375 and 2.625 V | ≤ 0 V | −2.7 mV | ss, 0 °C, 2.375 V |
+| Bandwidth gained by the coils over no coils | ≥ 10 % | 10.59 % | ss, 85 °C |
+| Input follower current over the DC range at `in` | ≥ 1 mA | 2.45 mA | ss, 0 °C |
+| VBC of Q1 and its replica, 2.375 and 2.625 V | ≤ 0 V | −16.7 mV | ss, 0 °C, 2.375 V |
 | VBC of every other conducting npn13G2 | ≤ 0.3 V | 0.295 V | ss, 0 °C, 2.375 V |
 | Bias lines within 1 % after `en` | ≤ 53 ns | 20.41 ns | ss, 85 °C |
-| Comparator clock to logic at 1 mV | ≤ 3 ns | 2.38 ns | ss, 85 °C |
-| Comparator loop, cmp_clk to the code register | ≤ 3.33 ns | 3.10 ns | ss, 85 °C |
-| Wake with −30 and +30 µA of offset | ≤ 150 ns | 102.56 ns | tt, +30 µA |
-| Wake and bit errors at ss, 85 °C with −30 and +30 µA | ≤ 150 ns, 0 | 103.08 ns, 0 | ss, 85 °C, +30 µA |
-| DAC error 4 ns after a code change | ≤ 0.14 LSB | 0.30 LSB, missed | ss, 85 °C |
-| Output error at a strobe against a settled search | ≤ 1 mV | 7.37 mV, missed | ff, 0 °C |
-| Largest DAC bit error around code 32, from the model's block runs | ≤ 0.5 LSB | 0.18 LSB | ff |
+| Comparator clock to logic at 1 mV | ≤ 3 ns | 2.35 ns | ss, 85 °C |
+| Comparator loop, cmp_clk to the code register | ≤ 3.33 ns | 3.14 ns | ss, 85 °C |
+| Wake with −30 and +30 µA of offset | ≤ 150 ns | 102.54 ns | tt, −30 µA |
+| Wake and bit errors at ss, 85 °C with −30 and +30 µA | ≤ 150 ns, 0 | 103.09 ns, 0 | ss, 85 °C, +30 µA |
+| DAC error 4 ns after a code change | ≤ 0.14 LSB | 0.051 LSB | ss, 85 °C |
+| Output error at the strobes of a search, step bench | ≤ 1 mV | 6.11 mV, missed | ff, 0 °C |
+| Output error 4 ns after a step from code 32 to 16 | ≤ 1 mV | 4.75 mV, missed | ff, 0 °C |
+| Largest DAC bit error against its weight, from the model's block runs | ≤ 0.5 LSB | 0.12 LSB | ff |
+| Model's offset yield within 12 mV, 1,000 draws | ≥ 99.9 % | 98.8 %, missed | ff |
+| Logic bench on the SYNTHESIS branch and on the routed netlist, failures and unknown outputs | 0 | 0 | Icarus, kit cell models |
+| Logic flow: max slew, capacitance and fanout violations | 0 | 0 | slow and fast Liberty |
 
-The two misses stand in `signoff/pending` with their figures. Three planted faults are applied to a copy of the
-project by `signoff/tia.toml`, and two more, in the layout, by the stage configurations (table below).
-`tests/faults/dac_unit_doubled.patch` (bit 2's source unit drawn at bit 3's size) is caught by the model's DAC
-bit error (3.55 LSB at tt, 3.56 at ss and 3.57 at ff in the CI run). `tests/faults/reversed_coupling.patch` (the secondary coil connected the wrong way round)
-is caught by the input stage peaking at the end codes, and `tests/faults/comparator_sense.patch` (the code
-register reading the comparator the wrong way round) by the logic bench.
+The three misses stand in `signoff/pending` with their figures. They come from self-heating: 4 ns after a trim
+step the gain pair and Q1 are still moving in temperature, so the output is 2.0 to 4.8 mV from its settled value
+over the corners (step bench), and the model's search, which takes that error at each strobe by the direction of
+the step, leaves 0.2 to 1.2 % of parts above 12 mV. The logic bench keeps one listed miss: a trial bit kept while
+the output is above zero is never made up by the sub-binary weights, which undo only a bit dropped by mistake.
+
+Six planted faults are applied to a copy of the project by `signoff/tia.toml`, and two more, in the layout, by the
+stage configurations, and every one was caught in the run above:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tests/faults/reversed_coupling.patch` | the secondary coil connected the wrong way round | input_stability_end_codes |
+| `tests/faults/dac_unit_doubled.patch` | bit 2's source drawn at bit 3's size | model_dac_step |
+| `tests/faults/wire_load_tenfold.patch` | col's wire load entered at ten times its estimate in tia_core | model_bandwidth |
+| `tests/faults/comparator_sense.patch` | the code register reading the comparator the wrong way round | logic_bench |
+| `tests/faults/clock_running.patch` | the comparator clock left running after the search | logic_bench |
+| `tests/faults/gate_branch_keep.patch` | a kept code bit read without its inversion in the gate branch | logic_bench_synthesis |
+| `tests/faults/pair_inputs_crossed.patch` | the gain pair's inputs crossed in the layout | LVS of tia_gain |
+| `tests/faults/follower_emitter_open.patch` | an output follower's emitter left open in the layout | LVS of tia_output |
 
 ### The model
 
-The `model` bench (model/) fits each stage's gain, poles and zeros to one ac run of the core with the extracted
-stages, takes the output noise from .noise, weighs each DAC bit around code 32 and draws the DAC and the
-comparator eight times with fixed seeds, all at the corner that it runs. The figures below come from
-the model bench's own output (command.log) in the CI run of ba1b407.
-The eyes add the output noise from .noise to the model's pulse response, because ngspice's devices are silent in
-a transient.
+The `model` bench (model/) fits each stage from its own stage bench with its next stage as load, cascades the
+fits and compares the cascade's bandwidth with the lane's ac bench, which it runs on the same netlist. It takes the
+output noise from .noise to 100 GHz for the eye and weighs each DAC bit around code 32. The `model_trim` bench
+draws the DAC twenty times and the comparator eight times with fixed seeds, estimates the comparator's noise from
+.noise, runs the step bench's deck for the lane's settling at each strobe, and searches 1,000 drawn parts. The
+figures below come from the two benches' own output (command.log) in the run above.
 
 | Figure | tt, 27 °C | ss, 0 °C | ff, 85 °C |
 |---|---|---|---|
-| Model −3 dB bandwidth (core) | 27.54 GHz (27.42) | 21.46 GHz (21.50) | 34.40 GHz (34.33) |
-| Bandwidth error | 0.43 % | 0.16 % | 0.21 % |
-| Input-referred noise, code 32 | 2.43 µA | 2.19 µA | 2.84 µA |
-| PRBS-31 eye at 1e-12, 200 µA pp, with noise | 0.94 UI | 0.94 UI | 0.94 UI |
-| Eye height at 1e-12 | 72.4 mV | 77.3 mV | 61.6 mV |
-| Untrimmed offset, 8 draws, mean and sigma | 8.8 and 27.2 mV | −0.6 and 21.7 mV | 15.7 and 33.5 mV |
-| Comparator offset sigma, 8 draws | 2.60 mV | 2.31 mV | 2.98 mV |
-| Offset yield within 12 mV, 1,000 draws | 99.0 % | 99.6 % | 99.8 % |
-| Residual, 99.9th percentile | 17.4 mV | 13.6 mV | 14.2 mV |
+| Model −3 dB bandwidth (lane) | 28.06 GHz (27.80) | 22.00 GHz (21.79) | 35.08 GHz (34.76) |
+| Bandwidth error | 0.95 % | 0.97 % | 0.90 % |
+| Input-referred noise, code 32, to 15 GHz | 2.45 µA | 2.21 µA | 2.87 µA |
+| Output noise to 100 GHz, for the eye | 1.90 mV | 1.64 mV | 2.13 mV |
+| PRBS-31 eye at 1e-12, 200 µA pp, with noise | 0.89 UI | 0.89 UI | 0.89 UI |
+| Eye height at 1e-12 | 60.4 mV | 68.5 mV | 47.9 mV |
+| DAC step at the output, half step | 8.68 mV, 0.486 LSB | 8.06 mV, 0.512 LSB | 8.30 mV, 0.466 LSB |
+| Untrimmed offset, 20 draws, mean and sigma | 5.4 and 28.0 mV | −3.8 and 24.6 mV | 11.8 and 32.0 mV |
+| Comparator offset sigma, 8 draws | 2.48 mV | 2.17 mV | 2.81 mV |
+| Largest settling error at a strobe | 4.62 mV | 3.45 mV | 5.29 mV |
+| Offset yield within 12 mV, 1,000 draws | 99.7 % | 99.8 % | 98.8 % |
+| Residual, 99.9th percentile | 13.2 mV | 12.1 mV | 14.7 mV |
 
-The offset and the six DAC steps are drawn together, with the correlation of the eight block draws. The misses
-come from the gap at the carry from code 31 to 32, which bit 5's sink and its reference do not share with the
-lower bits. With no spread of the DAC's units at all the same model still leaves a 99.9th percentile of 9.7 mV at
-tt (a hand run of the yield on the tt block draws of this DAC), from the comparator's offset and the half step. The yield is listed in `signoff/pending`, and its
-three attempts are in doc/failures.rst.
+The eyes integrate the noise to 100 GHz, where the earlier model stopped at 15 GHz, so they read 0.89 UI rather
+than 0.94 UI. With the settling left out the same draws give 100 % at every corner.
 
 ### The drawn stages
 
@@ -146,11 +167,11 @@ stage alone. All three end SIGNOFF PASS in the same CI run.
 
 | Stage | Configuration | Rows on the extracted stage, worst | Area | Layout fault |
 |---|---|---|---|---|
-| tia_input | `signoff/tia_input.toml` | Zt from in to col 47.14 dBΩ (≥ 47.04), Re{Zin} 6.10 Ω (≥ 2), bandwidth 17.93 GHz at ss, 85 °C, code 0 (stretch, 25 GHz, missed) | 13931 µm² | none |
+| tia_input | `signoff/tia_input.toml` | Zt from in to col 47.33 dBΩ (≥ 47.04), Re{Zin} 6.37 Ω (≥ 2), bandwidth 20.25 GHz at ss, 85 °C, code 0 (stretch, 25 GHz, missed) | 13931 µm² | none |
 | tia_gain | `signoff/tia_gain.toml` | gain 1.50 (≥ 1.35), bandwidth 58.2 GHz (≥ 35) | 4410 µm² | pair_inputs_crossed, caught by LVS |
 | tia_output | `signoff/tia_output.toml` | gain 1.00 (≥ 0.85), bandwidth 41.62 GHz at ss, 85 °C (stretch, 50 GHz, missed) | 6406 µm² | follower_emitter_open, caught by LVS |
 
-The transimpedance at the three corners and the noiseless eye at tt come from the CI run on ba1b407, drawn by
+The transimpedance at the three corners and the noiseless eye at tt come from the same run, drawn by
 `make plots` (doc/plots.py). The transimpedance row reads the lowest value from 1 kHz to 1 GHz, which takes
 in the dip of about 0.7 dB near 500 MHz.
 
@@ -159,7 +180,7 @@ in the dip of about 0.7 dB near 500 MHz.
 
 The eye has no noise, because ngspice's devices are silent in a transient.
 
-The wake from power-down to data at tt comes from the same CI run. The system bench records the output and ready,
+The wake from power-down to data at tt comes from the same run. The system bench records the output and ready,
 and en rises at 4 ns. The datasheet has the input noise density, Re{Zin}, the model's eye and its offsets before
 and after trim, drawn from the same run by the same script.
 
@@ -167,13 +188,20 @@ and after trim, drawn from the same run by the same script.
 
 ### Recorded sweeps outside CI
 
+`make overload` sweeps the system bench's photocurrent at tt, at ss, 0 °C and at ff, 85 °C (doc/overload.rst, on
+revision 147c7ca, which has the circuit of the run above). The eye falls below 0.65 UI at about 2.1 mA pp at ss,
+0 °C and 3.2 mA pp at ff, 85 °C, and between 2.4 and 4 mA pp at tt. Two runs of the sweep stopped with 'timestep
+too small' on the cascode, at tt with 3 mA pp and at ss with 2.4 mA pp, and are kept as failures of the sweep.
+
 `make crossings` runs each block's shortest bench at four crossings of process, passives and supply (ss with wcs
-passives at 2.625 V, ff with bcs at 2.375 V, ss with bcs at 2.375 V and ff with wcs at 2.625 V). Its run, made before the DAC's
-sink reference was doubled and not repeated since, is in doc/crossings.rst. Every row of the lane's benches is met there except vce at ff with wcs
-passives, 0 °C (1.511 V against 1.5 V, the gain pair at code 63 with +200 µA at in), and the comparator bench
-found no operating point for 2 of its 20 mismatch draws at ss with wcs passives, 2.625 V. Both are listed in `signoff/pending`.
+passives at 2.625 V, ff with bcs at 2.375 V, ss with bcs at 2.375 V and ff with wcs at 2.625 V). Its run was made
+before the DAC's sink reference was doubled and before the sub-binary weights, and was not repeated; it is in
+doc/crossings.rst. Every row of the lane's benches was met there except vce at ff with wcs passives, 0 °C (1.511 V
+against 1.5 V, the gain pair at code 63 with +200 µA at in), and the comparator bench found no operating point for
+2 of its 20 mismatch draws at ss with wcs passives, 2.625 V. Both are listed in `signoff/pending`.
 `make wake-request` compares the code found at wake with the code found by `cal_req` over 15 mismatch draws at tt
-and ss (doc/wake_request.rst), and every draw found the same code.
+and ss (doc/wake_request.rst). Every draw found the same code in its run, which predates the sub-binary weights and
+was not repeated.
 
 The datasheet, written for a designer who integrates the lane, is doc/datasheet.rst. The design review and its
 tests are in doc/design_review.rst, the design failures in doc/failures.rst, and the
@@ -224,9 +252,11 @@ the spec check (1996 s in an earlier run); how the time splits between benches i
 
 ## Open items
 
-`signoff/pending` holds what is not met. Every row, cell and fault of the specification is built. Not met are
-the model's offset yield (99.0 % within 12 mV at tt in the CI run of ba1b407, from the gap at the DAC's carry from 31 to 32), the DAC's settling at the strobe (rows dac_strobe_error and strobe_error), the bias filters with their fast-charge
-path, vcas tracking the input's level, a DAC unit that tracks the rppd spread, the design targets for noise (3.0
-µA), bandwidth (18 GHz) and Zt (49 dBΩ), the vce design target (1.4 V), the comparator's design target (2 mV
-sigma), the plan's offset targets (9 mV residual, 4 mV half step), the gain pair's VCE and the comparator's operating point at two crossings, and the block budgets of the
-DAC and of the input and output stages' own bandwidth.
+`signoff/pending` holds what is not met and what is not built. Every row of the specification's lane is built and
+met. Not met are the lane's settling after a trim step (rows strobe_error and step_error) and with it the model's
+offset yield (row model_offset_yield), the one-sided redundancy of the sub-binary search, the bias filters with
+their fast-charge path, vcas tracking the input's level, a DAC unit that tracks the rppd spread, the design targets
+for noise (3.0 µA), bandwidth (18 GHz), Zt (49 dBΩ), vce (1.4 V) and the comparator (2 mV sigma), the plan's half
+step of 4 mV, the gain pair's VCE and the comparator's operating point at two crossings, the DAC's bit weight
+error against its 0.25 LSB budget, and the input and output stages' own bandwidth. Not built yet are the input
+stage's hand drawing and a quiet supply (DR25 and DR32), the burst-mode gain control and the second lane.
