@@ -348,3 +348,35 @@ The offset bench was run with a largest time step of 50 ps in place of 20 ps, wh
 ran through at 20 ps and at 40 ps (hand runs). Cause: the self-heated npn13G2 at the reference's start, which
 the larger step reaches with too little margin. Fix: the bench keeps its 20 ps step, and saves its time by
 sending cal_req 7 ns after the wake search's ready and ending about 20 ns after the search that cal_req starts.
+
+Lane settling after a trim step
+-------------------------------
+
+The step bench reads the lane's output 4 ns after a step from code 32 to 16 against the settled output at code 16
+(its operating point, self-heating included). The tries below were hand runs of that bench's deck on schematic
+variants of the cells at ff, 0 °C unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Try
+     - Result
+     - Kept
+   * - Binary DAC, the first cut of the step bench at 1 ps steps.
+     - 8.54 mV at 4 ns, 5.35 mV at 8 ns and 2.40 mV at 16 ns. With self-heating in the gain pair alone the error
+       at 4 ns was 5.26 mV, in Q1 alone 2.72 mV.
+     - The baseline. A 1 ps run took 16 minutes of CPU, and 20 ps steps read every strobe within 0.02 mV of it in
+       85 s, so the bench steps at 20 ps.
+   * - Sub-binary DAC, whose step from code 32 to 16 is 9 units in place of 16.
+     - 4.75 mV at 4 ns, 6.11 mV at the worst strobe of the step bench's twelve trials (CI run).
+     - Kept.
+   * - A collector load of 200 Ω on the gain pair, nearer VCE = IC·RC.
+     - 2.08 mV at 4 ns, 1.35 mV at 8 ns.
+     - Not kept in this revision. Its cost in bandwidth and in outp's common-mode range was not read here.
+   * - The gain pair at half its current density (1 mA a side over two devices) behind a series collector
+       resistor on each side, with vcas set by two VBEs and a drop from a PMOS mirror.
+     - 2.13 mV at 4 ns and 2.90 mV at the worst strobe, 0.57 mV at 4 ns at ss, 0 °C, and 19.7 GHz at ss,
+       85 °C, code 0 on schematics.
+     - Not kept in this revision: the gain stage is not yet redrawn for it, so the drawn stage and its LVS would
+       no longer match.
