@@ -371,8 +371,8 @@ variants of the cells at ff, 0 °C unless a corner is named.
    * - Sub-binary DAC, whose step from code 32 to 16 is 9 units in place of 16.
      - 4.75 mV at 4 ns, 6.11 mV at the worst strobe of the step bench's twelve trials (CI run).
      - Kept.
-   * - A collector load of 200 Ω on the gain pair, nearer VCE = IC·RC.
-     - 2.08 mV at 4 ns, 1.35 mV at 8 ns.
+   * - A collector load of 200 Ω on the gain pair, nearer VCE = IC·RC, with the binary DAC.
+     - 2.08 mV at 4 ns, 1.35 mV at 8 ns, against 8.54 mV and 5.35 mV with the same DAC.
      - Not kept in this revision. Its cost in bandwidth and in outp's common-mode range was not read here.
    * - The gain pair at half its current density (1 mA a side over two devices) behind a series collector
        resistor on each side, with vcas set by two VBEs and a drop from a PMOS mirror.
