@@ -232,7 +232,7 @@ Open items
 4.8 mV from its settled value 4 ns after a trim step (step_error, 1 mV) and up to 6.1 mV at the strobes of a search
 (strobe_error, 1 mV at ss and ff), from the self-heating of the gain pair and of Q1. The model's search carries
 that error, and 98.8 to 99.8 % of its 1,000 parts end within 12 mV (model_offset_yield, 99.9 %). The locked offset
-row over the lane's own 40 draws is met. The design targets for noise, bandwidth, Zt, VCE and the comparator, the
+row over the lane's own 40 draws is met. The design targets for noise, Zt, VCE and the comparator, the
 plan's half step, the DAC's bit weight error, the input and output stages' own bandwidth, and two corner crossings
 (doc/crossings.rst) are listed there with their figures.
 

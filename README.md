@@ -256,7 +256,7 @@ the spec check (1996 s in an earlier run); how the time splits between benches i
 met. Not met are the lane's settling after a trim step (rows strobe_error and step_error) and with it the model's
 offset yield (row model_offset_yield), the one-sided redundancy of the sub-binary search, the bias filters with
 their fast-charge path, vcas tracking the input's level, a DAC unit that tracks the rppd spread, the design targets
-for noise (3.0 µA), bandwidth (18 GHz), Zt (49 dBΩ), vce (1.4 V) and the comparator (2 mV sigma), the plan's half
+for noise (3.0 µA), Zt (49 dBΩ), vce (1.4 V) and the comparator (2 mV sigma), the plan's half
 step of 4 mV, the gain pair's VCE and the comparator's operating point at two crossings, the DAC's bit weight
 error against its 0.25 LSB budget, and the input and output stages' own bandwidth. Not built yet are the input
 stage's hand drawing and a quiet supply (DR25 and DR32), the burst-mode gain control and the second lane.
