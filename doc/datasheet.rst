@@ -151,7 +151,7 @@ search has ended is lost, and one during a later search starts that search again
 Results
 -------
 
-Figures come from ``signoff run signoff/tia.toml`` in the CI run of revision {REV} (2026-12-23). The model's rows
+Figures come from ``signoff run signoff/tia.toml`` in the CI run of revision 92b3953 (2026-12-23). The model's rows
 come from the ``model`` and ``model_trim`` benches' own output (their command.log) in the same run, and their
 eyes add the output noise from .noise, because ngspice's devices are silent in a transient. "Extracted" means that
 the input, gain and output stages are their extracted layout (capacitance only) and the rest of the lane is on
@@ -173,8 +173,8 @@ Input stage peaking                            0.45      0.45 to 0.48    0.58   
 Lowest Re{Zin}, 1 to 150 GHz                   6.33      7.02 to 7.88    8.86        Ω            extracted
 Largest VCE of an active npn13G2 at 2.625 V    1.343     1.343 to 1.38   1.472       V            extracted
 Enable to calibrated, settled output           101.46    101.46          103.09      ns           extracted
-Residual output offset, 40 draws                                         {RESIDUAL}     mV           extracted
-Output offset before the search, 40 draws      {UNTRIMMED_MIN}                     {UNTRIMMED_MAX}       mV           extracted
+Residual output offset, 40 draws               0.19                      7.98        mV           extracted
+Output offset before the search, 40 draws      −54.2                     15.9        mV           extracted
 Comparator offset, sigma of 20 draws                     2.66                        mV           schematic
 Active power                                   43.4      54.88           68.4        mW           extracted
 Power-down current, both rails and iref                                  9.03        µA           extracted, ff 85 °C
@@ -228,7 +228,7 @@ Known limitations
 Open items
 ----------
 
-``signoff/pending`` lists every figure that is not met. In the CI run of {REV} the lane's output is still 2.0 to
+``signoff/pending`` lists every figure that is not met. In the CI run of 92b3953 the lane's output is still 2.0 to
 4.8 mV from its settled value 4 ns after a trim step (step_error, 1 mV) and up to 6.1 mV at the strobes of a search
 (strobe_error, 1 mV at ss and ff), from the self-heating of the gain pair and of Q1. The model's search carries
 that error, and 98.8 to 99.8 % of its 1,000 parts end within 12 mV (model_offset_yield, 99.9 %). The locked offset

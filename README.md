@@ -44,8 +44,8 @@ loads on the nodes that leave the drawn core.
 ## Results
 
 Every figure below comes from `signoff run signoff/tia.toml` in the run of `.ci/run` on a fresh clone of revision
-{REV} with an empty HOME, on 2026-12-23, beside the project's shared folder. The commits after {REV} change only
-documents. The tool writes its table to `build/signoff/tia/spec/table.md`. Each row simulates the extracted input,
+92b3953 with an empty HOME, on 2026-12-23, beside the project's shared folder. The commits after 92b3953 change only
+documents and the reasons in `signoff/pending`. The tool writes its table to `build/signoff/tia/spec/table.md`. Each row simulates the extracted input,
 gain and output stages (capacitance only) with the rest of the lane on schematics, and the tool's status reads
 "met on the schematic" because those other cells have no layout. Worst is the worst value over the corners,
 temperatures, DAC codes and mismatch draws that the row runs.
@@ -70,8 +70,8 @@ runs that bench in CI).
 | Enable to calibrated, settled output | ≤ 150 ns | 102.42 ns | ff |
 | Bit errors, PRBS-7 at 25 Gb/s, 200 µA pp, every corner | 0 | 0 | every corner |
 | Horizontal eye opening, noiseless (stretch) | ≥ 0.65 UI | 0.975 UI | ff |
-| Residual output offset after the search, 20 draws at 0 and 85 °C | ≤ 12 mV | {RESIDUAL} | {RESIDUAL_AT} |
-| Output offset before the search, 40 draws | reported | {UNTRIMMED} | ss |
+| Residual output offset after the search, 20 draws at 0 and 85 °C | ≤ 12 mV | 7.98 mV | ss, 0 °C, draw 8 |
+| Output offset before the search, 40 draws | reported | −54.2 to 15.9 mV | ss |
 | Comparator offset, sigma of 20 draws | ≤ 3 mV | 2.66 mV | tt |
 | Active power | ≤ 100 mW | 54.88 mW | tt |
 | Power-down current, both rails and `iref`, logic on transistors | ≤ 20 µA | 9.03 µA | ff, 85 °C |
@@ -227,10 +227,16 @@ The three stage configurations end SIGNOFF PASS.
 | `make wake-request` | the offset bench with five draws at tt and at ss, wake code against the code found by `cal_req`, outside CI |
 | `bash .ci/run` | what CI runs: Debian packages, `make test`, `make layout`, every sign-off configuration, and the pending list |
 
-The run of `.ci/run` that gave the figures above took 2349 s (39 min 9 s of wall time) on this 8-core machine,
-of which the spec check of `signoff/tia.toml` took 1761 s and its three planted faults 529 s. That is longer than
-the 30 minutes aimed at. The offset bench's runs (40 draws and four strobe checks of 790 ns each) span most of
-the spec check (1996 s in an earlier run); how the time splits between benches in this run was not measured.
+The run of `.ci/run` that gave the figures above took 2104 s (35 min 4 s) of wall time and 11,174 s of CPU time
+(user and system of every process it started, as `.ci/run` prints at its end) on this 8-core machine. The spec
+check of `signoff/tia.toml` took 1907 s and its six planted faults 108 s. Two hand runs of another bench shared
+the machine for the last 16 minutes of the run, so its wall time is somewhat longer than CI's alone; its CPU time
+is its own. That is over the 30 minutes aimed at on 8 cores, and on 2 cores the same CPU time would take about 93
+minutes, under the 120 minutes at which CI is cut. Against the run on ba1b407 (2349 s of wall time, its CPU time
+not printed), the offset bench no longer runs a settled search of 790 ns (strobe_error reads the step bench), its
+40 runs end 21 ns earlier, the comparator bench finds its trip point in seven decisions in place of a 200-step
+staircase, and the model's faults rerun only its stage fits. How the CPU time splits between benches was not
+measured.
 
 ## Layout of the repository
 
