@@ -1,12 +1,12 @@
 comparator trip point, clock-to-logic delay and decision loop
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/cells/level_up.spice
-.include $ROOT/cells/comparator.spice
+.include $ROOT/cells/tia_core.spice
+.include $ROOT/benches/include/iref_source.spice
+.include $ROOT/benches/include/static_logic.spice
 
-* vcm is the lowest common mode of outp and outn in the lane (ss, 0 C), where
-* the input pair has the least overdrive
-.param vcm=1.25 tper=8n vlow=-15m tfirst=12n vfirst=6.4m decisions=7
-.param tsar={tfirst + decisions*tper} tpreset={tsar + 6n} tover={tpreset + 2*tper} tunder={tover + 2*tper} tstop={tunder + 2*tper}
+* vcm is set from the lane's own operating point before the transient
+.param vcm=0 lane=1 tper=8n vlow=-15m tfirst=12n vfirst=6.4m decisions=7
+.param tsar={tfirst + decisions*tper} tpreset={tsar + 6n} tover={tpreset + tper} tunder={tover + tper} tstop={tunder + tper}
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -35,8 +35,8 @@ cacc acc 0 1p
 rnext next 0 1e12
 racc acc 0 1e12
 
-* then two cycles at vlow to clear q, two cycles 1 mV above the trip point and
-* two 1 mV below it. the delays are taken 1 mV beyond the trip point, because a
+* then one cycle at vlow to clear q, one 1 mV above the trip point and one 1 mV
+* below it. the delays are taken 1 mV beyond the trip point, because a
 * draw whose own offset exceeds 1 mV never decides at exactly 1 mV.
 bdiff vd 0 v={v(acc)*0.5*(1 - tanh((time - tpreset)/50p))
 + + vlow*0.25*(1 + tanh((time - tpreset)/50p))*(1 - tanh((time - tover)/50p))
@@ -65,17 +65,43 @@ xg4 g4 0 qx 0 dvdd 0 sg13g2_a21oi_1
 xg5 g5 dvdd qx 0 dvdd 0 sg13g2_a21oi_1
 xcode code 0 g5 dvdd dvdd 0 sg13g2_dfrbpq_1
 
-.option method=gear reltol=1e-4
-.tran 20p {tstop}
+* the lane, dark at code 32, sets the common mode. it comes last so that the
+* comparator's mismatch draw does not depend on it, and it is left out of the
+* transient, which it would make five times longer.
+.if (lane == 1)
+cpd pd 0 100f
+rpd pd in 15
+xiref iref avdd 0 iref_source
+xlogic pwr_en fc cmp_clk half code0 code1 code2 code3 code4 code5 dvdd 0 static_logic code=32
+xlane in outp outn iref pwr_en fc cmp_clk half code0 code1 code2 code3 code4 code5 cmp avdd dvdd 0 tia_core
+cla_p outp 0 100f
+cla_n outn 0 100f
+.endif
 
-.meas tran vtrip find v(acc) at={tsar + 1n}
-.meas tran offset_mv param='vtrip*1000'
-.meas tran tdelay trig v(clk_hv) val={vdd/2} rise=1 td={tover} targ v(qx) val={dvdd/2} rise=1 td={tover}
-.meas tran delay_ns param='tdelay*1e9'
+* rshunt lets the lane's operating point converge for every draw
+.option method=gear rshunt=1e12
+.csparam tstop={tstop} tread={tsar + 1n} tover={tover} tunder={tunder} avdd_half={vdd/2} dvdd_half={dvdd/2}
+
+.control
+op
+let common_mode_v = (v(outp) + v(outn))/2
+print common_mode_v
+alterparam vcm = $&common_mode_v
+alterparam lane = 0
+reset
+tran 20p $&tstop
+
+meas tran vtrip find v(acc) at=$&tread
+let offset_mv = vtrip*1000
+print offset_mv
+meas tran tdelay trig v(clk_hv) val=$&avdd_half rise=1 td=$&tover targ v(qx) val=$&dvdd_half rise=1 td=$&tover
+let delay_ns = tdelay*1e9
+print delay_ns
 
 * loop from cmp_clk at the buffer's input to the flop's D, for q rising and falling
-.meas tran tpath_up trig v(clkin) val={dvdd/2} rise=1 td={tover} targ v(g5) val={dvdd/2} fall=1 td={tover}
-.meas tran tpath_down trig v(clkin) val={dvdd/2} rise=1 td={tunder} targ v(g5) val={dvdd/2} rise=1 td={tunder}
-.meas tran path_ns param='max(tpath_up, tpath_down)*1e9'
-
+meas tran tpath_up trig v(clkin) val=$&dvdd_half rise=1 td=$&tover targ v(g5) val=$&dvdd_half fall=1 td=$&tover
+meas tran tpath_down trig v(clkin) val=$&dvdd_half rise=1 td=$&tunder targ v(g5) val=$&dvdd_half rise=1 td=$&tunder
+let path_ns = max(tpath_up, tpath_down)*1e9
+print path_ns
+.endc
 .end

@@ -229,9 +229,13 @@ def simulate(root, settings, folder, part):
     measured["noise"] = frequency, output_noise
 
     # the dac deck sweeps the weighing codes, then the two ends
-    measured["dac"] = read_offsets(run(root / DECKS / "dac.sp", values={"$SWEEP_END": str(len(CODES) - 1)}))
+    text = run(root / DECKS / "dac.sp", values={"$SWEEP_END": str(len(CODES) - 1)})
+    measured["dac"] = read_offsets(text)
     if part == "lane":
         return measured
+
+    # the comparator sees the lane's own output common mode at code 32
+    common_mode = {"$VCM": f"{read_printed(text, 'common_mode_32'):.4f}"}
 
     nominal = OffsetDac.from_offsets(measured["dac"])
     measured["dac_draws"], measured["dac_failed"] = [], []
@@ -253,14 +257,15 @@ def simulate(root, settings, folder, part):
 
     measured["trips_mv"] = []
     for seed in range(1, COMPARATOR_DRAWS + 1):
-        text = run(root / DECKS / "comparator.sp", mismatch_header(settings, folder, seed), f"comparator_draw{seed}")
+        text = run(root / DECKS / "comparator.sp", mismatch_header(settings, folder, seed), f"comparator_draw{seed}",
+                   values=common_mode)
         trip = read_printed(text, "comparator_offset_mv")
         if not -COMPARATOR_SPAN_MV < trip < COMPARATOR_SPAN_MV:
             raise SimulationFailed(f"comparator draw {seed} trips at {trip:.2f} mV, outside what the deck's search "
                                    f"can reach")
         measured["trips_mv"].append(trip)
 
-    text = run(root / DECKS / "comparator_noise.sp")
+    text = run(root / DECKS / "comparator_noise.sp", values=common_mode)
     frequency, (response,) = read_table(folder / "comparator_response.txt", 1, True)
     noise_frequency, (noise,) = read_table(folder / "comparator_noise.txt", 1, False)
     if noise_frequency.shape != frequency.shape or not np.allclose(noise_frequency, frequency):

@@ -3,7 +3,7 @@ model: comparator trip point, one mismatch draw
 
 * a successive approximation of the trip point over seven decisions, 6.4 mV down to 0.1 mV, from the
 * second clock edge; the input moves 2 ns before each edge and the decision is read after the clock falls
-.param vcm=1.25 tper=8n tfirst=12n vfirst=6.4m decisions=7
+.param vcm=$VCM tper=8n tfirst=12n vfirst=6.4m decisions=7
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -41,7 +41,7 @@ cinn inn 0 100f
 xcmp inp inn clk_hv q avdd dvdd 0 comparator
 xbq qx q dvdd 0 sg13g2_buf_8
 
-.option method=gear reltol=1e-4
+.option method=gear
 .tran 20p {tfirst + decisions*tper + 2n}
 
 .meas tran vtrip find v(acc) at={tfirst + decisions*tper + 1n}

@@ -1,6 +1,6 @@
 ductlight-tia model: comparator noise in its integration phase, an estimate from .noise
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param vcm=1.25 tper=8n
+.param vcm=$VCM tper=8n
 .csparam supply={vdd}
 
 vavdd avdd 0 {vdd}

@@ -65,6 +65,8 @@ let offset_40 = offset[4]
 let offset_48 = offset[5]
 let offset_31 = offset[6]
 print offset_32 offset_33 offset_34 offset_36 offset_40 offset_48 offset_31
+let common_mode_32 = (v(outp)[0] + v(outn)[0])/2
+print common_mode_32
 if length(offset) > 7
   let offset_63 = offset[7]
   let offset_0 = offset[8]
