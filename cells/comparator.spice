@@ -1,8 +1,8 @@
 .subckt comparator inp inn clk_hv q avdd dvdd vss
 
 * series input resistors
-xrp inp gp vss rppd w=1e-6 l=3.6e-6 $ 1 kOhm keeps the pair's 0.5 pF off the tia outputs
-xrn inn gn vss rppd w=1e-6 l=3.6e-6
+xrp inp gp vss rppd w=4e-6 l=14.4e-6 $ 1 kOhm keeps the pair's 0.5 pF off the tia outputs, 58 um2 against its mismatch
+xrn inn gn vss rppd w=4e-6 l=14.4e-6 $ the kickback flows through both, so their mismatch reads as offset
 
 * strongarm
 * clk_hv drives the tail and the resets straight from level_up, with no buffer,
@@ -53,4 +53,7 @@ xcidle idle vss cap_cmim w=8u l=8u $ 95 fF
 xnq q qb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives one kit cell input
 xpq q qb dvdd dvdd sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ only 1.14 V of gate drive at ss
 
+* tail bleed. with the clock low the tail node has no path of its own and floats
+* at dc, where some mismatch draws found no operating point at ss.
+xmb tail avdd vss vss sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 2 to 5 uA, a long device so the bleed stays small
 .ends comparator
