@@ -107,8 +107,13 @@ Photodiode                        100 fF with 15 Ω of contact resistance
 Signal                            200 µA pp NRZ at 25 Gb/s
 Load                              100 fF per output, the comparator's inputs and 10 fF of wire
 Clock                             250 MHz on clk
-Reference                         100 µA into iref
+Reference                         100 µA into iref, held within a few per cent
 ================================  ============================================================
+
+The DAC's unit is a fifth of the reference, and a reference 10 % low takes the bias block's largest VCE above
+1.5 V at ff, 0 °C, 2.625 V (1.56 V at code 0 with 90 µA, against 1.45 V with 100 µA, in hand runs of the headroom
+bench). The figures were taken with the benches' pmos mirror, which delivers less than 100 µA at ss (84 µA at
+0 °C and 87 µA at 85 °C, against 94 to 95 µA at tt and 98 µA at ff, in hand runs of the comparator bench's lane).
 
 The sign-off runs the corners tt (2.5 V, 1.2 V), ss (2.375 V, 1.14 V, wcs passives) and ff (2.625 V, 1.26 V,
 bcs passives), each at 0 and 85 °C where the row asks for both ends of the temperature range.
@@ -118,7 +123,8 @@ Wake and calibration
 
 ``en`` low is an asynchronous reset of the logic. It opens the supply headers, pulls every base low, opens
 ``iref`` and stops the comparator clock, with no clock needed. ``clk`` reaches the logic through the kit's clock
-gating cell, enabled by ``en``, so a running lane clock toggles no flop in power-down.
+gating cell, enabled by ``en``, so a running lane clock toggles no flop in power-down. The logic has no power-on
+reset, so ``en`` or ``rst_n`` must be low until avdd and dvdd are up.
 
 ===========================================  =============  =========================================
 Event                                        Clock edge     Time after en rises

@@ -21,8 +21,10 @@ set comparator_loop 3.33
 set clock_to_output 0.43
 set capture_setup 0.24
 set output_buffer 0.12
-# level_up and the comparator measured at ss, 85 C: 2.79 ns of the 3.10 ns loop,
-# the kit buffers and the gate on cmp taking the rest, which the flow times itself
+# level_up and the comparator measured at ss, 85 C: 2.79 ns of a 3.10 ns loop,
+# the kit buffers and the gate on cmp taking the rest, which the flow times itself.
+# that loop had the inputs at 1.25 V. at the lane's own common mode it is 3.01 ns,
+# so the figure is kept as a bound.
 set comparator_delay 2.79
 
 # outside cmp_clk's port lie the budget less the buffer and the capturing
