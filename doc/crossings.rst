@@ -146,16 +146,19 @@ junction rows) runs at those values within each crossing, so the table gives the
      - 2.22
    * - comparator_offset (mV, sigma of 20 draws)
      - ≤ 3
-     - **2 of 20 draws gave no operating point**
+     - 1.97
      - not run
      - not run
      - not run
 
-The comparator bench ran its 20 mismatch draws at ss_high only. There, draws 4 and 7 stopped before the
-transient with no operating point (gmin and source stepping both failed), so comparator_offset has no figure at
-that crossing. The three other crossings ran the comparator bench by hand with the command line of crossings/run.sh and
+The comparator bench ran its 20 mismatch draws at ss_high only. In the run above, draws 4 and 7 stopped before
+the transient with no operating point. After the comparator's tail bleed was added and the bench took its inputs
+from the lane's own common mode, the bench was run again by hand at ss_high with its 20 draws (signoff sim
+crossings/tia_crossings.toml comparator --corner ss_high --samples 20, revision f2a6bb2): every draw ran, the
+sigma was 1.97 mV, the delay 1.99 ns and the loop 2.51 ns. The table's delay and loop at ss_high are from the
+run above. The three other crossings ran the comparator bench by hand with the command line of crossings/run.sh and
 `--samples 0` (its delay and loop rows only), because its draws took about 20 minutes a crossing on two cores.
-That is the only part of the run that was not made by `make crossings` itself.
+These hand runs and the rerun at ss_high are the only parts that `make crossings` did not make itself.
 
 The one miss of a row is the gain pair's VCE at ff_wcs, 0 °C, 2.625 V, code 63 with +200 µA at in: 1.511 V against
 1.5 V (extracted device x14 of tia_gain). It is listed in signoff/pending as crossing_vce_ff_wcs. Against the

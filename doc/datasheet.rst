@@ -157,7 +157,7 @@ search has ended is lost, and one during a later search starts that search again
 Results
 -------
 
-Figures come from ``signoff run signoff/tia.toml`` in the CI run of revision 92b3953 (2026-12-23). The model's rows
+Figures come from ``signoff run signoff/tia.toml`` in the CI run of revision 0723604 (2026-12-23). The model's rows
 come from the ``model`` and ``model_trim`` benches' own output (their command.log) in the same run, and their
 eyes add the output noise from .noise, because ngspice's devices are silent in a transient. "Extracted" means that
 the input, gain and output stages are their extracted layout (capacitance only) and the rest of the lane is on
@@ -171,25 +171,28 @@ Quantity                                       Min       Typ             Max    
 =============================================  ========  ==============  ==========  ===========  ===================
 Transimpedance, lowest from 1 kHz to 1 GHz     51.12     51.93 to 52.35  52.84       dBΩ          extracted
 Transimpedance at DAC codes 0 and 63           50.63     51.44 to 52.06  52.66       dBΩ          extracted
-−3 dB bandwidth                                20.09     25.81 to 28.74  39.59       GHz          extracted
-−3 dB bandwidth at DAC codes 0 and 63          18.21     23.50 to 30.15  41.10       GHz          extracted
-Input-referred noise, 1 MHz to 15 GHz,         2.25      2.36 to 2.85    3.11        µA rms       extracted, .noise
+−3 dB bandwidth                                20.01     25.70 to 28.64  39.46       GHz          extracted
+−3 dB bandwidth at DAC codes 0 and 63          18.14     23.40 to 30.04  40.96       GHz          extracted
+Input-referred noise, 1 MHz to 15 GHz,         2.24      2.36 to 2.85    3.10        µA rms       extracted, .noise
 codes 0 and 63
 Input stage peaking                            0.45      0.45 to 0.48    0.58        dB           extracted
 Lowest Re{Zin}, 1 to 150 GHz                   6.33      7.02 to 7.88    8.86        Ω            extracted
 Largest VCE of an active npn13G2 at 2.625 V    1.343     1.343 to 1.38   1.472       V            extracted
 Enable to calibrated, settled output           101.46    101.46          103.09      ns           extracted
-Residual output offset, 40 draws               0.19                      7.98        mV           extracted
+Residual output offset, 40 draws               0.19                      6.50        mV           extracted
 Output offset before the search, 40 draws      −54.2                     15.9        mV           extracted
-Comparator offset, sigma of 20 draws                     2.66                        mV           schematic
-Active power                                   43.4      54.88           68.4        mW           extracted
+Comparator offset, sigma of 20 draws           1.66      2.05            2.70        mV           schematic
+Active power                                   43.4      54.89           68.4        mW           extracted
 Power-down current, both rails and iref                                  9.03        µA           extracted, ff 85 °C
 Horizontal eye, PRBS-7, noiseless              0.975     0.98            0.99        UI           extracted
 Bit errors, PRBS-7 at every corner             0         0               0                        extracted
-Model −3 dB bandwidth                          22.00     28.06           35.08       GHz          model
+Model −3 dB bandwidth                          21.92     27.96           34.93       GHz          model
 PRBS-31 eye at 1e-12, model with noise         0.89      0.89            0.89        UI           model
-Offset yield within 12 mV, 1,000 draws         98.8      99.7            99.8        %            model
+Offset yield within 12 mV, 1,000 draws         99.0      99.9            100         %            model
 =============================================  ========  ==============  ==========  ===========  ===================
+
+The comparator's offset sigma over 20 draws is 2.05 mV at tt, 1.66 mV at ss and 2.70 mV at ff, with its inputs at
+the lane's own output common mode at code 32 (1.39 to 1.42 V, 1.25 to 1.27 V and 1.59 to 1.61 V over the draws).
 
 The longest wake, 103.09 ns, is at ss, 85 °C with +30 µA of offset, and the largest active power, 68.4 mW, is at
 ff, 85 °C. An integrator should budget both.
@@ -201,7 +204,8 @@ The horizontal eye of the transistor-level lane (extracted stages) falls below 0
 photocurrent at ss, 0 °C (0.70 UI at 2 mA pp) and at about 3.2 mA pp at ff, 85 °C (0.70 UI at 3 mA pp). At tt it
 is 0.80 UI at 2.4 mA pp and 0.185 UI at 4 mA pp, and the run at 3 mA pp between them stopped. No run below 4 mA pp
 had a bit error. The figures come from the recorded sweep ``make overload`` on revision 147c7ca
-(doc/overload.rst), with noiseless transients. An integrator should budget 2 mA pp as the largest burst.
+(doc/overload.rst), before the comparator's input resistors were enlarged, with noiseless transients. An
+integrator should budget 2 mA pp as the largest burst.
 
 Sensitivity
 -----------
@@ -234,13 +238,13 @@ Known limitations
 Open items
 ----------
 
-``signoff/pending`` lists every figure that is not met. In the CI run of 92b3953 the lane's output is still 2.0 to
-4.8 mV from its settled value 4 ns after a trim step (step_error, 1 mV) and up to 6.1 mV at the strobes of a search
+``signoff/pending`` lists every figure that is not met. In the CI run of 0723604 the lane's output is still 2.0 to
+4.7 mV from its settled value 4 ns after a trim step (step_error, 1 mV) and up to 5.9 mV at the strobes of a search
 (strobe_error, 1 mV at ss and ff), from the self-heating of the gain pair and of Q1. The model's search carries
-that error, and 98.8 to 99.8 % of its 1,000 parts end within 12 mV (model_offset_yield, 99.9 %). The locked offset
-row over the lane's own 40 draws is met. The design targets for noise, Zt, VCE and the comparator, the
-plan's half step, the DAC's bit weight error, the input and output stages' own bandwidth, and two corner crossings
-(doc/crossings.rst) are listed there with their figures.
+that error, and 99.0 % of its 1,000 parts end within 12 mV at ff (model_offset_yield, 99.9 %, met at tt and ss).
+The locked offset row over the lane's own 40 draws is met. The design targets for noise, Zt, VCE and the
+comparator, the plan's half step, the DAC's bit weight error, the input and output stages' own bandwidth, and one
+corner crossing (doc/crossings.rst) are listed there with their figures.
 
 Curves
 ------

@@ -379,3 +379,13 @@ reading of the revisions that followed it. Figures named CI come from the sign-o
      - a figure that can be stale
      - Fixed: measure/headroom.py fails unless the deck's log shows every point solved and no failed one.
      - tests/test_headroom.py.
+   * - Also seen
+     - Comparator at the lane's 1.60 V common mode, ff: sigma 4.09 mV.
+     - misses a limit
+     - Bench at that common mode, input resistors at 16 times the area, tail bleed: 2.70 mV.
+     - comparator_offset at tt, ss, ff.
+   * - Also seen
+     - iref 10 % low: VCE 1.56 V at ff, 0 °C. No power-on reset.
+     - undocumented condition
+     - Datasheet states the reference's tolerance, and en or rst_n low until the supplies are up.
+     - headroom bench by hand at 90 µA.

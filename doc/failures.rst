@@ -380,3 +380,61 @@ variants of the cells at ff, 0 °C unless a corner is named.
        85 °C, code 0 on schematics.
      - Not kept in this revision: the gain stage is not yet redrawn for it, so the drawn stage and its LVS would
        no longer match.
+
+Comparator offset at the lane's common mode
+-------------------------------------------
+
+The comparator bench sets its inputs to the lane's own output common mode at code 32, 1.58 to 1.62 V over the
+draws at ff, 85 °C. The earlier bench held them at 1.25 V, and with it the comparator of revision 71dd356 read a
+sigma of 2.66 mV at tt. At the lane's common mode the same comparator read 4.09 mV at ff, 85 °C over seeds 1 to 20
+(3.06 mV at 1.25 V), and at ss draw 4 stopped with no operating point (signoff sim of the comparator bench).
+
+Each mismatch reaches the input 1.4 to 1.7 times as strongly at 1.60 V as at 1.25 V. A length 1 % longer moves the
+trip point by 2.4 mV against 1.4 mV in one nmos latch device, by 1.4 against 1.0 mV in one pmos latch device and
+in one input resistor, and 0.5 % longer in one input device by 3.6 against 2.4 mV (nominal runs at ff, 85 °C).
+The input pair runs at a larger overdrive, which carries its length mismatch and lowers its gain against the
+latch, and its larger kickback current through the input resistors carries their mismatch. With one group of
+devices drawn at a time over ten draws at 1.60 V, the input resistors gave 2.17 mV, the input pair 1.85 mV, the
+nmos latch 1.53 mV, the pmos latch 1.03 mV, the resets 0.57 mV and the rest 0.38 mV.
+
+The tries below were hand runs of the comparator deck on schematic variants with the inputs at 1.6015 V at ff,
+85 °C and seeds 1 to 20, unless named. The loop is comparator.path_ns at ss, 85 °C at 1.314 V, where the flow's
+constraints allow 3.10 ns (3.02 ns before the change, 3.01 ns after it in the CI run of 0723604).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Try
+     - Result
+     - Kept
+   * - Input resistors of 1 kΩ drawn at 2 × 7.2, 3 × 10.8 and 4 × 14.4 µm in place of 1 × 3.6 µm.
+     - 3.18, 2.89 and 2.80 mV, with the loop unchanged.
+     - 4 × 14.4 µm.
+   * - A 0.3 × 10 µm bleed of 2 to 5 µA on the tail node, which floats at dc with the clock low.
+     - Every draw at ss has an operating point. 3.90 mV alone, 2.71 mV with the large resistors, and 3.13 mV over
+       seeds 21 to 40. Placed after the tail device in place of last, it shifts every later device's draw and the
+       same design read 2.39 mV, which shows the spread of a 20-draw sigma.
+     - Kept, placed last. In the CI run of 0723604 the bench read 2.70, 2.05 and 1.66 mV at ff, tt and ss.
+   * - The input resistors at 500 Ω and at 2 kΩ.
+     - 3.03 mV (3.41 over seeds 21 to 40) and 2.60 mV (2.96), but at 2 kΩ the gates recover too slowly after the
+       reset and the nominal trip point at ss, 85 °C moved to 2.1 mV.
+     - Neither.
+   * - A larger input pair: 52, 56, 64, 72 and 96 µm at 2 µm, 60 µm at 2.5 µm, 48 and 72 µm at 3 µm.
+     - 2.0 to 2.8 mV (4.3 mV at 72 × 3 µm), but the tail node, charged through the pair, holds the x nodes below
+       avdd when the next clock comes 3.3 ns after the reset starts. The comparator keeps a memory of its last
+       decision: nominal trip points of 0.5 to 4.3 mV at ss, 85 °C, and with some a decision that toggles every
+       cycle, so that the loop could not be read.
+     - No.
+   * - The 60 µm pair with x resets of 3 µm and pmos equalisers across x1, x2 and o1, o2.
+     - No memory left, but a loop of 3.24 ns.
+     - No.
+   * - A tail of 8 or 6 µm in place of 10 µm.
+     - 2.78 and 2.86 mV, with the loop 0.11 and 0.20 ns longer.
+     - No.
+   * - Larger latch devices: nmos 9 × 1, 7.8 × 1.3 and 12 × 2 µm, pmos 6 × 0.6 and 6 × 0.9 µm.
+     - 2.86 to 4.55 mV, with the loop 0.16 to 1.9 ns longer.
+     - No.
+   * - A pmos that precharges the tail to avdd during the reset.
+     - 3.63 mV, with the loop 0.25 ns longer, from the larger kickback.
+     - No.

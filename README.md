@@ -44,36 +44,37 @@ loads on the nodes that leave the drawn core.
 ## Results
 
 Every figure below comes from `signoff run signoff/tia.toml` in the run of `.ci/run` on a fresh clone of revision
-92b3953 with an empty HOME, on 2026-12-23, beside the project's shared folder. The commits after 92b3953 change only
+0723604 with an empty HOME, on 2026-12-23, beside the project's shared folder. The commits after 0723604 change only
 documents and the reasons in `signoff/pending`. The tool writes its table to `build/signoff/tia/spec/table.md`. Each row simulates the extracted input,
 gain and output stages (capacitance only) with the rest of the lane on schematics, and the tool's status reads
 "met on the schematic" because those other cells have no layout. Worst is the worst value over the corners,
 temperatures, DAC codes and mismatch draws that the row runs.
 
-Against the last recorded run (ba1b407), the DAC's bits weigh 1, 2, 3, 6, 11 and 20 units, which takes its range
-at code 0 from −640 to −400 µA. In the run above the bandwidth at ss, 85 °C, code 0 rose from 16.46 to 18.21 GHz
-and the DAC's error 4 ns after a code change fell from 0.30 to 0.051 LSB. The DAC's capacitance at in at code 32
-fell from 15.6 to 11.2 fF and its largest current to 0.69 mA at ff, 85 °C (dac bench, hand runs, since no row
-runs that bench in CI).
+Against the last recorded run (92b3953), the comparator bench takes its inputs at the lane's own output common
+mode at code 32 (1.25 to 1.61 V over the corners and draws) in place of 1.25 V, and its offset row runs at tt, ss
+and ff. The comparator's input resistors are drawn at 16 times the area and its tail node has a bleed, which took
+its sigma at ff, 85 °C from 4.09 mV (the earlier comparator at the lane's common mode, hand run) to 2.70 mV. The
+larger resistors load the outputs a little more: the bandwidth at ss, 85 °C fell from 20.09 to 20.01 GHz and
+tia_output's own bandwidth from 41.62 to 40.53 GHz.
 
 ### The specification's rows
 
 | Quantity | Limit | Worst | Where |
 |---|---|---|---|
 | Transimpedance, differential, lowest from 1 kHz to 1 GHz | ≥ 48 dBΩ | 51.12 dBΩ | ff, 85 °C |
-| −3 dB bandwidth | ≥ 15 GHz | 20.09 GHz | ss, 85 °C |
-| −3 dB bandwidth, typical (stretch) | ≥ 20 GHz | 27.80 GHz | tt |
-| Input-referred noise, 1 MHz to 15 GHz, codes 0 and 63 | ≤ 3.5 µA | 3.11 µA | ff, 85 °C, code 63 |
+| −3 dB bandwidth | ≥ 15 GHz | 20.01 GHz | ss, 85 °C |
+| −3 dB bandwidth, typical (stretch) | ≥ 20 GHz | 27.69 GHz | tt |
+| Input-referred noise, 1 MHz to 15 GHz, codes 0 and 63 | ≤ 3.5 µA | 3.10 µA | ff, 85 °C, code 63 |
 | Input stage peaking | ≤ 1.5 dB | 0.58 dB | ss, 85 °C |
 | Replica peaking | ≤ 1.5 dB | 0.90 dB | ff, 85 °C |
 | Largest VCE of an active npn13G2, avdd 2.625 V | ≤ 1.5 V | 1.472 V | ff, 0 °C |
 | Enable to calibrated, settled output | ≤ 150 ns | 102.42 ns | ff |
 | Bit errors, PRBS-7 at 25 Gb/s, 200 µA pp, every corner | 0 | 0 | every corner |
 | Horizontal eye opening, noiseless (stretch) | ≥ 0.65 UI | 0.975 UI | ff |
-| Residual output offset after the search, 20 draws at 0 and 85 °C | ≤ 12 mV | 7.98 mV | ss, 0 °C, draw 8 |
+| Residual output offset after the search, 20 draws at 0 and 85 °C | ≤ 12 mV | 6.50 mV | ss, 85 °C, draw 18 |
 | Output offset before the search, 40 draws | reported | −54.2 to 15.9 mV | ss |
-| Comparator offset, sigma of 20 draws | ≤ 3 mV | 2.66 mV | tt |
-| Active power | ≤ 100 mW | 54.88 mW | tt |
+| Comparator offset, sigma of 20 draws at the lane's common mode | ≤ 3 mV | 2.70 mV | ff (2.05 mV at tt, 1.66 mV at ss) |
+| Active power | ≤ 100 mW | 54.89 mW | tt |
 | Power-down current, both rails and `iref`, logic on transistors | ≤ 20 µA | 9.03 µA | ff, 85 °C |
 | Calibration logic bench and reset test, failures and unknown outputs | 0 | 0 | Icarus |
 | Model bandwidth, cascaded stage fits against the lane | ≤ 8 % | 0.97 % | ss |
@@ -82,7 +83,7 @@ runs that bench in CI).
 | Logic flow: hold slack, 5 % derate | ≥ 0 ns | +0.097 ns | slow and fast Liberty |
 
 The active power row is at tt. The same run's system benches draw 43.4 mW at ss, 0 °C and 68.4 mW at ff, 85 °C,
-and the wakes with −30 and +30 µA of a part's own offset take up to 102.54 ns at tt and 103.09 ns at ss, 85 °C.
+and the wakes with −30 and +30 µA of a part's own offset take up to 102.55 ns at tt and 103.09 ns at ss, 85 °C.
 
 ### The project's own rows
 
@@ -92,32 +93,33 @@ specification's.
 | Quantity | Limit | Worst | Where |
 |---|---|---|---|
 | Transimpedance at DAC codes 0 and 63 | ≥ 48 dBΩ | 50.63 dBΩ | ff, 85 °C, code 0 |
-| −3 dB bandwidth at DAC codes 0 and 63 | ≥ 15 GHz | 18.21 GHz | ss, 85 °C, code 0 |
+| −3 dB bandwidth at DAC codes 0 and 63 | ≥ 15 GHz | 18.14 GHz | ss, 85 °C, code 0 |
 | Input stage peaking at DAC codes 0 and 63 | ≤ 1.5 dB | 1.03 dB | ff, 0 °C, code 63 |
 | Lowest Re{Zin} from 1 to 150 GHz, codes 0, 32 and 63 | ≥ 2 Ω | 6.33 Ω | ff, 0 °C, code 63 |
 | Late ringing after a 20 µA step through 0 to 0.5 nH of bond | ≤ 5 % | 0.72 % | tt, 85 °C, 0.5 nH |
-| Bandwidth gained by the coils over no coils | ≥ 10 % | 10.59 % | ss, 85 °C |
+| Bandwidth gained by the coils over no coils | ≥ 10 % | 10.49 % | ss, 85 °C |
 | Input follower current over the DC range at `in` | ≥ 1 mA | 2.45 mA | ss, 0 °C |
 | VBC of Q1 and its replica, 2.375 and 2.625 V | ≤ 0 V | −16.7 mV | ss, 0 °C, 2.375 V |
 | VBC of every other conducting npn13G2 | ≤ 0.3 V | 0.295 V | ss, 0 °C, 2.375 V |
 | Bias lines within 1 % after `en` | ≤ 53 ns | 20.41 ns | ss, 85 °C |
-| Comparator clock to logic at 1 mV | ≤ 3 ns | 2.35 ns | ss, 85 °C |
-| Comparator loop, cmp_clk to the code register | ≤ 3.33 ns | 3.14 ns | ss, 85 °C |
-| Wake with −30 and +30 µA of offset | ≤ 150 ns | 102.54 ns | tt, −30 µA |
+| Comparator clock to logic at 1 mV | ≤ 3 ns | 2.36 ns | ss, 85 °C |
+| Comparator loop, cmp_clk to the code register | ≤ 3.33 ns | 3.01 ns | ss, 85 °C |
+| Wake with −30 and +30 µA of offset | ≤ 150 ns | 102.55 ns | tt, −30 µA |
 | Wake and bit errors at ss, 85 °C with −30 and +30 µA | ≤ 150 ns, 0 | 103.09 ns, 0 | ss, 85 °C, +30 µA |
 | DAC error 4 ns after a code change | ≤ 0.14 LSB | 0.051 LSB | ss, 85 °C |
-| Output error at the strobes of a search, step bench | ≤ 1 mV | 6.11 mV, missed | ff, 0 °C |
-| Output error 4 ns after a step from code 32 to 16 | ≤ 1 mV | 4.75 mV, missed | ff, 0 °C |
+| Output error at the strobes of a search, step bench | ≤ 1 mV | 5.94 mV, missed | ff, 0 °C |
+| Output error 4 ns after a step from code 32 to 16 | ≤ 1 mV | 4.67 mV, missed | ff, 0 °C |
 | Largest DAC bit error against its weight, from the model's block runs | ≤ 0.5 LSB | 0.12 LSB | ff |
-| Model's offset yield within 12 mV, 1,000 draws | ≥ 99.9 % | 98.8 %, missed | ff |
+| Model's offset yield within 12 mV, 1,000 draws | ≥ 99.9 % | 99.0 %, missed | ff |
 | Logic bench on the SYNTHESIS branch and on the routed netlist, failures and unknown outputs | 0 | 0 | Icarus, kit cell models |
 | Logic flow: max slew, capacitance and fanout violations | 0 | 0 | slow and fast Liberty |
 
 The three misses stand in `signoff/pending` with their figures. They come from self-heating: 4 ns after a trim
-step the gain pair and Q1 are still moving in temperature, so the output is 2.0 to 4.8 mV from its settled value
+step the gain pair and Q1 are still moving in temperature, so the output is 2.0 to 4.7 mV from its settled value
 over the corners (step bench), and the model's search, which takes that error at each strobe by the direction of
-the step, leaves 0.2 to 1.2 % of parts above 12 mV. The logic bench keeps one listed miss: a trial bit kept while
-the output is above zero is never made up by the sub-binary weights, which undo only a bit dropped by mistake.
+the step, leaves 1.0 % of parts above 12 mV at ff (99.9 % and 100 % are within it at tt and ss). The logic
+bench keeps one listed miss: a trial bit kept while the output is above zero is never made up by the sub-binary
+weights, which undo only a bit dropped by mistake.
 
 Six planted faults are applied to a copy of the project by `signoff/tia.toml`, and two more, in the layout, by the
 stage configurations, and every one was caught in the run above:
@@ -144,21 +146,22 @@ figures below come from the two benches' own output (command.log) in the run abo
 
 | Figure | tt, 27 °C | ss, 0 °C | ff, 85 °C |
 |---|---|---|---|
-| Model −3 dB bandwidth (lane) | 28.06 GHz (27.80) | 22.00 GHz (21.79) | 35.08 GHz (34.76) |
-| Bandwidth error | 0.95 % | 0.97 % | 0.90 % |
-| Input-referred noise, code 32, to 15 GHz | 2.45 µA | 2.21 µA | 2.87 µA |
-| Output noise to 100 GHz, for the eye | 1.90 mV | 1.64 mV | 2.13 mV |
+| Model −3 dB bandwidth (lane) | 27.96 GHz (27.69) | 21.92 GHz (21.71) | 34.93 GHz (34.62) |
+| Bandwidth error | 0.97 % | 0.97 % | 0.92 % |
+| Input-referred noise, code 32, to 15 GHz | 2.44 µA | 2.21 µA | 2.86 µA |
+| Output noise to 100 GHz, for the eye | 1.89 mV | 1.63 mV | 2.12 mV |
 | PRBS-31 eye at 1e-12, 200 µA pp, with noise | 0.89 UI | 0.89 UI | 0.89 UI |
-| Eye height at 1e-12 | 60.4 mV | 68.5 mV | 47.9 mV |
+| Eye height at 1e-12 | 60.3 mV | 68.3 mV | 47.8 mV |
 | DAC step at the output, half step | 8.68 mV, 0.486 LSB | 8.06 mV, 0.512 LSB | 8.30 mV, 0.466 LSB |
 | Untrimmed offset, 20 draws, mean and sigma | 5.4 and 28.0 mV | −3.8 and 24.6 mV | 11.8 and 32.0 mV |
-| Comparator offset sigma, 8 draws | 2.48 mV | 2.17 mV | 2.81 mV |
-| Largest settling error at a strobe | 4.62 mV | 3.45 mV | 5.29 mV |
-| Offset yield within 12 mV, 1,000 draws | 99.7 % | 99.8 % | 98.8 % |
-| Residual, 99.9th percentile | 13.2 mV | 12.1 mV | 14.7 mV |
+| Comparator offset sigma, 8 draws at the lane's common mode | 2.16 mV | 1.85 mV | 2.72 mV |
+| Largest settling error at a strobe | 4.51 mV | 3.39 mV | 5.18 mV |
+| Offset yield within 12 mV, 1,000 draws | 99.9 % | 100 % | 99.0 % |
+| Residual, 99.9th percentile | 11.9 mV | 9.9 mV | 14.0 mV |
 
 The eyes integrate the noise to 100 GHz, where the earlier model stopped at 15 GHz, so they read 0.89 UI rather
-than 0.94 UI. With the settling left out the same draws give 100 % at every corner.
+than 0.94 UI. With the settling left out, the draws of the run on 92b3953 gave 100 % at every corner (hand runs,
+not repeated on this revision).
 
 ### The drawn stages
 
@@ -168,8 +171,8 @@ stage alone. All three end SIGNOFF PASS in the same CI run.
 | Stage | Configuration | Rows on the extracted stage, worst | Area | Layout fault |
 |---|---|---|---|---|
 | tia_input | `signoff/tia_input.toml` | Zt from in to col 47.33 dBΩ (≥ 47.04), Re{Zin} 6.37 Ω (≥ 2), bandwidth 20.25 GHz at ss, 85 °C, code 0 (stretch, 25 GHz, missed) | 13931 µm² | none |
-| tia_gain | `signoff/tia_gain.toml` | gain 1.50 (≥ 1.35), bandwidth 58.2 GHz (≥ 35) | 4410 µm² | pair_inputs_crossed, caught by LVS |
-| tia_output | `signoff/tia_output.toml` | gain 1.00 (≥ 0.85), bandwidth 41.62 GHz at ss, 85 °C (stretch, 50 GHz, missed) | 6406 µm² | follower_emitter_open, caught by LVS |
+| tia_gain | `signoff/tia_gain.toml` | gain 1.50 (≥ 1.35), bandwidth 57.9 GHz (≥ 35) | 4410 µm² | pair_inputs_crossed, caught by LVS |
+| tia_output | `signoff/tia_output.toml` | gain 1.00 (≥ 0.85), bandwidth 40.53 GHz at ss, 85 °C (stretch, 50 GHz, missed) | 6406 µm² | follower_emitter_open, caught by LVS |
 
 The transimpedance at the three corners and the noiseless eye at tt come from the same run, drawn by
 `make plots` (doc/plots.py). The transimpedance row reads the lowest value from 1 kHz to 1 GHz, which takes
@@ -189,16 +192,19 @@ and after trim, drawn from the same run by the same script.
 ### Recorded sweeps outside CI
 
 `make overload` sweeps the system bench's photocurrent at tt, at ss, 0 °C and at ff, 85 °C (doc/overload.rst, on
-revision 147c7ca, which has the circuit of the run above). The eye falls below 0.65 UI at about 2.1 mA pp at ss,
-0 °C and 3.2 mA pp at ff, 85 °C, and between 2.4 and 4 mA pp at tt. Two runs of the sweep stopped with 'timestep
-too small' on the cascode, at tt with 3 mA pp and at ss with 2.4 mA pp, and are kept as failures of the sweep.
+revision 147c7ca, whose comparator had the smaller input resistors and no tail bleed, and was not repeated). The
+eye falls below 0.65 UI at about 2.1 mA pp at ss, 0 °C and 3.2 mA pp at ff, 85 °C, and between 2.4 and 4 mA pp at
+tt. Two runs of the sweep stopped with 'timestep too small' on the cascode, at tt with 3 mA pp and at ss with
+2.4 mA pp, and are kept as failures of the sweep.
 
 `make crossings` runs each block's shortest bench at four crossings of process, passives and supply (ss with wcs
 passives at 2.625 V, ff with bcs at 2.375 V, ss with bcs at 2.375 V and ff with wcs at 2.625 V). Its run was made
 before the DAC's sink reference was doubled and before the sub-binary weights, and was not repeated; it is in
 doc/crossings.rst. Every row of the lane's benches was met there except vce at ff with wcs passives, 0 °C (1.511 V
-against 1.5 V, the gain pair at code 63 with +200 µA at in), and the comparator bench found no operating point for
-2 of its 20 mismatch draws at ss with wcs passives, 2.625 V. Both are listed in `signoff/pending`.
+against 1.5 V, the gain pair at code 63 with +200 µA at in), which is listed in `signoff/pending`. There the
+comparator bench found no operating point for 2 of its 20 mismatch draws at ss with wcs passives, 2.625 V. A hand
+run of the comparator bench at that crossing after its tail bleed was added ran every draw, with a sigma of
+1.97 mV.
 `make wake-request` compares the code found at wake with the code found by `cal_req` over 15 mismatch draws at tt
 and ss (doc/wake_request.rst). Every draw found the same code in its run, which predates the sub-binary weights and
 was not repeated.
@@ -227,16 +233,16 @@ The three stage configurations end SIGNOFF PASS.
 | `make wake-request` | the offset bench with five draws at tt and at ss, wake code against the code found by `cal_req`, outside CI |
 | `bash .ci/run` | what CI runs: Debian packages, `make test`, `make layout`, every sign-off configuration, and the pending list |
 
-The run of `.ci/run` that gave the figures above took 2104 s (35 min 4 s) of wall time and 11,174 s of CPU time
-(user and system of every process it started, as `.ci/run` prints at its end) on this 8-core machine. The spec
-check of `signoff/tia.toml` took 1907 s and its six planted faults 108 s. Two hand runs of another bench shared
-the machine for the last 16 minutes of the run, so its wall time is somewhat longer than CI's alone; its CPU time
-is its own. That is over the 30 minutes aimed at on 8 cores, and on 2 cores the same CPU time would take about 93
-minutes, under the 120 minutes at which CI is cut. Against the run on ba1b407 (2349 s of wall time, its CPU time
-not printed), the offset bench no longer runs a settled search of 790 ns (strobe_error reads the step bench), its
-40 runs end 21 ns earlier, the comparator bench finds its trip point in seven decisions in place of a 200-step
-staircase, and the model's faults rerun only its stage fits. How the CPU time splits between benches was not
-measured.
+The run of `.ci/run` that gave the figures above took 2469 s (41 min 9 s) of wall time and 14,460 s of CPU time
+(user and system of every process it started, as `.ci/run` prints at its end) on this 8-core machine. That is over
+the 12,000 s budget: on 2 cores it would take about 121 minutes, past the 120 minutes at which CI is cut, and the
+overrun is listed in `signoff/pending` (ci_cpu_time). The spec check of `signoff/tia.toml` took 2242 s and its six
+planted faults 131 s, against 1907 s and 108 s in the run on 92b3953, which took 11,174 s of CPU. The faults run
+the same benches in both runs, so the machine ran about a fifth slower on this day. The rest is the comparator
+bench, whose 62 runs (20 draws at each of three corners, each solving the lane's operating point first) took
+about 880 s, where a hand run of the earlier bench took 346 s for its 22 runs at ff. Summed over each run's folder
+times in this run, the offset bench took about 5,450 s, stability 2,140 s, model_trim 1,390 s, system 1,300 s,
+the comparator 880 s, step 810 s and every other bench under 410 s.
 
 ## Layout of the repository
 
@@ -263,6 +269,6 @@ met. Not met are the lane's settling after a trim step (rows strobe_error and st
 offset yield (row model_offset_yield), the one-sided redundancy of the sub-binary search, the bias filters with
 their fast-charge path, vcas tracking the input's level, a DAC unit that tracks the rppd spread, the design targets
 for noise (3.0 µA), Zt (49 dBΩ), vce (1.4 V) and the comparator (2 mV sigma), the plan's half
-step of 4 mV, the gain pair's VCE and the comparator's operating point at two crossings, the DAC's bit weight
-error against its 0.25 LSB budget, and the input and output stages' own bandwidth. Not built yet are the input
+step of 4 mV, the gain pair's VCE at one crossing, the DAC's bit weight error against its 0.25 LSB budget, the
+input and output stages' own bandwidth, and CI's CPU time against its 12,000 s budget. Not built yet are the input
 stage's hand drawing and a quiet supply (DR25 and DR32), the burst-mode gain control and the second lane.
