@@ -385,9 +385,10 @@ Comparator offset at the lane's common mode
 -------------------------------------------
 
 The comparator bench sets its inputs to the lane's own output common mode at code 32, 1.58 to 1.62 V over the
-draws at ff, 85 °C. The earlier bench held them at 1.25 V, and with it the comparator of revision 71dd356 read a
-sigma of 2.66 mV at tt. At the lane's common mode the same comparator read 4.09 mV at ff, 85 °C over seeds 1 to 20
-(3.06 mV at 1.25 V), and at ss draw 4 stopped with no operating point (signoff sim of the comparator bench).
+draws at ff, 85 °C. The earlier bench held them at 1.25 V, and with it the earlier comparator read a sigma of
+2.66 mV at tt in the CI run of 92b3953. At the lane's common mode the same comparator read 4.09 mV at ff, 85 °C
+over seeds 1 to 20 (3.06 mV at 1.25 V), and at ss draw 4 stopped with no operating point (signoff sim of the
+comparator bench).
 
 Each mismatch reaches the input 1.4 to 1.7 times as strongly at 1.60 V as at 1.25 V. A length 1 % longer moves the
 trip point by 2.4 mV against 1.4 mV in one nmos latch device, by 1.4 against 1.0 mV in one pmos latch device and
@@ -426,7 +427,7 @@ constraints allow 3.10 ns (3.02 ns before the change, 3.01 ns after it in the CI
        decision: nominal trip points of 0.5 to 4.3 mV at ss, 85 °C, and with some a decision that toggles every
        cycle, so that the loop could not be read.
      - No.
-   * - The 60 µm pair with x resets of 3 µm and pmos equalisers across x1, x2 and o1, o2.
+   * - The 60 × 2.5 µm pair with 500 Ω input resistors and pmos equalisers across x1, x2 and o1, o2.
      - No memory left, but a loop of 3.24 ns.
      - No.
    * - A tail of 8 or 6 µm in place of 10 µm.
