@@ -234,15 +234,17 @@ The three stage configurations end SIGNOFF PASS.
 | `bash .ci/run` | what CI runs: Debian packages, `make test`, `make layout`, every sign-off configuration, and the pending list |
 
 The run of `.ci/run` that gave the figures above took 2469 s (41 min 9 s) of wall time and 14,460 s of CPU time
-(user and system of every process it started, as `.ci/run` prints at its end) on this 8-core machine. That is over
-the 12,000 s budget: on 2 cores it would take about 121 minutes, past the 120 minutes at which CI is cut, and the
-overrun is listed in `signoff/pending` (ci_cpu_time). The spec check of `signoff/tia.toml` took 2242 s and its six
-planted faults 131 s, against 1907 s and 108 s in the run on 92b3953, which took 11,174 s of CPU. The faults run
-the same benches in both runs, so the machine ran about a fifth slower on this day. The rest is the comparator
-bench, whose 62 runs (20 draws at each of three corners, each solving the lane's operating point first) took
-about 880 s, where a hand run of the earlier bench took 346 s for its 22 runs at ff. Summed over each run's folder
-times in this run, the offset bench took about 5,450 s, stability 2,140 s, model_trim 1,390 s, system 1,300 s,
-the comparator 880 s, step 810 s and every other bench under 410 s.
+(user and system of every process it started, as `.ci/run` prints at its end) on this 8-core machine. A second run
+on ac9e9e7, which differs only in documents, gave the same figures in 2346 s and 14,442 s. That is over the
+12,000 s budget: on 2 cores it would take about 120 minutes, at the limit where CI is cut, and the overrun is
+listed in `signoff/pending` (ci_cpu_time). The run on 92b3953 took 11,174 s. Of the difference, about 550 s is
+the comparator bench, whose 62 runs (20 draws at each of three corners, each solving the lane's operating point
+first) took about 900 s, where a hand run of the earlier bench took 346 s for its 22 runs at ff. The rest was not
+traced to the change. One offset-bench run with the new and the earlier comparator, side by side, took 108 and
+109 s, 118 and 110 s, and 151 and 144 s in three hand pairs, so the lane's benches are not measurably slower, and
+the same run takes between 108 and 151 s by hand as the machine's load changes, against about 140 s a run in CI.
+Summed over each run's folder times in the first run, the offset bench took about 5,450 s, stability 2,140 s,
+model_trim 1,390 s, system 1,300 s, the comparator 880 s, step 810 s and every other bench under 410 s.
 
 ## Layout of the repository
 
