@@ -183,7 +183,8 @@ Residual output offset, 40 draws               0.19                      6.50   
 Output offset before the search, 40 draws      −54.2                     15.9        mV           extracted
 Comparator offset, sigma of 20 draws           1.66      2.05            2.70        mV           schematic
 Active power                                   43.4      54.89           68.4        mW           extracted
-Power-down current, both rails and iref                                  9.03        µA           extracted, ff 85 °C
+Power-down current, both rails and iref,                                 9.03        µA           extracted, ff 85 °C
+outp and outn discharged
 Horizontal eye, PRBS-7, noiseless              0.975     0.98            0.99        UI           extracted
 Bit errors, PRBS-7 at every corner             0         0               0                        extracted
 Model −3 dB bandwidth                          21.92     27.96           34.93       GHz          model
@@ -221,8 +222,15 @@ Power-down
 ----------
 
 With ``en`` low and ``clk`` running, the lane draws 9.03 µA from avdd, dvdd and iref together at ff, 85 °C,
-against 20 µA. The figure counts the logic as its routed netlist on the kit's standard cells, about 1.1 µA of
-leakage, beside the clock input buffer and gating cell, which draw most of the rest while the clock runs.
+against 20 µA, with outp and outn discharged. The figure counts the logic as its routed netlist on the kit's
+standard cells, about 1.1 µA of leakage, beside the clock input buffer and gating cell, which draw most of the rest
+while the clock runs.
+
+Nothing discharges outp and outn in power-down: the followers' bases are clamped and their sinks are off. While
+the outputs hold the level that power-up or the last burst left, above the comparator's input threshold, the
+comparator's tail bleed adds up to 5 µA from avdd: 3.5 µA at ff, 85 °C (12.55 µA in all) in a hand run of the
+powerdown bench on schematic stages with both outputs started at 1.27 V. The powerdown bench itself starts from a
+dc operating point, where the outputs sit below that threshold, so the held state is not among its figures.
 
 Known limitations
 -----------------

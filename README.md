@@ -75,7 +75,7 @@ tia_output's own bandwidth from 41.62 to 40.53 GHz.
 | Output offset before the search, 40 draws | reported | −54.2 to 15.9 mV | ss |
 | Comparator offset, sigma of 20 draws at the lane's common mode | ≤ 3 mV | 2.70 mV | ff (2.05 mV at tt, 1.66 mV at ss) |
 | Active power | ≤ 100 mW | 54.89 mW | tt |
-| Power-down current, both rails and `iref`, logic on transistors | ≤ 20 µA | 9.03 µA | ff, 85 °C |
+| Power-down current, both rails and `iref`, logic on transistors | ≤ 20 µA | 9.03 µA with `outp` and `outn` discharged; while they hold the level that power-up or the last burst left, the comparator's tail bleed adds up to 5 µA | ff, 85 °C |
 | Calibration logic bench and reset test, failures and unknown outputs | 0 | 0 | Icarus |
 | Model bandwidth, cascaded stage fits against the lane | ≤ 8 % | 0.97 % | ss |
 | Logic flow: routing, antenna and unrouted-net violations | 0 | 0 | slow and fast Liberty |
