@@ -226,11 +226,12 @@ against 20 µA, with outp and outn discharged. The figure counts the logic as it
 standard cells, about 1.1 µA of leakage, beside the clock input buffer and gating cell, which draw most of the rest
 while the clock runs.
 
-Nothing discharges outp and outn in power-down: the followers' bases are clamped and their sinks are off. While
-the outputs hold the level that power-up or the last burst left, above the comparator's input threshold, the
-comparator's tail bleed adds up to 5 µA from avdd: 3.5 µA at ff, 85 °C (12.55 µA in all) in a hand run of the
-powerdown bench on schematic stages with both outputs started at 1.27 V. The powerdown bench itself starts from a
-dc operating point, where the outputs sit below that threshold, so the held state is not among its figures.
+Nothing discharges outp and outn in power-down: the followers' bases are clamped and their sinks are off. While the
+outputs hold the level that power-up or the last burst left, above the comparator's input threshold, the
+comparator's tail bleed, sized for 2 to 5 µA, adds its current from avdd: 3.5 µA at ff, 85 °C (12.55 µA in all) in a
+hand run of the powerdown bench on schematic stages with both outputs started at 1.27 V. The powerdown bench itself
+starts from a dc operating point, where the outputs sit below that threshold, so the held state is not among its
+figures.
 
 Known limitations
 -----------------

@@ -392,5 +392,5 @@ reading of the revisions that followed it. Figures named CI come from the sign-o
    * - Also seen
      - Power-down at ff, 85 °C with outp and outn held at 1.27 V: the tail bleed adds 3.5 µA.
      - undocumented condition
-     - Datasheet and README give 9.03 µA as the discharged case and add up to 5 µA.
+     - Datasheet and README give 9.03 µA as the discharged case and add the bleed's 2 to 5 µA.
      - powerdown bench by hand, outputs started at 1.27 V: 12.55 µA.

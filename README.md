@@ -75,7 +75,7 @@ tia_output's own bandwidth from 41.62 to 40.53 GHz.
 | Output offset before the search, 40 draws | reported | −54.2 to 15.9 mV | ss |
 | Comparator offset, sigma of 20 draws at the lane's common mode | ≤ 3 mV | 2.70 mV | ff (2.05 mV at tt, 1.66 mV at ss) |
 | Active power | ≤ 100 mW | 54.89 mW | tt |
-| Power-down current, both rails and `iref`, logic on transistors | ≤ 20 µA | 9.03 µA with `outp` and `outn` discharged; while they hold the level that power-up or the last burst left, the comparator's tail bleed adds up to 5 µA | ff, 85 °C |
+| Power-down current, both rails and `iref`, logic on transistors | ≤ 20 µA | 9.03 µA with `outp` and `outn` discharged; while they hold the level that power-up or the last burst left, the comparator's tail bleed, sized for 2 to 5 µA, adds to it (3.5 µA in a hand run, datasheet's Power-down section) | ff, 85 °C |
 | Calibration logic bench and reset test, failures and unknown outputs | 0 | 0 | Icarus |
 | Model bandwidth, cascaded stage fits against the lane | ≤ 8 % | 0.97 % | ss |
 | Logic flow: routing, antenna and unrouted-net violations | 0 | 0 | slow and fast Liberty |
@@ -235,16 +235,17 @@ The three stage configurations end SIGNOFF PASS.
 
 The run of `.ci/run` that gave the figures above took 2469 s (41 min 9 s) of wall time and 14,460 s of CPU time
 (user and system of every process it started, as `.ci/run` prints at its end) on this 8-core machine. A second run
-on ac9e9e7, which differs only in documents, gave the same figures in 2346 s and 14,442 s. That is over the
-12,000 s budget: on 2 cores it would take about 120 minutes, at the limit where CI is cut, and the overrun is
-listed in `signoff/pending` (ci_cpu_time). The run on 92b3953 took 11,174 s. Of the difference, about 550 s is
-the comparator bench, whose 62 runs (20 draws at each of three corners, each solving the lane's operating point
-first) took about 900 s, where a hand run of the earlier bench took 346 s for its 22 runs at ff. The rest was not
-traced to the change. One offset-bench run with the new and the earlier comparator, side by side, took 108 and
-109 s, 118 and 110 s, and 151 and 144 s in three hand pairs, so the lane's benches are not measurably slower, and
-the same run takes between 108 and 151 s by hand as the machine's load changes, against about 140 s a run in CI.
-Summed over each run's folder times in the first run, the offset bench took about 5,450 s, stability 2,140 s,
-model_trim 1,390 s, system 1,300 s, the comparator 880 s, step 810 s and every other bench under 410 s.
+on ac9e9e7, which differs only in documents, gave the same figures in 2346 s and 14,442 s, and a third on c047b1c,
+also documents only, in 2167 s and 13,444 s. That is over the 12,000 s budget: on 2 cores it would take about 120
+minutes, at the limit where CI is cut, and the overrun is listed in `signoff/pending` (ci_cpu_time). The run on
+92b3953 took 11,174 s. Of the difference, about 550 s is the comparator bench, whose 62 runs (20 draws at each of
+three corners, each solving the lane's operating point first) took about 880 s, where a hand run of the earlier
+bench took 346 s for its 22 runs at ff. The rest was not traced to the change. One offset-bench run with the new and
+the earlier comparator, side by side, took 108 and 109 s, 118 and 110 s, and 151 and 144 s in three hand pairs, so
+the lane's benches are not measurably slower, and the same run takes between 108 and 151 s by hand as the machine's
+load changes, against about 140 s a run in CI. Summed over each run's folder times in the first run, the offset
+bench took about 5,450 s, stability 2,140 s, model_trim 1,390 s, system 1,300 s, the comparator 880 s, step 810 s
+and every other bench under 410 s.
 
 ## Layout of the repository
 
