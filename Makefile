@@ -19,7 +19,7 @@ $(COSIM): rtl/offset_cal.sv rtl/offset_cal_cosim.v
 logic-bench:
 	bash tests/logic/run.sh
 
-test: setup cosim logic-bench
+test: setup cosim logic-bench layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup cosim layout

@@ -394,3 +394,9 @@ reading of the revisions that followed it. Figures named CI come from the sign-o
      - undocumented condition
      - Datasheet and README give 9.03 µA as the discharged case and add the bleed's 2 to 5 µA.
      - powerdown bench by hand, outputs started at 1.27 V: 12.55 µA.
+   * - Also seen
+     - tia_gain: emn's Metal2 drop 0.215 µm from the wide emitter strip along 1.56 µm, against 0.24 µm
+       (Mn.e); signoff's DRC passes it.
+     - breaks a kit rule
+     - Drop 0.275 µm clear; layout/wide_space.py checks wide-metal spaces unshielded.
+     - tests/test_wide_metal_space.py.

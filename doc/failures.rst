@@ -208,6 +208,12 @@ Drawn stages
      - Routes drawn at signal widths.
      - Widths from layout/rails.py's current-density table, towers and TopMetal1 straps on the heavy nets,
        checked by tests/test_rails.py.
+   * - tia_gain's emn drop 0.215 µm from the inner emitter's Metal2, both wider than 0.39 µm along 1.56 µm,
+       against 0.24 µm (Mn.e), with signoff's DRC clean.
+     - The drop was spaced for the plain Metal2 space of 0.21 µm. The kit's KLayout deck checks Mn.e with
+       shielding on, so a wide line's own edge hides a wide neighbour.
+     - The drop is 2.4 µm wide, as emp's is, and 0.275 µm clear. layout/wide_space.py checks the spaces beside
+       wide Metal1 to Metal5 with shielding off, in make test.
 
 Model's DAC units weighed from code 0
 -------------------------------------

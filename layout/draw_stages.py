@@ -269,14 +269,15 @@ def draw_gain():
         resistor_cuts = stage.via1_row(high.left + 0.05, high.right - 0.05, high.center().y)
 
         # emp's drop runs into the inner emitter's Metal2. emn's stays clear of it and lands
-        # on the emn bar
+        # on the emn bar; both are wider than 0.39 um along 1.56 um of the emitter, so the
+        # gap is 0.275 um against the kit's 0.24 um for wide Metal2 (Mn.e)
         if side > 0:
             stage.rect(METAL2, -6.4, high.bottom - 0.09, -4.0, 0.77)
             stage.sized("emp drop to the degeneration", 2.4, resistor_cuts)
         else:
-            stage.rect(METAL2, -7.2, high.bottom - 0.09, -4.74, 1.6)
-            stage.sized("emn drop to the degeneration", 2.46, resistor_cuts)
-            stage.sized("emn drop onto its bar", 2.46, stage.via_array(VIA2, -7.2, 0.2, -4.74, 1.6))
+            stage.rect(METAL2, -7.2, high.bottom - 0.09, -4.8, 1.6)
+            stage.sized("emn drop to the degeneration", 2.4, resistor_cuts)
+            stage.sized("emn drop onto its bar", 2.4, stage.via_array(VIA2, -7.2, 0.2, -4.8, 1.6))
         stage.rect(METAL1, degeneration["low"].left, -6.5, 0.0, degeneration["low"].top)
         stage.sized("degeneration to the tail bus", degeneration["low"].right - degeneration["low"].left)
 

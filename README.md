@@ -223,7 +223,7 @@ The three stage configurations end SIGNOFF PASS.
 
 | Command | What it does |
 |---|---|
-| `make test` | installs the Python packages, builds the logic for d_cosim, runs the logic bench on the RTL, its gate branch and the routed netlist, and the tests |
+| `make test` | installs the Python packages, builds the logic for d_cosim, runs the logic bench on the RTL, its gate branch and the routed netlist, draws the layout, and runs the tests |
 | `make signoff` | the same set-up and the layout, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws tia_input, tia_gain and tia_output into `build/gds/` |
 | `make plots` | redraws the curves above from the last sign-off run, or from the spec folder given by `--runs` |
@@ -253,7 +253,7 @@ and every other bench under 410 s.
 |---|---|
 | `cells/` | one SPICE subcircuit per block, `tia_core.spice`, which connects them, and `offset_cal_logic.spice`, the routed logic on the kit's cells (made by `flow/netlist_spice.py`) |
 | `rtl/` | `offset_cal.sv`, the calibration logic, and its d_cosim wrapper |
-| `layout/` | the drawing script of the three stages, the route widths for their currents, the picture |
+| `layout/` | the drawing script of the three stages, the route widths for their currents, the check of the space beside wide metal, the picture |
 | `benches/` | ngspice decks of the lane (ac, zin, stability, noise, headroom, system, offset, step, powerdown, bias), of blocks (comparator, dac, dac_step) and of the drawn stages |
 | `benches/include/` | the lane with its logic in d_cosim (`lane.spice`) or on the kit's cells (`lane_cells.spice`, powerdown bench), the reference source, static logic levels, the PRBS-7 photocurrent (made by `benches/make_prbs.py`) |
 | `measure/` | the eye, bit-error and wake measurement, and the junction measurement over every npn13G2 |
