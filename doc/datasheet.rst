@@ -157,7 +157,7 @@ search has ended is lost, and one during a later search starts that search again
 Results
 -------
 
-Figures come from ``signoff run signoff/tia.toml`` in the CI run of revision 0723604 (2026-12-23). The model's rows
+Figures come from ``signoff run signoff/tia.toml`` in the CI run of revision 6bba1e6 (2026-12-24). The model's rows
 come from the ``model`` and ``model_trim`` benches' own output (their command.log) in the same run, and their
 eyes add the output noise from .noise, because ngspice's devices are silent in a transient. "Extracted" means that
 the input, gain and output stages are their extracted layout (capacitance only) and the rest of the lane is on
@@ -171,8 +171,8 @@ Quantity                                       Min       Typ             Max    
 =============================================  ========  ==============  ==========  ===========  ===================
 Transimpedance, lowest from 1 kHz to 1 GHz     51.12     51.93 to 52.35  52.84       dBΩ          extracted
 Transimpedance at DAC codes 0 and 63           50.63     51.44 to 52.06  52.66       dBΩ          extracted
-−3 dB bandwidth                                20.01     25.70 to 28.64  39.46       GHz          extracted
-−3 dB bandwidth at DAC codes 0 and 63          18.14     23.40 to 30.04  40.96       GHz          extracted
+−3 dB bandwidth                                20.01     25.69 to 28.63  39.44       GHz          extracted
+−3 dB bandwidth at DAC codes 0 and 63          18.14     23.39 to 30.03  40.95       GHz          extracted
 Input-referred noise, 1 MHz to 15 GHz,         2.24      2.36 to 2.85    3.10        µA rms       extracted, .noise
 codes 0 and 63
 Input stage peaking                            0.45      0.45 to 0.48    0.58        dB           extracted
@@ -187,7 +187,7 @@ Power-down current, both rails and iref,                                 9.03   
 outp and outn discharged
 Horizontal eye, PRBS-7, noiseless              0.975     0.98            0.99        UI           extracted
 Bit errors, PRBS-7 at every corner             0         0               0                        extracted
-Model −3 dB bandwidth                          21.92     27.96           34.93       GHz          model
+Model −3 dB bandwidth                          21.92     27.95           34.93       GHz          model
 PRBS-31 eye at 1e-12, model with noise         0.89      0.89            0.89        UI           model
 Offset yield within 12 mV, 1,000 draws         99.0      99.9            100         %            model
 =============================================  ========  ==============  ==========  ===========  ===================
@@ -247,7 +247,7 @@ Known limitations
 Open items
 ----------
 
-``signoff/pending`` lists every figure that is not met. In the CI run of 0723604 the lane's output is still 2.0 to
+``signoff/pending`` lists every figure that is not met. In the CI run of 6bba1e6 the lane's output is still 2.0 to
 4.7 mV from its settled value 4 ns after a trim step (step_error, 1 mV) and up to 5.9 mV at the strobes of a search
 (strobe_error, 1 mV at ss and ff), from the self-heating of the gain pair and of Q1. The model's search carries
 that error, and 99.0 % of its 1,000 parts end within 12 mV at ff (model_offset_yield, 99.9 %, met at tt and ss).

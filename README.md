@@ -44,8 +44,10 @@ loads on the nodes that leave the drawn core.
 ## Results
 
 Every figure below comes from `signoff run signoff/tia.toml` in the run of `.ci/run` on a fresh clone of revision
-0723604 with an empty HOME, on 2026-12-23, beside the project's shared folder. The commits after 0723604 change only
-documents and the reasons in `signoff/pending`. The tool writes its table to `build/signoff/tia/spec/table.md`. Each row simulates the extracted input,
+6bba1e6 with an empty HOME, on 2026-12-24, beside the project's shared folder. The commits after 6bba1e6 change only
+documents, the curves drawn from that run and the reasons in `signoff/pending`. Against the earlier run of 0723604,
+whose layout had emn's Metal2 drop in tia_gain 0.06 µm closer to the emitter strip, the bandwidths of the lane,
+of the model and of tia_gain read up to 0.04 GHz lower, and every other figure in the tables below is the same. The tool writes its table to `build/signoff/tia/spec/table.md`. Each row simulates the extracted input,
 gain and output stages (capacitance only) with the rest of the lane on schematics, and the tool's status reads
 "met on the schematic" because those other cells have no layout. Worst is the worst value over the corners,
 temperatures, DAC codes and mismatch draws that the row runs.
@@ -63,7 +65,7 @@ tia_output's own bandwidth from 41.62 to 40.53 GHz.
 |---|---|---|---|
 | Transimpedance, differential, lowest from 1 kHz to 1 GHz | ≥ 48 dBΩ | 51.12 dBΩ | ff, 85 °C |
 | −3 dB bandwidth | ≥ 15 GHz | 20.01 GHz | ss, 85 °C |
-| −3 dB bandwidth, typical (stretch) | ≥ 20 GHz | 27.69 GHz | tt |
+| −3 dB bandwidth, typical (stretch) | ≥ 20 GHz | 27.68 GHz | tt |
 | Input-referred noise, 1 MHz to 15 GHz, codes 0 and 63 | ≤ 3.5 µA | 3.10 µA | ff, 85 °C, code 63 |
 | Input stage peaking | ≤ 1.5 dB | 0.58 dB | ss, 85 °C |
 | Replica peaking | ≤ 1.5 dB | 0.90 dB | ff, 85 °C |
@@ -146,7 +148,7 @@ figures below come from the two benches' own output (command.log) in the run abo
 
 | Figure | tt, 27 °C | ss, 0 °C | ff, 85 °C |
 |---|---|---|---|
-| Model −3 dB bandwidth (lane) | 27.96 GHz (27.69) | 21.92 GHz (21.71) | 34.93 GHz (34.62) |
+| Model −3 dB bandwidth (lane) | 27.95 GHz (27.68) | 21.92 GHz (21.71) | 34.93 GHz (34.61) |
 | Bandwidth error | 0.97 % | 0.97 % | 0.92 % |
 | Input-referred noise, code 32, to 15 GHz | 2.44 µA | 2.21 µA | 2.86 µA |
 | Output noise to 100 GHz, for the eye | 1.89 mV | 1.63 mV | 2.12 mV |
@@ -166,12 +168,15 @@ not repeated on this revision).
 ### The drawn stages
 
 Each drawn stage has a configuration of its own with zero DRC errors, an LVS match and one row on the extracted
-stage alone. All three end SIGNOFF PASS in the same CI run.
+stage alone. All three end SIGNOFF PASS in the same CI run. Their DRC is the kit's KLayout deck, which does not
+compare two lines that are both wide under the rules for the space beside wide metal (M1.e, M1.f, Mn.e, Mn.f), so
+`make test` checks those rules on the three stages with layout/wide_space.py, with no error in the same run, and
+the gap stays listed in `signoff/pending` (drc_wide_metal_space).
 
 | Stage | Configuration | Rows on the extracted stage, worst | Area | Layout fault |
 |---|---|---|---|---|
 | tia_input | `signoff/tia_input.toml` | Zt from in to col 47.33 dBΩ (≥ 47.04), Re{Zin} 6.37 Ω (≥ 2), bandwidth 20.25 GHz at ss, 85 °C, code 0 (stretch, 25 GHz, missed) | 13931 µm² | none |
-| tia_gain | `signoff/tia_gain.toml` | gain 1.50 (≥ 1.35), bandwidth 57.9 GHz (≥ 35) | 4410 µm² | pair_inputs_crossed, caught by LVS |
+| tia_gain | `signoff/tia_gain.toml` | gain 1.50 (≥ 1.35), bandwidth 57.8 GHz (≥ 35) | 4410 µm² | pair_inputs_crossed, caught by LVS |
 | tia_output | `signoff/tia_output.toml` | gain 1.00 (≥ 0.85), bandwidth 40.53 GHz at ss, 85 °C (stretch, 50 GHz, missed) | 6406 µm² | follower_emitter_open, caught by LVS |
 
 The transimpedance at the three corners and the noiseless eye at tt come from the same run, drawn by
@@ -233,17 +238,17 @@ The three stage configurations end SIGNOFF PASS.
 | `make wake-request` | the offset bench with five draws at tt and at ss, wake code against the code found by `cal_req`, outside CI |
 | `bash .ci/run` | what CI runs: Debian packages, `make test`, `make layout`, every sign-off configuration, and the pending list |
 
-The run of `.ci/run` that gave the figures above took 2469 s (41 min 9 s) of wall time and 14,460 s of CPU time
-(user and system of every process it started, as `.ci/run` prints at its end) on this 8-core machine. A second run
-on ac9e9e7, which differs only in documents, gave the same figures in 2346 s and 14,442 s, and a third on c047b1c,
-also documents only, in 2167 s and 13,444 s. That is over the 12,000 s budget: on 2 cores it would take about 120
-minutes, at the limit where CI is cut, and the overrun is listed in `signoff/pending` (ci_cpu_time). The run on
-92b3953 took 11,174 s. Of the difference, about 550 s is the comparator bench, whose 62 runs (20 draws at each of
+The run of `.ci/run` that gave the figures above took 1978 s (33 min) of wall time and 11,409 s of CPU time
+(user and system of every process it started, as `.ci/run` prints at its end) on this 8-core machine, under the
+12,000 s budget, as did the run on 410be1a (1831 s, 10,926 s). The runs on 0723604, ac9e9e7 and c047b1c took 2469,
+2346 and 2167 s of wall time and 14,460, 14,442 and 13,444 s of CPU, over it: on 2 cores 14,460 s would take about
+120 minutes, at the limit where CI is cut, so the overrun stays listed in `signoff/pending` (ci_cpu_time). The run
+on 92b3953 took 11,174 s. Of its difference to the run of 0723604, about 550 s is the comparator bench, whose 62 runs (20 draws at each of
 three corners, each solving the lane's operating point first) took about 880 s, where a hand run of the earlier
 bench took 346 s for its 22 runs at ff. The rest was not traced to the change. One offset-bench run with the new and
 the earlier comparator, side by side, took 108 and 109 s, 118 and 110 s, and 151 and 144 s in three hand pairs, so
 the lane's benches are not measurably slower, and the same run takes between 108 and 151 s by hand as the machine's
-load changes, against about 140 s a run in CI. Summed over each run's folder times in the first run, the offset
+load changes, against about 140 s a run in CI. Summed over each run's folder times in the run of 0723604, the offset
 bench took about 5,450 s, stability 2,140 s, model_trim 1,390 s, system 1,300 s, the comparator 880 s, step 810 s
 and every other bench under 410 s.
 
