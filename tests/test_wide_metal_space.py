@@ -73,6 +73,13 @@ def test_missing_layout_fails(tmp_path):
     assert wide_space.main([]) == 1
 
 
+def test_garbled_layout_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"not a layout\n" * 4)
+    with pytest.raises(RuntimeError):
+        wide_space.check(path)
+
+
 def test_layout_without_metal_fails(tmp_path):
     layout = db.Layout()
     cell = layout.create_cell("empty")
