@@ -241,7 +241,8 @@ The three stage configurations end SIGNOFF PASS.
 The run of `.ci/run` that gave the figures above took 1978 s (33 min) of wall time and 11,409 s of CPU time
 (user and system of every process it started, as `.ci/run` prints at its end) on this 8-core machine, under the
 12,000 s budget, as did the run on 410be1a (1831 s, 10,926 s). The runs on 0723604, ac9e9e7 and c047b1c took 2469,
-2346 and 2167 s of wall time and 14,460, 14,442 and 13,444 s of CPU, over it: on 2 cores 14,460 s would take about
+2346 and 2167 s of wall time and 14,460, 14,442 and 13,444 s of CPU, over it, and so did a run on d7e3054, which adds
+one test and gave the same least and greatest figure in every row, in 2163 s and 12,665 s: on 2 cores 14,460 s would take about
 120 minutes, at the limit where CI is cut, so the overrun stays listed in `signoff/pending` (ci_cpu_time). The run
 on 92b3953 took 11,174 s. Of its difference to the run of 0723604, about 550 s is the comparator bench, whose 62 runs (20 draws at each of
 three corners, each solving the lane's operating point first) took about 880 s, where a hand run of the earlier
