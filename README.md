@@ -46,11 +46,12 @@ loads on the nodes that leave the drawn core.
 Every figure below comes from `signoff run signoff/tia.toml` in the run of `.ci/run` on a fresh clone of revision
 6bba1e6 with an empty HOME, on 2026-12-24, beside the project's shared folder. The commits after 6bba1e6 change only
 documents, the curves drawn from that run and the reasons in `signoff/pending`. Against the earlier run of 0723604,
-whose layout had emn's Metal2 drop in tia_gain 0.06 µm closer to the emitter strip, the bandwidths of the lane,
-of the model and of tia_gain read up to 0.04 GHz lower, and every other figure in the tables below is the same. The tool writes its table to `build/signoff/tia/spec/table.md`. Each row simulates the extracted input,
-gain and output stages (capacitance only) with the rest of the lane on schematics, and the tool's status reads
-"met on the schematic" because those other cells have no layout. Worst is the worst value over the corners,
-temperatures, DAC codes and mismatch draws that the row runs.
+whose layout had emn's Metal2 drop in tia_gain 0.06 µm closer to the emitter strip, the bandwidths of the lane, of
+the model and of tia_gain read up to 0.04 GHz lower, and every other figure in the tables below is the same. The
+tool writes its table to `build/signoff/tia/spec/table.md`. Each row simulates the extracted input, gain and output
+stages (capacitance only) with the rest of the lane on schematics, and the tool's status reads "met on the
+schematic" because those other cells have no layout. Worst is the worst value over the corners, temperatures, DAC
+codes and mismatch draws that the row runs.
 
 Against the last recorded run (92b3953), the comparator bench takes its inputs at the lane's own output common
 mode at code 32 (1.25 to 1.61 V over the corners and draws) in place of 1.25 V, and its offset row runs at tt, ss
@@ -238,20 +239,20 @@ The three stage configurations end SIGNOFF PASS.
 | `make wake-request` | the offset bench with five draws at tt and at ss, wake code against the code found by `cal_req`, outside CI |
 | `bash .ci/run` | what CI runs: Debian packages, `make test`, `make layout`, every sign-off configuration, and the pending list |
 
-The run of `.ci/run` that gave the figures above took 1978 s (33 min) of wall time and 11,409 s of CPU time
-(user and system of every process it started, as `.ci/run` prints at its end) on this 8-core machine, under the
-12,000 s budget, as did the run on 410be1a (1831 s, 10,926 s). The runs on 0723604, ac9e9e7 and c047b1c took 2469,
-2346 and 2167 s of wall time and 14,460, 14,442 and 13,444 s of CPU, over it, and so did a run on d7e3054, which adds
-one test and gave the same least and greatest figure in every row, in 2163 s and 12,665 s: on 2 cores 14,460 s would take about
-120 minutes, at the limit where CI is cut, so the overrun stays listed in `signoff/pending` (ci_cpu_time). The run
-on 92b3953 took 11,174 s. Of its difference to the run of 0723604, about 550 s is the comparator bench, whose 62 runs (20 draws at each of
-three corners, each solving the lane's operating point first) took about 880 s, where a hand run of the earlier
-bench took 346 s for its 22 runs at ff. The rest was not traced to the change. One offset-bench run with the new and
-the earlier comparator, side by side, took 108 and 109 s, 118 and 110 s, and 151 and 144 s in three hand pairs, so
-the lane's benches are not measurably slower, and the same run takes between 108 and 151 s by hand as the machine's
-load changes, against about 140 s a run in CI. Summed over each run's folder times in the run of 0723604, the offset
-bench took about 5,450 s, stability 2,140 s, model_trim 1,390 s, system 1,300 s, the comparator 880 s, step 810 s
-and every other bench under 410 s.
+The run of `.ci/run` that gave the figures above took 1978 s (33 min) of wall time and 11,409 s of CPU time (user
+and system of every process it started, as `.ci/run` prints at its end) on this 8-core machine, under the 12,000 s
+budget, as did the run on 410be1a (1831 s, 10,926 s). The runs on 0723604, ac9e9e7 and c047b1c took 2469, 2346 and
+2167 s of wall time and 14,460, 14,442 and 13,444 s of CPU, over it, and so did a run on d7e3054, which adds one
+test and gave the same least and greatest figure in every row, in 2163 s and 12,665 s: on 2 cores 14,460 s would
+take about 120 minutes, at the limit where CI is cut, so the overrun stays listed in `signoff/pending`
+(ci_cpu_time). The run on 92b3953 took 11,174 s. Of its difference to the run of 0723604, about 550 s is the
+comparator bench, whose 62 runs (20 draws at each of three corners, each solving the lane's operating point first)
+took about 880 s, where a hand run of the earlier bench took 346 s for its 22 runs at ff. The rest was not traced to
+the change. One offset-bench run with the new and the earlier comparator, side by side, took 108 and 109 s, 118 and
+110 s, and 151 and 144 s in three hand pairs, so the lane's benches are not measurably slower, and the same run
+takes between 108 and 151 s by hand as the machine's load changes, against about 140 s a run in CI. Summed over each
+run's folder times in the run of 0723604, the offset bench took about 5,450 s, stability 2,140 s, model_trim 1,390
+s, system 1,300 s, the comparator 880 s, step 810 s and every other bench under 410 s.
 
 ## Layout of the repository
 
